@@ -1,0 +1,38 @@
+* Javlo channel fixture, included by every channel bench (after its .param lines):
+* supply, the strip model, the charge source, the threshold pin, the trim word and the channel instance xch.
+*
+* Parameters the including deck sets:
+*   q      charge of the pulse into in (C), Q > 0 as a current into in
+*   tq     time of the pulse (s)
+*   code   trim word, 0..31, offset binary (16 = no shift)
+*   vthoff vth - vref (V): 1.5 fC at the nominal gain of 105 mV/fC is 157.5 mV
+.include $ROOT/spice/javlo_channel.spice
+
+vdd vdd 0 {vdd}
+
+* Strip model (architecture, signal path): 19 pF to the back plane, 2 x 9.5 pF to the neighbours, both at AC
+* ground; 38 pF in all.
+cback in 0 19p
+cnb1  in 0 9.5p
+cnb2  in 0 9.5p
+
+* The charge: a 10 ns current pulse of area q into in (1 ns edges, 9 ns flat). AC 1 makes it the .noise input.
+iq 0 in dc 0 ac 1 pulse(0 {q/10n} {tq} 1n 1n 9n 1)
+
+* Calibration pin held at ground (benches inject through the strip).
+vcal cal 0 0
+
+* Threshold pin: vthoff above the channel's own vref, as the common threshold DAC of a row would set it.
+bvth vth 0 v = v(xch.vref) + {vthoff}
+
+* Trim word, CMOS levels.
+vt4 t4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vt3 t3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vt2 t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vt0 t0 0 {vdd*(code - 2*floor(code/2))}
+
+xch in cal vth t4 t3 t2 t1 t0 disc vdd 0 javlo_channel
+
+* Nodesets from the level budget (DR-5), so that the .op lands on the working point, never on a fallback.
+.include $ROOT/benches/nodeset.inc
