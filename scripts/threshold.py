@@ -11,7 +11,8 @@ leaves, spice/javlo_channel.spice, the benches' fixture):
 A channel's threshold is the smallest injected charge that fires the discriminator (architecture, threshold).
 Each trial is one transient from the .op with the pulse at 1 us; fired means disc rose above VDD/2.
 
-Prints threshold_e, untrimmed_e (electrons), code, pinned (1 when the code ends at 0 or 31) and the
+Prints threshold_e, untrimmed_e (electrons), code, at_end (1 when the code ends at 0 or 31), pinned (1 when
+it ends there with the trimmed threshold more than one LSB from 1.5 fC: the trim range did not reach) and the
 transients used. Exits non-zero when a simulation fails.
 """
 import os
@@ -103,15 +104,19 @@ def main():
             trial = code | (1 << bit)
             if ch.fires(TARGET_FC, trial):
                 code = trial
-        lsb_fc = 0.03  # ~3 mV of vth_ch at ~105 mV/fC: only sets the search brackets
+        lsb_fc = 0.033  # ~3.3 mV of vth_ch at ~105 mV/fC: sets the search brackets and the pinned test
         trimmed = ch.threshold(code, TARGET_FC - lsb_fc / 2, lsb_fc)
         untrimmed = ch.threshold(16, TARGET_FC + (16 - code) * lsb_fc, 3 * lsb_fc)
     except NgspiceError as err:
         print(f"simulation failed: {err}", file=sys.stderr)
         sys.exit(1)
     print(f"trim code {code}, {ch.trials} transients")
+    print(f"threshold_fc = {trimmed:.4f}")
     print(f"code = {code}")
-    print(f"pinned = {1 if code in (0, 31) else 0}")
+    at_end = code in (0, 31)
+    pinned = at_end and abs(trimmed - TARGET_FC) > lsb_fc
+    print(f"at_end = {int(at_end)}")
+    print(f"pinned = {int(pinned)}")
     print(f"threshold_e = {trimmed * ELECTRONS_PER_FC:.1f}")
     print(f"untrimmed_e = {untrimmed * ELECTRONS_PER_FC:.1f}")
 

@@ -7,30 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -20 60 -20 {}
+L 4 -60 -100 60 -100 {}
 L 4 -60 100 60 100 {}
-L 4 -60 -20 -60 100 {}
-L 4 60 -20 60 100 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=inp dir=in}
+L 4 -60 -100 -60 100 {}
+L 4 60 -100 60 100 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=inp dir=in}
+L 7 -80 -80 -60 -80 {}
+T {inp} -55 -86 0 0 0.15 0.15 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=inn dir=in}
+L 7 -80 -40 -60 -40 {}
+T {inn} -55 -46 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=out dir=out}
 L 7 -80 0 -60 0 {}
-T {inp} -55 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=inn dir=in}
-L 7 -80 20 -60 20 {}
-T {inn} -55 14 0 0 0.2 0.2 {}
-B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
-L 7 60 0 80 0 {}
-T {out} 55 -6 0 1 0.2 0.2 {}
+T {out} -55 -6 0 0 0.15 0.15 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=vbn dir=in}
 L 7 -80 40 -60 40 {}
-T {vbn} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vbp dir=in}
-L 7 -80 60 -60 60 {}
-T {vbp} -55 54 0 0 0.2 0.2 {}
-B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
-L 7 60 20 80 20 {}
-T {vdd} 55 14 0 1 0.2 0.2 {}
-B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
-L 7 60 40 80 40 {}
-T {vss} 55 34 0 1 0.2 0.2 {}
-T {@symname} -30 105 0 0 0.2 0.2 {}
-T {@name} -30 -40 0 0 0.2 0.2 {}
+T {vbn} -55 34 0 0 0.15 0.15 {}
+B 5 77.5 -82.5 82.5 -77.5 {name=vbp dir=in}
+L 7 60 -80 80 -80 {}
+T {vbp} 55 -86 0 1 0.15 0.15 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=vdd dir=inout}
+L 7 60 -40 80 -40 {}
+T {vdd} 55 -46 0 1 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vss dir=inout}
+L 7 60 0 80 0 {}
+T {vss} 55 -6 0 1 0.15 0.15 {}
+T {@symname} -30 -130 0 0 0.2 0.2 {}
+T {@name} -30 105 0 0 0.2 0.2 {}
