@@ -1,6 +1,6 @@
 # Javlo: one channel of a binary silicon-strip readout with ToT charge digitizing, IHP SG13G2, 1.2 V.
 #
-#   make                 netlists, then the channel at CORNER (default typ): a 1 fC pulse, a ToT sweep and idle
+#   make                 Python packages if missing, netlists, then the channel at CORNER (default typ): a 1 fC pulse, a ToT sweep and idle
 #                        power, a table of the figures and build/channel_CORNER.png (sh_out and disc, 4 and 12 fC)
 #   make test            what CI runs: the counter's bench, the logic's synthesis check, and the sign-off run
 #   make netlists        xschem -> build/netlists/BLOCK.spice (generated, not committed)
@@ -23,9 +23,14 @@ NETDIR      := build/netlists
 NETLISTS    := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 PYTHON      ?= python3
 
-.PHONY: all check-corner netlists schematics channel sim test rtl-test rtl-synth signoff clean
+.PHONY: all setup check-corner netlists schematics channel sim test rtl-test rtl-synth signoff clean
 
-all: check-corner netlists channel
+all: check-corner setup netlists channel
+
+# Python packages the measurements and the plot import (numpy, scipy, matplotlib), from PyPI when missing.
+setup:
+	@$(PYTHON) -c 'import numpy, scipy, matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -46,9 +51,9 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 
 # ---- the channel at one corner: table and plot ----
 channel: check-corner netlists
-	signoff sim $(CONFIG) pulse --corner $(CORNER) | tee build/pulse_$(CORNER).txt
-	signoff sim $(CONFIG) tot --corner $(CORNER) | tee build/tot_$(CORNER).txt
-	signoff sim $(CONFIG) idle --corner $(CORNER) | tee build/idle_$(CORNER).txt
+	{ signoff sim $(CONFIG) pulse --corner $(CORNER) || echo "(pulse: a row missed or a run failed; see above)"; } | tee build/pulse_$(CORNER).txt
+	{ signoff sim $(CONFIG) tot --corner $(CORNER) || echo "(tot: a row missed or a run failed; see above)"; } | tee build/tot_$(CORNER).txt
+	{ signoff sim $(CONFIG) idle --corner $(CORNER) || echo "(idle: a row missed or a run failed; see above)"; } | tee build/idle_$(CORNER).txt
 	$(PYTHON) scripts/channel_report.py --corner $(CORNER) --out build/channel_$(CORNER).png
 
 sim: check-corner netlists
