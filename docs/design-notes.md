@@ -1,11 +1,89 @@
 # Javlo design notes
 
-Each design failure met while building Javlo: what failed, its cause, and the fix. Newest last within a block.
+Each design failure met while building Javlo: what failed, its cause, and the fix. The runs named are block
+runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbours) unless a bench is named.
+
+## csa
+
+- **Op-amp gain too low (A0 ~1600).** Cause: the NMOS load's cascode had gm*ro ~30, M3 sat near triode and M1's
+  ro was low at 0.13 V of V_SD. Fix: a regulated cascode (booster MGB, MGP) on the load, a longer cascode and a
+  bleed resistor RB from n1 (A0 ~8900 at typ).
+- **pA mirrors built of NMOS failed at fast_hot.** Cause: sg13_lv NMOS of a few um conduct 0.3-2.5 nA at
+  V_GS = 0 at fast_hot, more than a pA tail. Fix: pA currents only from PMOS dividers; NMOS only at nA levels or
+  narrow and long (0.3u/20u).
+- **A diode-connected NMOS could not carry pA.** Cause: its V_DS equals V_GS, deep in weak inversion. Fix (first
+  cut): a follower-driven diode; later removed with the pA integrator (below).
+- **The first integrator latched with csa_out high.** Cause: an NMOS-pair output cannot fall below its tail
+  node. Fix: outputs taken through dividers (first cut), then a folded (symmetrical) OTA output.
+- **Load and bias noise dominated (ENC 1350 e).** Cause: the load's gate filter sat mid-band and vcasp was
+  unfiltered. Fix: CF raised to 20 pF on the load's gate, an RC on the cascode gate.
+- **The .op failed or fell back to the transient op** (channel benches pulse and idle, slow_cold railed with
+  csa_out 366 mV above vrefc; typ, slow_hot and fast_cold needed gmin or source stepping). Cause: a pA
+  integrator and pA mirrors inside a DC loop with a gain of ~1e4 left Newton a tiny basin; exact nodesets did
+  not help. Fix: nA-level paths: the reset is an NMOS pair at ~12-20 nA divided ~1:100 by a PMOS mirror into
+  `in` (~75 pA at balance); the leakage path is an integrating OTA at ~2 nA into a 20 pF cmim, a degenerated
+  PMOS V-I converter and a 50:1 NMOS sink mirror. Only MA4 runs below 1 nA. The .op now converges at every
+  corner (slow corners through dynamic gmin stepping, which completes).
+- **A slow 27 % tail on csa_out** (pulse bench at typ: 73 % of the step in 0.5 us, the rest over ~5 us; gain
+  84 mV/fC). Cause: the cascode M2 (320u/4u) had ~9 pF of gate-source capacitance on a 5 pF, 500 kOhm gate
+  filter, so the gate followed n1 and recovered over microseconds (a pole-zero doublet). Fix: M2 128u/2u and a
+  local 500 kOhm / 20 pF filter, with C well above M2's Cgs.
+- **The integrator's output railed at slow_hot** (csa_out 24 mV below vrefc). Cause: an NMOS-pair OTA output
+  cannot go below its tail plus ~0.1 V, where the PMOS V-I converter needed it. Fix: folded OTA output.
+- **A false operating point at fast_hot** (csa_out 294 mV high). Cause: the folded mirror's NMOS 2u/4u leaked
+  4.3 nA at V_GS = 0, as much as the tail. Fix: 0.3u/20u devices.
+- **Tail currents at a fifth of design.** Cause: narrow, long sg13_lv NMOS carry far less than W/L predicts in
+  deep weak inversion. Fix: sizes set by simulation from one reference diode.
+
+## bias
+
+- **vrefc spread too far over corners.** Cause: a purely PTAT vrefc (I*R) moved against the VDD-referenced
+  headroom of the csa's PMOS side. Fix: vrefc = V_GS + I*R, target 0.72 V.
+
+## shaper and blr
+
+- **The blr loop rang** (a 1 fC pulse undershot by 45 mV). Cause: blr mirror units of 1u/4u at 2-5 nA put poles
+  near 0.5-1 us, inside the loop. Fix: 1u/1u units, a faster output mirror, and the shaper's integration pole
+  kept under about tau_d/2.
+- **Systematic baseline offset of ~24 mV.** Cause: weak-inversion NMOS in this kit have a strong output
+  conductance, and the two output paths' drains sat at different voltages. Fix: the Mps level follower puts the
+  other path's drain at fb, so the ratio error is common to both paths.
+- **fast_hot offset of 0.36 nA.** Cause: at ff and 60 C, NMOS carrying nA have V_GS of ~20 mV, so cascoded NMOS
+  diodes went into triode. Fix: no cascodes; drains matched by the level follower.
+- **A blr pole near 30 kHz.** Cause: a 40-unit series stack for the 40:1 division has a long channel transit.
+  Fix: parallel units (ng=40) with drain matching.
+- **A 40:1 ratio that came out 18:1.** Cause: one long output device against short units (reverse short-channel
+  effect). Fix: the same unit geometry on both sides.
+- **The first planted blr fault was not clean.** Cause: a tail 16x wider also starved the level follower's bias
+  and gave a -5.7 nA offset. Fix: tail 4x, pair 4x longer (g_b kept), Mib 2x; the blr then still differentiates
+  but its limit moves above the saturated swing.
+
+## trimdac and comparator
+
+- **The LSB ranged 2.8-5.3 mV over corners.** Cause: single narrow PMOS units (0.16u/2u) mirrored from a 4u
+  reference suffer the narrow-width effect differently over corners. Fix: each unit is three 0.5u/2u PMOS in
+  series (LSB 3.32-3.41 mV over corners, trimdac bench).
+- **Code 16 was 1.6 LSB off.** Cause: the fixed sink in weak inversion (2u/4u): the kit's NMOS current rises
+  ~25 % from 0.1 to 0.5 V of V_DS even at long L, and the diode sat at 0.17 V against out at 0.29 V. Fix:
+  moderate-inversion 0.3u/8u units, so the diode node sits near out (code-16 error <= 0.39 LSB).
+- **The trimdac bench's sweep ran into gmin stepping.** Cause: trim bits decoded with floor() behavioural
+  sources inside a DC sweep. Fix: the code is a parameter, one operating point per code (alterparam, reset).
+- **A fixed vbp nodeset caused gmin stepping at slow_cold.** Cause: vbp is 0.76 V at typ, 0.58 V at slow_cold.
+  Fix: nodesets written from {vdd}.
+- **The comparator's falling edge stopped the transient.** Cause: unfiltered ideal vbp and vbn stand-ins took the
+  full-rail kick of the second stage. Fix: 1 pF on each stand-in, as the bias cell's filter capacitors do in the
+  channel.
+
+## Schematics
+
+- **xschem exited with an error on the trim DAC** (make netlists). Cause: two labels of the same net on the same
+  point where stacked devices share a pin ("overlapped instance"). Fix: the device-table writer
+  (scripts/schgen/schgen.py) places each device on its own grid point.
 
 ## Logic: tot_counter
 
 - **A reset in the middle of a hit converted the rest of the hit** (counter bench, case reset_mid, first run).
-  Cause: the synchroniser's flops reset to 0, so for the two cycles after reset the synchronised disc looked
-  low; WAIT_LOW took that for a real low, armed the counter, and the hit's remainder was converted as a rise.
-  Fix: the synchroniser and the rise detector reset to 1 (disc taken as high), so only a real low sample of
-  disc arms the counter after reset.
+  Cause: the synchroniser's flops reset to 0, so for the two cycles after reset the synchronised disc looked low;
+  WAIT_LOW took that for a real low, armed the counter, and the hit's remainder was converted as a rise. Fix: the
+  synchroniser and the rise detector reset to 1 (disc taken as high), so only a real low sample of disc arms the
+  counter after reset.
