@@ -54,7 +54,8 @@ channel: check-corner netlists
 	{ signoff sim $(CONFIG) pulse --corner $(CORNER) || echo "(pulse: a row missed or a run failed; see above)"; } | tee build/pulse_$(CORNER).txt
 	{ signoff sim $(CONFIG) tot --corner $(CORNER) || echo "(tot: a row missed or a run failed; see above)"; } | tee build/tot_$(CORNER).txt
 	{ signoff sim $(CONFIG) idle --corner $(CORNER) || echo "(idle: a row missed or a run failed; see above)"; } | tee build/idle_$(CORNER).txt
-	$(PYTHON) scripts/channel_report.py --corner $(CORNER) --out build/channel_$(CORNER).png
+	$(PYTHON) scripts/channel_report.py --corner $(CORNER) --out build/channel_$(CORNER).png \
+	  --tot-out build/tot_$(CORNER).png
 
 sim: check-corner netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -36,10 +36,35 @@ def figures(path, bench, corner):
     return found
 
 
+def plot_tot(run, corner, out, plt):
+    """ToT against charge from the tot bench's waveforms (the same measure as scripts/tot_post.py)."""
+    import glob
+    rows = []
+    for path in glob.glob(os.path.join(run, "tot_*f")):
+        t, (disc, _sh) = jm.read_wrdata(path)
+        high = float(np.max(disc))
+        rows.append((jm.charge_of(path), jm.tot(t, disc, 0.5 * high) if high > 0.5 else None))
+    rows.sort()
+    q = np.array([r[0] for r in rows if r[1] is not None])
+    tot = np.array([r[1] for r in rows if r[1] is not None]) * 1e6
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    ax.plot(q, tot, "o-", color="tab:blue")
+    ax.axhline(254 * 0.2, color="grey", ls="--", lw=0.8)
+    ax.text(0.5, 254 * 0.2 - 3, "code top: 254 counts of 5 MHz", color="grey", fontsize=8)
+    ax.set_xlabel("charge (fC)")
+    ax.set_ylabel("time over threshold (us)")
+    ax.set_title(f"Javlo channel, {corner}: ToT against charge")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"plot: {out}")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="typ")
     ap.add_argument("--out", required=True)
+    ap.add_argument("--tot-out", help="also plot ToT against charge (the tot bench's sweep) to this PNG")
     args = ap.parse_args()
     values = {}
     for bench in ("pulse", "tot", "idle"):
@@ -76,6 +101,8 @@ def main():
     fig.tight_layout()
     fig.savefig(args.out)
     print(f"\nplot: {args.out}")
+    if args.tot_out:
+        plot_tot(run, args.corner, args.tot_out, plt)
     if missing:
         raise SystemExit(f"{missing} figures missing from the runs")
 

@@ -30,6 +30,7 @@ RESOLUTION_E = 20.0
 VTHOFF_V = 0.1575  # 1.5 fC at the nominal 105 mV/fC, as in every channel bench
 T_INJECT = "1u"
 T_STOP = "4.5u"
+MAX_STEPS = ("20n", "5n", "2n")
 OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
 
 
@@ -64,16 +65,30 @@ class Channel:
             self.ng.cmd(f"osdi {os.path.join(pdk, name + '.osdi')}")
         self.ng.cmd(f"source {deck}")
         self.trials = 0
+        self.retries = 0
 
     def fires(self, q_fc, code):
         self.trials += 1
         self.ng.cmd(f"alterparam q={q_fc:.6f}f")
         self.ng.cmd(f"alterparam code={code}")
         self.ng.cmd("reset")
-        self.ng.cmd(f"tran 5n {T_STOP} 0 20n")
+        # SG13G2's PSP can stop a transient with 'timestep too small' at an unlucky step; the same trial is then
+        # run again with a finer maximum step (the circuit and the charge unchanged), and failing that, it fails.
+        for attempt, max_step in enumerate(MAX_STEPS):
+            try:
+                self.ng.cmd(f"tran 1n {T_STOP} 0 {max_step}")
+                break
+            except NgspiceError:
+                if attempt == len(MAX_STEPS) - 1:
+                    raise
+                self.retries += 1
+                self.ng.cmd("destroy all")
+                self.ng.cmd("reset")
         disc = self.ng.vector("v(disc)")
         self.ng.cmd("destroy all")
-        return bool(np.max(disc) > self.vdd / 2)
+        fired = bool(np.max(disc) > self.vdd / 2)
+        print(f"trial {self.trials}: {q_fc:.4f} fC at code {code}: {'fires' if fired else 'no hit'}")
+        return fired
 
     def threshold(self, code, guess_fc, half_width_fc):
         """Smallest charge that fires at this code, by bisection inside a bracket grown around the guess."""
@@ -110,7 +125,7 @@ def main():
     except NgspiceError as err:
         print(f"simulation failed: {err}", file=sys.stderr)
         sys.exit(1)
-    print(f"trim code {code}, {ch.trials} transients")
+    print(f"trim code {code}, {ch.trials} transients, {ch.retries} run again with a finer step")
     print(f"threshold_fc = {trimmed:.4f}")
     print(f"code = {code}")
     at_end = code in (0, 31)
