@@ -58,6 +58,21 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   and gave a -5.7 nA offset. Fix: tail 4x, pair 4x longer (g_b kept), Mib 2x; the blr then still differentiates
   but its limit moves above the saturated swing.
 
+- **Gain 83 mV/fC at typ with the real csa** (pulse bench; 109 with an ideal csa of 0.3 us rise). Cause: at a
+  fixed ToT slope and blr knee (V_on) the gain goes as 1/tau_d, and the fast corners' peaking floor (0.87 us
+  against the row's 0.8) held tau_d at ~0.6 us with a well-damped blr loop; the real csa also loses 8-11 % to
+  its output impedance into Cc and ~6 % to finite A0. Fix: Cf2 from 21 to 10.6 fF (one unit) and Cx from 490 to
+  387 fF (gain 118 at typ, 118 at fast_hot, 135 at fast_cold, 117 at slow_cold), accepting an underdamped blr
+  loop (about a third of the peak as undershoot after a 1 fC pulse).
+- **Gain 61 mV/fC at slow_hot** (pulse bench; 86 after the Cf2 change). Cause: vrefc rises from 0.663 V at
+  slow_cold to 0.749 V at slow_hot (V_GS + PTAT I*R), leaving 0.326 V for the csa's input device and cascode at
+  1.08 V; the cascode sits near triode, A0 falls to ~1200 and ~25 % of the charge stays on the strip (nodes
+  frozen one at a time: reset path, leakage loop and sh_in changed nothing; vrefc forced to 0.70 V gave
+  99 mV/fC). Fix: see the csa and bias headroom work below.
+- **A tot run stopped with 'timestep too small' at fast_hot** (10 fC, as the comparator's hysteresis switched;
+  9 and 11 fC ran). Cause: the default absolute current tolerance (1 pA) against a csa reset path of ~75 pA and
+  gear at reltol 1e-4. Fix: abstol 0.1 pA in the sign-off configuration's simulator options.
+
 ## trimdac and comparator
 
 - **The LSB ranged 2.8-5.3 mV over corners.** Cause: single narrow PMOS units (0.16u/2u) mirrored from a 4u
