@@ -5,8 +5,11 @@
 *   q      charge of the pulse into in (C), Q > 0 as a current into in
 *   tq     time of the pulse (s)
 *   code   trim word, 0..31, offset binary (16 = no shift)
-*   vthoff vth - vref (V): 1.5 fC at the nominal gain of 105 mV/fC is 157.5 mV
 .include $ROOT/spice/javlo_channel.spice
+
+* The common threshold, vth - vref: 1.5 fC at the channel's nominal gain, 113 mV/fC (pulse bench at typ),
+* as a row's threshold DAC would set it; each channel's trim takes out the rest.
+.param vthoff=170m
 
 vdd vdd 0 {vdd}
 

@@ -3,7 +3,7 @@
 * Figures: baseline_error_mv (|sh_out - vref| averaged over the last 50 us), power_uw (VDD times the supply
 * current averaged over the 200 us), ig_in_na (the input device's gate current from the .op, DR-3),
 * csa_out_vrefc_mv (DR-3, DR-4), and the levels.
-.param q=0 tq=1u code=16 vthoff=157.5m
+.param q=0 tq=1u code=16
 .include $ROOT/benches/fixture.inc
 
 .control

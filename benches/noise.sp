@@ -2,7 +2,7 @@
 * the input through the gain measured by a 1 fC transient of the same netlist (code 16).
 * Figures: enc_e (electrons rms), vnoise_mv (rms noise at sh_out, 100 Hz to 100 MHz; sets the hysteresis, DR-8),
 * gain_mv_fc (the referring gain), and the levels csa_out_vrefc_mv, sh_out_vref_mv.
-.param q=1f tq=1u code=16 vthoff=157.5m
+.param q=1f tq=1u code=16
 .include $ROOT/benches/fixture.inc
 
 .control

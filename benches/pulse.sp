@@ -2,7 +2,7 @@
 * of sh_out for 20 fC (DR-6), and the levels the figures rely on.
 * Figures: gain_mv_fc (mV/fC at sh_out, the comparator input), peaking_us (injection to peak), dvsat_mv
 * (20 fC peak above the baseline), sat_level_v (20 fC peak), csa_out_vrefc_mv, sh_out_vref_mv (at the .op).
-.param q=1f tq=1u code=16 vthoff=157.5m
+.param q=1f tq=1u code=16
 .include $ROOT/benches/fixture.inc
 
 .control

@@ -3,7 +3,7 @@
 * alone, stated: its hits and the time from injection back to threshold (DR-4).
 * Each transient starts from the .op; disc and sh_out go to sat_20_4.data and sat_100.data in the run folder,
 * and scripts/saturation_post.py counts the rising edges of disc.
-.param q=20f tq=1u code=16 vthoff=157.5m q2=4f
+.param q=20f tq=1u code=16 q2=4f
 .include $ROOT/benches/fixture.inc
 iq2 0 in dc 0 pulse(0 {q2/10n} 101u 1n 1n 9n 1)
 

@@ -1,10 +1,10 @@
 * Javlo ToT bench: one charge a run (alterparam, reset), each a transient from the .op: 0.25 fC steps to 3 fC,
-* then 4, 5, 6, 8, 10, 12, 14, 16, 18, 20 fC; vth 1.5 fC above vref at the nominal gain (157.5 mV), code 16.
+* then 4, 5, 6, 8, 10, 12, 14, 16, 18, 20 fC; vth 1.5 fC above vref at the nominal gain (fixture.inc), code 16.
 * Each run writes disc and sh_out to tot_<charge> (e.g. tot_0.25f) in the run folder; scripts/tot_post.py measures the ToT of each
 * (disc high from its first rise to its fall) and prints slope_us_fc (least squares, 4 to 12 fC), reversals
 * (steps from the first charge that fires to 20 fC whose ToT fails to rise) and counts_20fc (ToT of 20 fC in
 * 5 MHz periods, rounded up). Levels at the .op are printed first.
-.param q=0.25f tq=1u code=16 vthoff=157.5m
+.param q=0.25f tq=1u code=16
 .include $ROOT/benches/fixture.inc
 
 .control

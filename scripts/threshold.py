@@ -27,7 +27,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ELECTRONS_PER_FC = 6241.509
 TARGET_FC = 1.5
 RESOLUTION_E = 20.0
-VTHOFF_V = 0.1575  # 1.5 fC at the nominal 105 mV/fC, as in every channel bench
 T_INJECT = "1u"
 T_STOP = "4.5u"
 MAX_STEPS = ("20n", "5n", "2n")
@@ -55,7 +54,7 @@ class Channel:
         with open(deck, "w") as f:
             f.write("* Javlo threshold search, one mismatch sample\n")
             f.write(header + "\n" + cells + "\n")
-            f.write(f".param q=0 tq={T_INJECT} code=16 vthoff={VTHOFF_V}\n")
+            f.write(f".param q=0 tq={T_INJECT} code=16\n")
             f.write(fixture + "\n.end\n")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.ng = Ngspice(log_file=os.path.join(run_dir, "ngspice.log"))
@@ -119,7 +118,7 @@ def main():
             trial = code | (1 << bit)
             if ch.fires(TARGET_FC, trial):
                 code = trial
-        lsb_fc = 0.033  # ~3.3 mV of vth_ch at ~105 mV/fC: sets the search brackets and the pinned test
+        lsb_fc = 0.03  # ~3.3 mV of vth_ch at ~113 mV/fC: sets the search brackets and the pinned test
         trimmed = ch.threshold(code, TARGET_FC - lsb_fc / 2, lsb_fc)
         untrimmed = ch.threshold(16, TARGET_FC + (16 - code) * lsb_fc, 3 * lsb_fc)
     except NgspiceError as err:

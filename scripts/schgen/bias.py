@@ -1,4 +1,9 @@
-"""bias leaf: writes xschem/bias.sch and xschem/bias.sym. Run from the repository root: python3 scripts/schgen/bias.py"""
+"""bias leaf: writes xschem/bias.sch and xschem/bias.sym. Run from the repository root: python3 scripts/schgen/bias.py
+
+vrefc (csa_out's DC level) hangs from VDD by I_u RX: the csa's PMOS side (M1 at I_u RCP, M2 near weak inversion)
+needs a PTAT voltage under VDD, and at 1.08 V the NMOS side below csa_out still has >= 0.25 V for a 20 fC swing. A
+vrefc built up from ground (V_GS + I_u R, PTAT) rose to 0.75 V at slow_hot and squeezed M2 out of saturation there.
+"""
 import os
 import sys
 
@@ -8,7 +13,7 @@ from schgen import write_leaf  # noqa: E402
 from csa import rppd_l, cmim_side  # noqa: E402
 
 
-P = dict(Rs=100e3, Rb=285e3, Ra=210e3, Rcp=150e3, Rref=145e3, Rcl=222e3, Rf=500e3, Cf=10e-12, Cr=2e-12)
+P = dict(Rs=100e3, Rb=285e3, Rx=355e3, Rcp=160e3, Wpr=8, Rref=145e3, Rcl=222e3, Rf=500e3, Cf=10e-12, Cr=2e-12)
 
 def R(name, a, b, val, note, w=0.5):
     return dict(k='r', name=name, nets=(a, b), w=w, l=round(rppd_l(val, w), 1), note=note)
@@ -34,16 +39,16 @@ def devices(P):
      C('CFP', 'vdd', 'vbp', P['Cf'], f"{P['Cf']*1e12:g} pF to vdd: ~30 kHz corner"),
      R('RFN', 'ng', 'vbn', P['Rf'], f"{P['Rf']/1e3:g}k filter, as RFP"),
      C('CFN', 'vbn', 'vss', P['Cf'], f"{P['Cf']*1e12:g} pF: ~30 kHz corner"),
-     # vrefc / vcasn: Vgs(I_u) + I_u R
-     dict(k='p', name='MPA', nets=('vrefc', 'pg', 'vdd', 'vdd'), w=4, l=2, note="I_u into the vrefc/vcasn string"),
-     R('RA', 'vrefc', 'vcasn', P['Ra'], f"{P['Ra']/1e3:g}k: vrefc = vcasn + I_u RA"),
+     # vcasn: Vgs(I_u) + I_u RB
+     dict(k='p', name='MPA', nets=('vcasn', 'pg', 'vdd', 'vdd'), w=4, l=2, note="I_u into the vcasn string"),
+     R('RX', 'vdd', 'vrefc', P['Rx'], f"{P['Rx']/1e3:g}k: vrefc = VDD - I_u RX, PTAT below VDD like the csa's PMOS side needs (I_u RCP + M2's V_SD): 0.40 V at slow_hot (vrefc 0.68), 0.31 V at slow_cold (0.77), 0.41 V at typ"),
      R('RB', 'vcasn', 'nd', P['Rb'], f"{P['Rb']/1e3:g}k: vcasn = V_GS(vbn) + ~0.25 V"),
      dict(k='n', name='MND', nets=('nd', 'nd', 'vss', 'vss'), w=2, l=2, note="diode = the vbn reference: V_GS(vbn)"),
-     C('CRC', 'vrefc', 'vss', P['Cr'], f"{P['Cr']*1e12:g} pF decoupling"),
+     C('CRC', 'vdd', 'vrefc', P['Cr'], f"{P['Cr']*1e12:g} pF decoupling to vdd (vrefc is VDD-referenced)"),
      C('CCN', 'vcasn', 'vss', P['Cr'], f"{P['Cr']*1e12:g} pF decoupling"),
      # vcasp: VDD - I_u RCP - Vsg(csa cascode density)
-     R('RCP', 'vdd', 'xcp', P['Rcp'], f"{P['Rcp']/1e3:g}k: ~0.15 V = V_SD of the csa input device"),
-     dict(k='p', name='MPR', nets=('vcasp', 'vcasp', 'xcp', 'vdd'), w=4, l=2, note="replica of the csa cascode 128u/2u at 32 I_u (same density and L)"),
+     R('RCP', 'vdd', 'xcp', P['Rcp'], f"{P['Rcp']/1e3:g}k: V_SD of the csa input device = I_u RCP, PTAT like its V_DSsat (~4 U_T): 0.12 V at slow_cold, 0.16-0.17 V at typ and slow_hot"),
+     dict(k='p', name='MPR', nets=('vcasp', 'vcasp', 'xcp', 'vdd'), w=P['Wpr'], l=2, note=f"replica of the csa cascode 256u/2u at ~35 uA ({P['Wpr']}u/2u at I_u: same density and L), so n1 = VDD - I_u RCP"),
      dict(k='n', name='MNCP', nets=('vcasp', 'ng', 'vss', 'vss'), w=2, l=2, note="I_u sink"),
      C('CCP', 'vdd', 'vcasp', P['Cr'], f"{P['Cr']*1e12:g} pF decoupling to vdd"),
      # vref / vcl: I_u through a resistor string
@@ -51,6 +56,7 @@ def devices(P):
      R('RCL', 'vcl', 'vref', P['Rcl'], f"{P['Rcl']/1e3:g}k: vcl = vref + ~0.2 V"),
      R('RREF', 'vref', 'vss', P['Rref'], f"{P['Rref']/1e3:g}k: vref ~0.13 V"),
      C('CRF', 'vref', 'vss', P['Cr'], f"{P['Cr']*1e12:g} pF decoupling"),
+     dict(k='n', name='MNR', nets=('vrefc', 'ng', 'vss', 'vss'), w=2, l=2, note="I_u sink of the vrefc branch (V_DS = vrefc >= 0.7 V)"),
     ]
 PORTS = [('vbp', 'out'), ('vbn', 'out'), ('vcasp', 'out'), ('vcasn', 'out'), ('vref', 'out'), ('vrefc', 'out'),
          ('vcl', 'out'), ('vdd', 'inout'), ('vss', 'inout')]

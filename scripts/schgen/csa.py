@@ -10,6 +10,8 @@ operating point is well conditioned:
           well damped against the reset path's ~1.5 nS. The OTA's output is folded (symmetrical OTA) so that
           vint may sit wherever the V-I needs it at every corner; its NMOS mirror is long and narrow because
           sg13_lv NMOS of a few um leak nA at VGS = 0 at fast_hot.
+Headroom at 1.08 V: vrefc = VDD - I_u RX (bias) leaves M1 I_u RCP (~4 U_T + margin, PTAT) and M2 ~0.1 V above its
+V_DSsat at both slow corners; the cascoded NMOS load below out keeps >= 0.25 V for a 20 fC swing.
 Every node of the DC loop carries >= ~1 nA except MA4 (~75 pA into in), so Newton finds the operating point.
 """
 import math
@@ -34,7 +36,7 @@ def cmim_side(C):
 
 P = dict(
     W1=2000, L1=0.5, NG1=20,     # input device
-    W2=128, L2=2, NG2=8,          # cascode
+    W2=256, L2=2, NG2=16,          # cascode
     Rb=39e3, Wb=2,               # n1 bleed
     W4=128, L4=1,                # load cascode
     W3=51.2, L3=8, W3d=1.6,      # load sink and its replica diode
@@ -58,8 +60,9 @@ def devices(P):
           note=f"input, {P['W1']}u/{P['L1']}u ({P['W1']*P['L1']:g} um2): weak inversion at ~62 uA, gm 1.64 mS at typ "
                "for white noise; WL against 1/f, L short for gm and against gate current"),
      dict(k='p', name='M2', nets=('out', 'vcs', 'n1', 'vdd'), w=P['W2'], l=P['L2'], ng=P['NG2'],
-          note=f"cascode at 32 I_u, {P['W2']}u/{P['L2']}u: L=2u for gm2 r_o2 ~150 (A0 ~6000 at typ with R(n1)); Cgs ~1 pF "
-               "under CCS (20 pF), so n1's kick moves its gate < 10 %: no slow doublet"),
+          note=f"cascode at ~35 uA, {P['W2']}u/{P['L2']}u: W/L 128 for V_DSsat ~0.10-0.14 V (near weak inversion), so it sits "
+               "~0.1 V above it under vrefc at 1.08 V; L=2u for gm2 r_o2; wider gains little more and its Cgs (~2 pF) "
+               "kicks vcs through CCS"),
      dict(k='r', name='RB', nets=('n1', 'vss'), w=P['Wb'], l=round(sb, 2),
           note=f"bleed {P['Rb']/1e3:g}k: carries ~27 uA of M1's current quietly (4kT/R ~2% of M1's noise)"),
      dict(k='n', name='M4', nets=('out', 'g4', 'nc', 'vss'), w=P['W4'], l=P['L4'], ng=8,

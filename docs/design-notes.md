@@ -68,7 +68,15 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   slow_cold to 0.749 V at slow_hot (V_GS + PTAT I*R), leaving 0.326 V for the csa's input device and cascode at
   1.08 V; the cascode sits near triode, A0 falls to ~1200 and ~25 % of the charge stays on the strip (nodes
   frozen one at a time: reset path, leakage loop and sh_in changed nothing; vrefc forced to 0.70 V gave
-  99 mV/fC). Fix: see the csa and bias headroom work below.
+  99 mV/fC). Fix: vrefc now hangs from VDD by a PTAT drop, vrefc = VDD - I_u*RX (bias), which is what the
+  csa's PMOS side needs; the input device's V_SD is set by RCP (160k) against the cascode's replica, and the
+  cascode is 256u/2u (slow_hot 104 mV/fC, pulse bench; 20 fC still leaves csa_out 0.53 V at slow_hot and
+  0.62 V at slow_cold against the load's ~0.41 V).
+- **Widening the cascode alone did nothing** (512u: 84.4 mV/fC at slow_hot). Cause: with the cascode's gate
+  made from a replica at matched density, the input device's V_SD is I_u*RCP, so raising RCP only handed the
+  headroom to the input device. Fix: balance the two through RCP and give the extra room by lowering vrefc.
+- **A 512u cascode lost about 5 % of the gain.** Cause: its ~4 pF Cgs coupled the signal onto vcs through the
+  20 pF filter capacitor. Fix: 256u/2u.
 - **A tot run stopped with 'timestep too small' at fast_hot** (10 fC, as the comparator's hysteresis switched;
   9 and 11 fC ran). Cause: the default absolute current tolerance (1 pA) against a csa reset path of ~75 pA and
   gear at reltol 1e-4. Fix: abstol 0.1 pA in the sign-off configuration's simulator options.
