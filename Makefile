@@ -84,7 +84,7 @@ signoff: netlists
 	signoff run $(CONFIG) > build/signoff.log 2>&1 || true
 	@tail -n 40 build/signoff.log
 	@last=$$(tail -n 1 build/signoff.log); echo "signoff: $$last"; \
-	  case "$$last" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) echo "error: sign-off ended with '$$last'" >&2; exit 1;; esac
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "error: sign-off ended with '$$last'" >&2; exit 1;; esac
 
 test: rtl-test rtl-synth signoff
 

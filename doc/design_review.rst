@@ -30,11 +30,12 @@ Case 2: a fast supply ramp can start a bias whose start-up circuit fails
 **Held at slow_cold; the bench now ramps both ways.** The start-up bench (benches/startup.sp) ramps VDD from zero
 with every node discharged, once in 10 us and once in 10 ms, at every corner, and holds both to the same limit:
 the bias cell's supply current 100 us after the ramp ends, rows startup_fast_ramp and startup_slow_ramp
-(>= 2.5 uA; the least nominal current over the corners is 3.25 uA at slow_cold).
+(>= 2.5 uA; the least nominal current over the corners is 4.07 uA at slow_cold).
 
-With the start-up taken out (the planted fault tests/faults/bias_no_startup.patch, applied to a copy, bench
-startup; signoff sim at typ, slow_cold and fast_hot), the case held at slow_cold: the 10 ms ramp left the core
-dead (0.0004 uA), and so did the 10 us ramp, whose capacitive kick did not start it either. At typ it went the
-other way round: the 10 us ramp left the core dead (0.007 uA) while the 10 ms ramp started it through device
-leakage (4.71 uA). At fast_hot leakage started it on both ramps. So neither ramp alone catches a missing start-up at every corner: both stay in the bench, at every corner,
-and the planted fault is a [[fault]] of the sign-off configuration that must fail startup_fast_ramp.
+With the start-up taken out (the planted fault tests/faults/bias_no_startup.patch applied to a copy, bench
+startup, signoff sim at each corner), the case held at slow_cold: the 10 ms ramp left the core dead
+(0.0004 uA), and so did the 10 us ramp, whose capacitive kick did not start it either. At typ, slow_hot and
+fast_cold it went the other way round: the 10 us ramp left the core dead (0.006-0.007 uA) while the 10 ms ramp
+started it through device leakage (5.4-6.1 uA). At fast_hot leakage started it on both ramps (7.9 uA). So
+neither ramp alone catches a missing start-up at every corner: both stay in the bench, at every corner, and the
+planted fault is a [[fault]] of the sign-off configuration that must fail startup_fast_ramp.

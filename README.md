@@ -19,7 +19,60 @@ into an 8-bit code at 5 MHz.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the run `signoff run signoff/javlo.toml` inside `.ci/run` on a clean clone (2026-12-21, 8 cores,
+CI wall time 376 s), on the schematic netlists of the leaves (no block is drawn yet). Each transistor row is
+measured at every corner it names; the worst corner's figure is the one nearest its limit. Rows marked (own) are
+the project's, guarding the design review's findings; the specification's rows are the others. The counter's
+Verilator bench (`make test`, 6 cases from a random initial state) passes; the rows of the model, the counter's
+d_cosim bench and the logic's flow are not built yet and stand on signoff/pending.
+
+| row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | status |
+|---|---|---|---|---|---|---|---|
+| enc | ≤ 1800 e | 1253 | 1050 | 1299 | 1173 | 1371 | met on the schematic |
+| enc_stretch | ≤ 1400 e (stretch) | 1253 | 1050 | 1299 | 1173 | 1371 | met on the schematic (stretch) |
+| gain | 90 to 160 mV/fC | 113.2 | 112 | 104.2 | 120.5 | 113.5 | met on the schematic |
+| peaking | 0.8 to 2.0 us | 1.111 | 1.471 | 1.411 | 0.8514 | 0.8914 | met on the schematic |
+| tot_slope | 0.5 to 2.0 us/fC | 1.113 | 1.755 | 1.291 | 0.9387 | 0.7874 | met on the schematic |
+| tot_monotonic | 0 steps | 0 | 0 | 0 | 0 | 0 | met on the schematic |
+| tot_20fc_in_code | ≤ 254 counts | 119 | 185 | 138 | 101 | 86 | met on the schematic |
+| saturation_counted | exactly 2 hits | 2 | 2 | 2 | 2 | 2 | met on the schematic |
+| baseline | ≤ 10 mV | 0.4929 | 0.1716 | 0.4524 | 1.461 | 0.5859 | met on the schematic |
+| power | ≤ 200 uW (typ) | 92.37 | – | – | – | – | met on the schematic |
+| dispersion | σ ≤ 400 e, 64 samples (typ) | 71.41 (sigma of 64 samples) |  |  |  |  | met on the schematic |
+| dispersion_stretch | σ ≤ 250 e (stretch) | 71.41 (sigma of 64 samples) |  |  |  |  | met on the schematic (stretch) |
+| dispersion_untrimmed | stated | 825.7 (sigma of 64 samples) |  |  |  |  | stated |
+| blr_von | ≤ 160 mV (own, DR-1) | 135 | 117.5 | 145 | 122.5 | 150 | met on the schematic |
+| blr_flat | ≤ 1.1 (own, DR-1) | 1.003 | 1.001 | 1.006 | 1.001 | 1.007 | met on the schematic |
+| csa_level | ±20 mV (own, DR-4/5) | 5.673 | 3.02 | 5.383 | 5.594 | 11.01 | met on the schematic |
+| trimdac_code16 | ±1.7 mV (own, DR-2) | -0.3643 | 0.8348 | 0.08223 | -0.7148 | -1.317 | met on the schematic |
+| trimdac_code0 | ≤ -40 mV (own, DR-2) | -53.45 | -52.65 | -54.39 | -54.97 | -54.88 | met on the schematic |
+| trimdac_code31 | ≥ 40 mV (own, DR-2) | 49.41 | 50.96 | 51.15 | 50.17 | 48.93 | met on the schematic |
+| trim_pinned | stated (own, DR-2) | 3 of 64 |  |  |  |  | stated |
+| startup_fast_ramp | ≥ 2.5 uA (own, DR-5) | 5.894 | 4.074 | 5.397 | 6.105 | 7.892 | met on the schematic |
+| startup_slow_ramp | ≥ 2.5 uA (own, DR-5) | 5.894 | 4.074 | 5.398 | 6.105 | 7.892 | met on the schematic |
+| model_inl | ≤ 3 % (model) | – | – | – | – | – | pending: not built yet |
+| model_agreement | ≤ 10 % at 8 fC | – | – | – | – | – | pending: not built yet |
+| counter_bench | 0 failures | – | – | – | – | – | pending: not built yet |
+| flow_setup | ≥ 0 ns | – | – | – | – | – | pending: not built yet |
+| flow_hold | ≥ 0 ns | – | – | – | – | – | pending: not built yet |
+| flow_drc | 0 violations | – | – | – | – | – | pending: not built yet |
+
+At typ: ToT rises linearly with charge past the shaper's saturation (build/tot_typ.png from `make`), 1.11 us/fC,
+20 fC in 119 counts; a 1 fC pulse peaks at 1.11 us with 113 mV/fC at the comparator input. Trim: 64 mismatch
+samples at typ, 5-step successive approximation then bisection; 3 of 64 ended at a code end more than one LSB
+from 1.5 fC.
+
+![shaper output and discriminator at typ](docs/channel_typ.png)
+![ToT against charge at typ](docs/tot_typ.png)
+
+The two plots are written by `make` (scripts/channel_report.py, from the pulse and tot benches at typ) and
+copied to docs/.
+
+Known weaknesses of this first cut (none fails a row): ENC at typ is 1253 e, over the 1200 e design target
+(the row is 1800 e, the stretch 1400 e, fast_hot 1371 e); the blr loop is underdamped since Cf2 was halved for
+the gain, so a pulse undershoots its baseline by up to ~90 mV (a 4 fC pulse at typ) before it settles; the
+fast corners' peaking has 50 ns of margin to 0.8 us; slow_cold's ToT slope is 1.75 of 2.0 us/fC; the csa and
+bias carry three 20 pF cmim filters; the .op at the slow corners completes through dynamic gmin stepping.
 
 `signoff` is a tool this project needs: it is the project's sign-off, and only a last line of `SIGNOFF PASS`
 from `signoff run signoff/javlo.toml` is signed off. Until then CI passes on `SIGNOFF OPEN`, where everything
