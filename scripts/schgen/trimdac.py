@@ -29,8 +29,10 @@ def unit(name, drain, note):
     m1, m2 = name.lower() + 'm1', name.lower() + 'm2'
     return [
         dict(k='p', name=name + 'a', nets=(m1, 'vbp', 'vdd', 'vdd'), w=WU, l=LU, note=note),
-        dict(k='p', name=name + 'b', nets=(m2, 'vbp', m1, 'vdd'), w=WU, l=LU),
-        dict(k='p', name=name + 'c', nets=(drain, 'vbp', m2, 'vdd'), w=WU, l=LU),
+        dict(k='p', name=name + 'b', nets=(m2, 'vbp', m1, 'vdd'), w=WU, l=LU,
+             note='second of the unit\'s three series devices, as the first'),
+        dict(k='p', name=name + 'c', nets=(drain, 'vbp', m2, 'vdd'), w=WU, l=LU,
+             note='third of the unit\'s three series devices, as the first'),
     ]
 
 
