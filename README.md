@@ -57,6 +57,11 @@ d_cosim bench and the logic's flow are not built yet and stand on signoff/pendin
 | flow_hold | ≥ 0 ns | – | – | – | – | – | pending: not built yet |
 | flow_drc | 0 violations | – | – | – | – | – | pending: not built yet |
 
+The Kipnis-Zimmermann pair landed first: its block bench kz (shaper and blr at transistor level, ideal csa,
+bias and comparator) at typ gave ToT 4.33, 9.08, 13.96, 18.99 and 24.22 us at 4, 8, 12, 16 and 20 fC, a slope of
+1.20 us/fC past the shaper's saturation (first cut of the shaper); with today's shaper,
+`signoff sim signoff/javlo.toml kz --corner typ` gives 4.93 to 25.12 us over the same charges, 1.22 us/fC.
+
 At typ: ToT rises linearly with charge past the shaper's saturation (build/tot_typ.png from `make`), 1.11 us/fC,
 20 fC in 119 counts; a 1 fC pulse peaks at 1.11 us with 113 mV/fC at the comparator input. Trim: 64 mismatch
 samples at typ, 5-step successive approximation then bisection; 3 of 64 ended at a code end more than one LSB
