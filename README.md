@@ -20,7 +20,7 @@ into an 8-bit code at 5 MHz.
 ## Results
 
 Figures from the run `signoff run signoff/javlo.toml` inside `.ci/run` on a clean clone (2026-12-21, 8 cores,
-CI wall time 403 s; an earlier clean-clone run took 376 s and gave the same figures), on the schematic netlists of the leaves (no block is drawn yet). Each transistor row is
+CI wall time 395 s on the final commit; earlier clean-clone runs took 376-404 s and gave the same figures), on the schematic netlists of the leaves (no block is drawn yet). Each transistor row is
 measured at every corner it names; the worst corner's figure is the one nearest its limit. Rows marked (own) are
 the project's, guarding the design review's findings; the specification's rows are the others. The counter's
 Verilator bench (`make test`, 6 cases from a random initial state) passes; the rows of the model, the counter's

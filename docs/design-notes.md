@@ -103,6 +103,25 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   point where stacked devices share a pin ("overlapped instance"). Fix: the device-table writer
   (scripts/schgen/schgen.py) places each device on its own grid point.
 
+## Benches, scripts and CI
+
+- **The noise bench found no noise vector for the ENC.** Cause: after the 1 fC transient the current plot is the
+  transient's, where the .noise result vector does not exist. Fix: the integrated noise is kept in a control
+  variable before the transient.
+- **tot and saturation found no disc vector.** Cause: disc is a port of the channel, so its net is the bench's
+  top-level `disc`, not `xch.disc`. Fix: v(disc).
+- **tot wrote no waveform files.** Cause: ngspice read `$qq.data` as a variable named `qq.data`. Fix: files named
+  tot_<charge> with no extension, parsed by scripts/javlo_meas.py.
+- **One threshold sample stopped with 'timestep too small'** (sample 21 of 64, at 1.63 fC and code 16, 4.03 us
+  into the run, node in). Cause: an unlucky step of the PSP models in a long transient with a 20 ns maximum
+  step. Fix: a trial that stops so is run again, unchanged, with a finer maximum step (5 ns, then 2 ns); the
+  number of such reruns is printed. With a 1 ns initial step that sample ran without a rerun.
+- **`make` stopped at the first missed row.** Cause: `signoff sim` exits non-zero on a miss, under pipefail.
+  Fix: make's channel run reports a miss and goes on to the table and plots; the table shows the figures.
+- **The first clean-clone CI run failed on SIGNOFF OPEN.** Cause: make signoff compared the verdict line with
+  the exact text 'SIGNOFF OPEN', but signoff writes the design's name and a summary after it. Fix: the verdict is
+  matched by its first two words.
+
 ## Logic: tot_counter
 
 - **A reset in the middle of a hit converted the rest of the hit** (counter bench, case reset_mid, first run).
