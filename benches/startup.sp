@@ -1,9 +1,12 @@
 * startup: the bias cell powered up from zero by a 10 us and a 10 ms VDD ramp
 * The corner header and the netlisted bias leaf are prepended by the sign-off tool.
 * Every node starts discharged (uic, this bench alone). Figures: the bias cell's supply
-* current 100 us after each ramp ends, and the vref and vrefc levels it reached.
+* current 100 us after each ramp ends, and the vref and vrefc levels it reached; ibias_ratio, the current
+* 100 us after the 10 ms ramp over the bias cell's current at the operating point of the same corner (.op
+* from the working point's nodesets, its supply at full VDD: the locked row bias_startup).
 .param tramp=10u
-vsup vdd 0 pwl(0 0 {tramp} {vdd})
+* dc {vdd} serves the .op (full supply); the uic transients follow the ramp from 0
+vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 * ammeter: the bias cell's own supply current
 vmb vdd vddb 0
 xb vbp vbn vcasp vcasn vref vrefc vcl vddb 0 bias
@@ -20,8 +23,19 @@ cgr vref 0 1p
 cgc vrefc 0 1p
 cgl vcl 0 1p
 .options method=gear reltol=1e-4
+* the working point, for the .op alone (a uic transient ignores nodesets): the core's gates from the level budget
+.nodeset v(xb.pg)={vdd-0.43} v(xb.ng)=0.28 v(xb.su)=0
 .control
 set noaskquit
+* the operating point at full VDD: the bias cell's supply current there is the reference of ibias_ratio
+alterparam tramp=10u
+reset
+op
+let ibias_op_ua = i(vmb)*1e6
+echo "ibias_op_ua = $&ibias_op_ua"
+* kept as a control variable: the vector goes with the .op's plot
+set ibias_op = "$&ibias_op_ua"
+destroy all
 tran 50n 130u uic
 meas tran ib10 find i(vmb) at=110u
 meas tran ir10 find v(vref) at=110u
@@ -41,5 +55,7 @@ let vrefc_10ms_v = vc10m
 echo "ibias_10ms_ua = $&ibias_10ms_ua"
 echo "vref_10ms_v = $&vref_10ms_v"
 echo "vrefc_10ms_v = $&vrefc_10ms_v"
+let ibias_ratio = ibias_10ms_ua/$ibias_op
+echo "ibias_ratio = $&ibias_ratio"
 .endc
 .end
