@@ -5,6 +5,8 @@
 *   q      charge of the pulse into in (C), Q > 0 as a current into in
 *   tq     time of the pulse (s)
 *   code   trim word, 0..31, offset binary (16 = no shift)
+* and after its first .op:
+*   vref_nom  the nominal channel's vref at this corner (alterparam, then reset), for the threshold pin
 .include $ROOT/spice/javlo_channel.spice
 
 * The common threshold, vth - vref: 1.5 fC at the channel's nominal gain, 113 mV/fC (pulse bench at typ),
@@ -25,8 +27,14 @@ iq 0 in dc 0 ac 1 pulse(0 {q/10n} {tq} 1n 1n 9n 1)
 * Calibration pin held at ground (benches inject through the strip).
 vcal cal 0 0
 
-* Threshold pin: vthoff above the channel's own vref, as the common threshold DAC of a row would set it.
-bvth vth 0 v = v(xch.vref) + {vthoff}
+* Threshold pin: one voltage for every channel of a row, set once a corner: vthoff above vref_nom, the vref of
+* the channel without mismatch at this corner. Each deck takes vref_nom from its first .op (a plain deck's
+* channel is the nominal one) and sets it with alterparam before any figure; the threshold bench takes it from
+* an .op of the nominal channel. A plain source through the 1 kOhm output resistance of a row's threshold DAC
+* and its line: nothing follows the channel's own nodes.
+.param vref_nom=0.13
+vvth vth_src 0 {vref_nom + vthoff}
+rvth vth_src vth 1k
 
 * Trim word, CMOS levels.
 vt4 t4 0 {vdd*(floor(code/16) - 2*floor(code/32))}

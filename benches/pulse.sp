@@ -7,6 +7,11 @@
 
 .control
 op
+* the threshold pin from the nominal channel's vref at this corner (fixture.inc), then the .op again
+let vref_nom_v = v(xch.vref)
+alterparam vref_nom = $&vref_nom_v
+reset
+op
 let csa_out_vrefc_mv = 1000*(v(xch.csa_out) - v(xch.vrefc))
 let sh_out_vref_mv = 1000*(v(xch.sh_out) - v(xch.vref))
 print csa_out_vrefc_mv sh_out_vref_mv
