@@ -17,7 +17,7 @@ let sh_out_vref_mv = 1000*(v(xch.sh_out) - v(xch.vref))
 print csa_out_vrefc_mv sh_out_vref_mv
 
 noise v(xch.sh_out) iq dec 20 100 100meg
-setplot noise2
+* the integrated noise is the current plot after .noise (plot numbers follow the earlier analyses)
 let vnoise_mv = 1000*onoise_total
 print vnoise_mv
 set vnoise = "$&vnoise_mv"
