@@ -6,6 +6,7 @@
 #   make netlists        xschem -> build/netlists/BLOCK.spice (generated, not committed)
 #   make schematics      rewrite xschem/BLOCK.sch and .sym from their device tables, scripts/schgen/BLOCK.py
 #   make sim BENCH=tot   one bench at CORNER through signoff (while designing)
+#   make cosim           tot_counter with the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
 #   make clean
 
 SHELL       := /bin/bash
@@ -23,7 +24,7 @@ NETDIR      := build/netlists
 NETLISTS    := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 PYTHON      ?= python3
 
-.PHONY: all setup check-corner netlists schematics channel sim test rtl-test rtl-synth signoff clean
+.PHONY: all setup check-corner netlists schematics channel sim test rtl-test rtl-synth cosim signoff clean
 
 all: check-corner setup netlists channel
 
@@ -57,7 +58,7 @@ channel: check-corner netlists
 	$(PYTHON) scripts/channel_report.py --corner $(CORNER) --out build/channel_$(CORNER).png \
 	  --tot-out build/tot_$(CORNER).png
 
-sim: check-corner netlists
+sim: check-corner netlists cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---- logic ----
@@ -72,6 +73,20 @@ rtl-test:
 	build/rtl/tot_counter/Vtot_counter_tb +verilator+rand+reset+2 +verilator+seed+7 +verilator+quiet | { grep -v '^- ' || true; } | tee build/rtl/tot_counter.log
 	@grep -qx "BENCH PASS" build/rtl/tot_counter.log || { echo "error: the counter's bench did not pass" >&2; exit 1; }
 
+# tot_counter in ngspice's d_cosim for the channel bench (Verilator through ngspice's vlnggen script). vlnggen
+# names the library after the first source that ends in .v, so the wrapper is linked in under that name.
+VLNGGEN := $(shell d=$$(dirname "$$(command -v ngspice)" 2>/dev/null) && echo "$$d/../share/ngspice/scripts/vlnggen")
+COSIM   := build/cosim/tot_counter_cosim.so
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/tot_counter_cosim.sv rtl/tot_counter.sv
+	@rm -rf build/cosim && mkdir -p build/cosim
+	ln -s ../../rtl/tot_counter_cosim.sv build/cosim/tot_counter_cosim.v
+	cd build/cosim && ngspice -b -- "$(VLNGGEN)" --top-module tot_counter_cosim -Wall -Wno-DECLFILENAME \
+	  tot_counter_cosim.v ../../rtl/tot_counter.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "error: vlnggen did not write $@" >&2; exit 1; }
+
 rtl-synth:
 	@mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/tot_counter.sv; synth -top tot_counter; check -assert; stat" \
@@ -79,7 +94,7 @@ rtl-synth:
 	@echo "rtl-synth: tot_counter synthesises with no warning that check -assert rejects"
 
 # ---- sign-off: the verdict is its last line; OPEN passes (what fails is on signoff/pending), FAIL fails ----
-signoff: netlists
+signoff: netlists cosim
 	@mkdir -p build
 	signoff run $(CONFIG) > build/signoff.log 2>&1 || true
 	@tail -n 40 build/signoff.log
