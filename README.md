@@ -89,6 +89,7 @@ that fails stands on signoff/pending with its figure and reason; `SIGNOFF FAIL` 
                           # power, a table, and build/channel_typ.png (sh_out and disc for 4 and 12 fC)
     make CORNER=slow_cold # the same at another corner (typ slow_cold slow_hot fast_cold fast_hot)
     make test             # what CI runs (.ci/run): the counter's bench, the logic's synthesis check, signoff run
+    make cosim            # tot_counter and the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
 
 While designing: `make netlists` and `signoff sim signoff/javlo.toml BENCH --corner typ` (one bench, one corner).
 
@@ -99,7 +100,7 @@ While designing: `make netlists` and `signoff sim signoff/javlo.toml BENCH --cor
 | xschem/BLOCK.sch, .sym | the six leaves (csa, shaper, blr, trimdac, comparator, bias); each device's size has its reason beside it. The schematics are generated files: `make schematics` writes them from the device tables scripts/schgen/BLOCK.py (generator scripts/schgen/schgen.py) |
 | build/netlists/BLOCK.spice | the leaves' SPICE netlists, written by xschem (`make netlists`, the kit's xschemrc); built by make and CI, not committed |
 | spice/javlo_channel.spice | the channel, hand-written SPICE above the leaves |
-| benches/ | plain ngspice decks, one a bench; fixture.inc (strip model, charge source, threshold pin, trim word, channel) and nodeset.inc (the level budget's .nodeset) are included by every channel deck |
+| benches/ | plain ngspice decks, one a bench; fixture.inc (strip model, charge source, threshold pin, trim word, channel) and nodeset.inc (the level budget's .nodeset) are included by every channel deck; channel_code.sp and channel_sequence.sp with channel_logic.inc put tot_counter in the same run through d_cosim (bench channel, scripts/channel_bench.py) |
 | scripts/ | measurements after a deck (tot_post.py, saturation_post.py), the trim procedure (threshold.py, one mismatch sample a run, through libngspice), make's report (channel_report.py) |
 | rtl/ | tot_counter.sv and its self-checking Verilator bench |
 | signoff/ | javlo.limits.toml (the specification's locked limits, unchanged), javlo.toml (benches, cells, own rows, faults), pending (every open item) |

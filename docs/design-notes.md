@@ -129,3 +129,29 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   WAIT_LOW took that for a real low, armed the counter, and the hit's remainder was converted as a rise. Fix: the
   synchroniser and the rise detector reset to 1 (disc taken as high), so only a real low sample of disc arms the
   counter after reset.
+
+## Channel bench (tot_counter in d_cosim)
+
+- **vlnggen wrote a hidden `.so`** (make cosim, first try). Cause: vlnggen names the library after the first
+  source ending in `.v`; with only `.sv` sources the name was empty. Fix: make cosim links the wrapper into
+  build/cosim as tot_counter_cosim.v, so the library is tot_counter_cosim.so.
+- **d_osc stopped with 'frequency 0 is not positive'.** Cause: a freq_array point of 0 Hz (a constant-rate clock
+  written as 0 to 5 MHz). Fix: freq_array = [5e6 5e6].
+- **A clock stopped while the counter was idle lost counts** (code deck at fast_hot: 2 fC gave 10 for 11.52
+  periods, and the 8 and 20 fC codes were one short of the clock edges recorded with disc high). Cause: d_osc reads its
+  control only at analog time points, so it restarted up to one step late (0.4 us with a 1 us maximum step),
+  and the restart's first edges came at a d_cosim time step boundary, where d_cosim drops an input event that
+  arrives at the very time it has advanced to ('simulated event is in the past'). Fix: the clock runs all the
+  time. It costs no time step: its edges reach only the logic and are events between the analog steps. The
+  sequence deck at typ took 4446 time points with the 5 MHz clock and 4446 with the oscillator at 1 Hz (no
+  edge in 2.42 ms), 12.9 s against 11.8 s of CPU; the code deck at fast_hot 1663 with the free clock and 1711
+  with the stopped one.
+- **The reader's acknowledge went missing and the counter saw a clock edge twice** (sequence at typ, the 4 fC
+  hit: valid high for one period, no ack in the record, the code unread). Cause: the wrapper's outputs (code,
+  valid, ack) went out through d_cosim; each output change cuts ngspice's time step, ngspice then rejected some
+  of those steps ('XSPICE time is behind vtime'), and the Verilated model cannot be rolled back with them. Fix:
+  the wrapper has no output; the reader prints each code with its count of clock edges since reset, the bench
+  takes the time of that edge from its record of the clock, and it checks every code against the clock edges
+  with disc_d high in that record (a difference voids the run). No d_cosim warning since, at any corner.
+- **signoff took a printed line starting with 'ERROR' for the command's failure.** Cause: the bench's own
+  per-hit lines marked the errors they counted so. Fix: they are marked '[counted: ...]'.
