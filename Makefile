@@ -6,6 +6,8 @@
 #   make netlists        xschem -> build/netlists/BLOCK.spice (generated, not committed)
 #   make schematics      rewrite xschem/BLOCK.sch and .sym from their device tables, scripts/schgen/BLOCK.py
 #   make sim BENCH=tot   one bench at CORNER through signoff (while designing)
+#   make crossings       each block's shortest bench at the crossings of the supply, temperature and passive
+#                        ranges that the five corners leave out (signoff/crossings.toml; outside CI): build/crossings.txt
 #   make cosim           tot_counter with the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
 #   make clean
 
@@ -24,7 +26,7 @@ NETDIR      := build/netlists
 NETLISTS    := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 PYTHON      ?= python3
 
-.PHONY: all setup check-corner netlists schematics channel sim test rtl-test rtl-synth cosim signoff clean
+.PHONY: all setup check-corner netlists schematics channel sim crossings test rtl-test rtl-synth cosim signoff clean
 
 all: check-corner setup netlists channel
 
@@ -60,6 +62,14 @@ channel: check-corner netlists
 
 sim: check-corner netlists cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The crossings (outside CI): every bench of signoff/crossings.toml at each of its corners; a missed figure or a
+# failed run is printed, never hidden. The table in doc/crossings.md is read from build/crossings.txt.
+CROSSINGS := ff_lowv_hot,ss_bcs_cold,ff_wcs_hot,ss_highv_cold
+crossings: netlists cosim
+	@mkdir -p build
+	signoff sim signoff/crossings.toml idle pulse blr trimdac startup channel --corner $(CROSSINGS) \
+	  -j $$(nproc) --out build/signoff/crossings 2>&1 | tee build/crossings.txt
 
 # ---- logic ----
 VERILATOR_FLAGS := --binary --timing --timescale 1ns/1ps -Wall -Wno-DECLFILENAME \
