@@ -4,7 +4,6 @@
 #                        power, a table of the figures and build/channel_CORNER.png (sh_out and disc, 4 and 12 fC)
 #   make test            what CI runs: the counter's bench, the logic's synthesis check, and the sign-off run
 #   make netlists        xschem -> build/netlists/BLOCK.spice (generated, not committed)
-#   make schematics      rewrite xschem/BLOCK.sch and .sym from their device tables, scripts/schgen/BLOCK.py
 #   make sim BENCH=tot   one bench at CORNER through signoff (while designing)
 #   make clean
 
@@ -23,7 +22,7 @@ NETDIR      := build/netlists
 NETLISTS    := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 PYTHON      ?= python3
 
-.PHONY: all setup check-corner netlists schematics channel sim test rtl-test rtl-synth signoff clean
+.PHONY: all setup check-corner netlists channel sim test rtl-test rtl-synth signoff clean
 
 all: check-corner setup netlists channel
 
@@ -35,10 +34,6 @@ setup:
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
-
-# ---- device tables to schematics (committed, generated), schematics to netlists (built) ----
-schematics:
-	for b in $(LEAVES); do $(PYTHON) scripts/schgen/$$b.py; done
 
 # ---- schematics to netlists (xschem, the kit's xschemrc; HOME may be empty in CI) ----
 netlists: $(NETLISTS)

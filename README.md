@@ -96,7 +96,7 @@ While designing: `make netlists` and `signoff sim signoff/javlo.toml BENCH --cor
 
 | path | what |
 |---|---|
-| xschem/BLOCK.sch, .sym | the six leaves (csa, shaper, blr, trimdac, comparator, bias); each device's size has its reason beside it. The schematics are generated files: `make schematics` writes them from the device tables scripts/schgen/BLOCK.py (generator scripts/schgen/schgen.py) |
+| xschem/BLOCK.sch, .sym | the six leaves (csa, shaper, blr, trimdac, comparator, bias); drawn by hand in xschem (signal left to right, vdd on top, vss at the bottom, wires for local connections, labels for bias nets, supplies and ports); each device's size has its reason beside it; repeated units (the trimdac's unit sources, sink and diode) are vector instances on bus nets, each element its own device |
 | build/netlists/BLOCK.spice | the leaves' SPICE netlists, written by xschem (`make netlists`, the kit's xschemrc); built by make and CI, not committed |
 | spice/javlo_channel.spice | the channel, hand-written SPICE above the leaves |
 | benches/ | plain ngspice decks, one a bench; fixture.inc (strip model, charge source, threshold pin, trim word, channel) and nodeset.inc (the level budget's .nodeset) are included by every channel deck |

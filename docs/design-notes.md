@@ -101,7 +101,20 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
 
 - **xschem exited with an error on the trim DAC** (make netlists). Cause: two labels of the same net on the same
   point where stacked devices share a pin ("overlapped instance"). Fix: the device-table writer
-  (scripts/schgen/schgen.py) places each device on its own grid point.
+  (scripts/schgen/schgen.py) places each device on its own grid point. (The writer is gone since R1: the
+  leaves are drawn by hand.)
+- **xschem exited with code 10 and an empty log on the drawn csa** (make netlists, first drawing). Cause: MBT's
+  body stub ended on no pin and no label, a net with one pin, which xschem rejects without a message. Fix: the
+  stub ends on a vss label.
+- **An inner net of the drawn csa came out as net1** (device-by-device comparison with the generated netlist:
+  M2's gate and RCS, CCS on net1 instead of vcs). Cause: a wire with no label is named netN; the lab= on an N
+  line does not name a net. Fix: a lab_wire on every inner net that has a name, since the benches probe them
+  (xcsa.vcs, xcsa.n1, xsh.shx, xblr.d7 ...); the comparison is run after every redraw.
+- **The planted faults no longer applied** (patch --dry-run of tests/faults/bias_no_startup.patch and
+  blr_no_recovery_limit.patch on the drawn leaves: every hunk failed). Cause: both patches edit lines of the
+  generated bias.sch and blr.sch. Fix, still open (tests/faults is outside the redrawing change): rewrite both
+  patches against the drawn files with the same faults (MS3's gate on vss; Mt 2u wide, M1 and M2 8u long, Mib
+  0.3u wide); until then signoff's fault checks cannot plant them.
 
 ## Benches, scripts and CI
 
