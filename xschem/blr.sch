@@ -124,3 +124,28 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 470 480 0 1 {name=Mps l=1u w=16u ng=1 m=1 model=s
 T {Mps: 16u/1u follower on fb: vs = fb + VSG at
 the M7 current density, so d7 = fb within
 about 10 mV} 615 440 0 0 0.15 0.15 {}
+T {Wire loads (R6): Cw_d1, Cw_d2, Cw_d7, Cw_tail and Cw_vs estimate the route of a plausible floorplan (the
+cell about 60 x 40 um, M3 and M4 each a row of 40 fingers) at about 0.15 fF/um to vss; fb's route is in the
+shaper's Cw_fb. A drawn leaf loses them with its schematic.} 0 -90 0 0 0.2 0.2 {}
+N 300 400 220 400 {lab=d1}
+C {devices/capa.sym} 220 430 0 0 {name=Cw_d1 m=1 value=10.5f}
+C {devices/lab_pin.sym} 220 460 0 0 {name=l7 lab=vss}
+T {Cw_d1: ~70 um of route at 0.15 fF/um,
+10.5 fF: M1, M3's 40 fingers, M5} 20 380 0 0 0.15 0.15 {}
+N 1200 400 1280 400 {lab=d2}
+C {devices/capa.sym} 1280 430 0 0 {name=Cw_d2 m=1 value=10.5f}
+C {devices/lab_pin.sym} 1280 460 0 1 {name=l8 lab=vss}
+T {Cw_d2: ~70 um of route at 0.15 fF/um,
+10.5 fF: M2, M4's 40 fingers, M6} 1360 420 0 0 0.15 0.15 {}
+N 900 470 960 470 {lab=d7}
+C {devices/capa.sym} 960 500 0 0 {name=Cw_d7 m=1 value=3f}
+C {devices/lab_pin.sym} 960 530 0 1 {name=l9 lab=vss}
+T {Cw_d7: ~20 um, 3 fF} 990 545 0 0 0.15 0.15 {}
+N 860 160 860 190 {lab=tail}
+C {devices/capa.sym} 860 220 0 0 {name=Cw_tail m=1 value=3f}
+C {devices/lab_pin.sym} 860 250 0 1 {name=l10 lab=vss}
+T {Cw_tail: ~20 um, 3 fF} 880 100 0 0 0.15 0.15 {}
+N 680 260 680 280 {lab=vs}
+C {devices/capa.sym} 680 230 2 0 {name=Cw_vs m=1 value=3f}
+C {devices/lab_pin.sym} 680 200 0 1 {name=l11 lab=vss}
+T {Cw_vs: ~20 um, 3 fF} 520 200 0 0 0.15 0.15 {}

@@ -115,3 +115,20 @@ T {M7: output inverter P 1u/0.13u:
 full swing into ~10 fF in ~1 ns} 1140 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 440 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M8: output inverter N 0.5u/0.13u} 1140 480 0 0 0.15 0.15 {}
+T {Wire loads (R6): Cw_tail, Cw_n1a, Cw_n1 and Cw_n2 estimate the route of a plausible floorplan (the cell about
+30 x 30 um) at about 0.15 fF/um to vss; a drawn leaf loses them with its schematic.} 0 -70 0 0 0.2 0.2 {}
+N 620 140 620 160 {lab=tail}
+C {devices/capa.sym} 620 110 2 0 {name=Cw_tail m=1 value=3f}
+C {devices/lab_pin.sym} 620 80 0 1 {name=l8 lab=vss}
+T {Cw_tail: ~20 um, 3 fF} 700 40 0 0 0.15 0.15 {}
+C {devices/capa.sym} 300 430 0 0 {name=Cw_n1a m=1 value=4.5f}
+C {devices/lab_pin.sym} 300 460 0 1 {name=l9 lab=vss}
+T {Cw_n1a: ~30 um, 4.5 fF} 230 365 0 0 0.15 0.15 {}
+N 760 560 760 590 {lab=n1}
+C {devices/capa.sym} 760 620 0 0 {name=Cw_n1 m=1 value=3f}
+C {devices/lab_pin.sym} 760 650 0 1 {name=l10 lab=vss}
+T {Cw_n1: ~20 um, 3 fF} 790 660 0 0 0.15 0.15 {}
+N 880 200 820 200 {lab=n2}
+C {devices/capa.sym} 820 230 0 1 {name=Cw_n2 m=1 value=3f}
+C {devices/lab_pin.sym} 820 260 0 0 {name=l11 lab=vss}
+T {Cw_n2: ~20 um, 3 fF} 700 175 0 0 0.15 0.15 {}

@@ -189,7 +189,7 @@ N 740 1500 680 1500 {lab=pa}
 N 840 1390 840 1300 {lab=vdd}
 N 840 1420 880 1420 {lab=vdd}
 N 880 1420 880 1300 {lab=vdd}
-N 840 1450 840 1560 {lab=in}
+N 840 1450 840 1620 {lab=in}
 N 1100 1390 1100 1300 {lab=vdd}
 N 1100 1420 1060 1420 {lab=vdd}
 N 1060 1420 1060 1300 {lab=vdd}
@@ -282,7 +282,7 @@ T {MA3: divider
 diode W/L 10} 540 1470 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 680 1600 0 0 {name=l24 lab=pa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 1420 0 0 {name=MA4 l=16u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 840 1560 0 0 {name=l25 lab=in}
+C {devices/lab_pin.sym} 840 1620 0 0 {name=l25 lab=in}
 T {MA4: divider out W/L 1/16 (~1:100 with the long-L
 Vth shift): ~75 pA into in at balance, 0 to ~150 pA:
 the <= ~100 pA reset; small gate (10 um2) against
@@ -351,3 +351,53 @@ T {MNO: sink W/L 0.15 (1:50 by W/L, ~1:100 measured): takes
 the input's gate current (0.5-5 nA) from in; capacity
 > 2.5x the fast_hot gate current; tiny, so little
 capacitance and tunnelling at in} 2220 1920 0 0 0.15 0.15 {}
+T {Wire loads (R6): the Cw_* capacitors estimate the route of a plausible floorplan at about 0.15 fF/um to vss:
+M1 (2000u in 20 fingers of 100u, a block about 30 x 100 um) makes n1 and out long; the DC-loop devices sit
+in a small block beside it. A drawn leaf loses them with its schematic (the extraction brings its own).} 0 -140 0 0 0.2 0.2 {}
+N 1400 380 1400 410 {lab=out}
+C {devices/capa.sym} 1400 440 0 0 {name=Cw_out m=1 value=30f}
+C {devices/lab_pin.sym} 1400 470 0 1 {name=l42 lab=vss}
+T {Cw_out: ~200 um of route at 0.15 fF/um, 30 fF: M2's drain
+bus, M4, CF1 at M1's gate side (M1 is 20 fingers of 100u),
+the DC-loop pair gates (MA1, MB1) and the output pin} 1420 490 0 0 0.15 0.15 {}
+C {devices/capa.sym} 980 250 0 0 {name=Cw_n1 m=1 value=22.5f}
+C {devices/lab_pin.sym} 980 280 0 1 {name=l43 lab=vss}
+T {Cw_n1: ~150 um of route at 0.15 fF/um, 22.5 fF:
+M1's drain bus over its 20 fingers, M2, RB} 1240 180 0 0 0.15 0.15 {}
+N 1080 540 1180 540 {lab=g4}
+C {devices/capa.sym} 1180 570 0 0 {name=Cw_g4 m=1 value=6f}
+C {devices/lab_pin.sym} 1180 600 0 1 {name=l44 lab=vss}
+T {Cw_g4: ~40 um, 6 fF: MGP,
+MGB, M4's gate} 1260 560 0 0 0.15 0.15 {}
+N 1620 1700 1700 1700 {lab=vint}
+C {devices/capa.sym} 1700 1730 0 0 {name=Cw_vint m=1 value=4.5f}
+C {devices/lab_pin.sym} 1700 1760 0 1 {name=l45 lab=vss}
+T {Cw_vint: ~30 um, 4.5 fF (CINT 20 pF)} 1720 1780 0 0 0.15 0.15 {}
+N 680 1540 740 1540 {lab=pa}
+C {devices/capa.sym} 740 1570 0 0 {name=Cw_pa m=1 value=6f}
+C {devices/lab_pin.sym} 740 1600 0 1 {name=l46 lab=vss}
+T {Cw_pa: ~40 um, 6 fF: MA3, MA4's gate} 700 1640 0 0 0.15 0.15 {}
+N 1460 1560 1530 1560 {lab=pb1}
+C {devices/capa.sym} 1530 1590 0 0 {name=Cw_pb1 m=1 value=3f}
+C {devices/lab_pin.sym} 1530 1620 0 1 {name=l47 lab=vss}
+T {Cw_pb1: 20 um, 3 fF} 1470 1640 0 0 0.15 0.15 {}
+N 1260 1560 1330 1560 {lab=pb2}
+C {devices/capa.sym} 1330 1590 0 0 {name=Cw_pb2 m=1 value=3f}
+C {devices/lab_pin.sym} 1330 1620 0 1 {name=l48 lab=vss}
+T {Cw_pb2: 20 um, 3 fF} 1270 1640 0 0 0.15 0.15 {}
+N 1100 1700 1030 1700 {lab=nb}
+C {devices/capa.sym} 1030 1730 0 0 {name=Cw_nb m=1 value=3f}
+C {devices/lab_pin.sym} 1030 1760 0 0 {name=l49 lab=vss}
+T {Cw_nb: 20 um, 3 fF} 960 1790 0 0 0.15 0.15 {}
+N 1960 1720 2040 1720 {lab=nd}
+C {devices/capa.sym} 2040 1750 0 0 {name=Cw_nd m=1 value=6f}
+C {devices/lab_pin.sym} 2040 1780 0 1 {name=l50 lab=vss}
+T {Cw_nd: ~40 um, 6 fF: MVI, MND, MNO's gate} 2060 1800 0 0 0.15 0.15 {}
+N 620 1800 620 1830 {lab=ta}
+C {devices/capa.sym} 620 1860 0 0 {name=Cw_ta m=1 value=1.5f}
+C {devices/lab_pin.sym} 620 1890 0 1 {name=l51 lab=vss}
+T {Cw_ta: 10 um, 1.5 fF} 640 1910 0 0 0.15 0.15 {}
+N 1420 1800 1420 1830 {lab=tb}
+C {devices/capa.sym} 1420 1860 0 0 {name=Cw_tb m=1 value=1.5f}
+C {devices/lab_pin.sym} 1420 1890 0 1 {name=l52 lab=vss}
+T {Cw_tb: 10 um, 1.5 fF} 1440 1905 0 0 0.15 0.15 {}

@@ -90,3 +90,25 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1300 480 0 0 {name=Msk l=2u w=2u ng=1 m=1 model=s
 C {devices/lab_pin.sym} 1240 480 0 0 {name=l4 lab=vbn}
 T {Msk: 2u/2u = the vbn reference,
 1 uA follower bias} 1420 500 0 0 0.15 0.15 {}
+T {Wire loads (R6): Cw_fb, Cw_shx, Cw_out and Cw_nc estimate the route of a plausible floorplan at about 0.15 fF/um
+to the substrate (vss); a drawn leaf loses them with its schematic (the extraction brings its own).} 0 -90 0 0 0.2 0.2 {}
+N 260 620 260 650 {lab=fb}
+N 260 710 260 720 {lab=vss}
+C {devices/capa.sym} 260 680 0 0 {name=Cw_fb m=1 value=12f}
+T {Cw_fb: ~80 um of route at 0.15 fF/um, 12 fF:
+Cc's plates, Min, Cf2 and the blr's M5, M8, Mps} 20 660 0 0 0.15 0.15 {}
+N 820 220 820 250 {lab=shx}
+C {devices/capa.sym} 820 280 0 0 {name=Cw_shx m=1 value=7.5f}
+C {devices/lab_pin.sym} 820 310 0 1 {name=l5 lab=vss}
+T {Cw_shx: ~50 um of route at 0.15 fF/um,
+7.5 fF: Mld, Mcas, Cf2, Cx, Msf's gate} 1000 350 0 0 0.15 0.15 {}
+N 1460 350 1460 380 {lab=out}
+C {devices/capa.sym} 1460 410 0 0 {name=Cw_out m=1 value=15f}
+C {devices/lab_pin.sym} 1460 440 0 1 {name=l6 lab=vss}
+T {Cw_out: ~100 um of route at 0.15 fF/um, 15 fF:
+Msf, Msk, to the blr's sense gate and the
+comparator's inp gate} 1540 380 0 0 0.15 0.15 {}
+N 720 400 660 400 {lab=nc}
+C {devices/capa.sym} 660 430 0 0 {name=Cw_nc m=1 value=1.5f}
+C {devices/lab_pin.sym} 660 460 0 0 {name=l7 lab=vss}
+T {Cw_nc: ~10 um, 1.5 fF} 620 425 0 1 0.15 0.15 {}

@@ -26,7 +26,7 @@ C {devices/iopin.sym} 0 900 0 1 {name=p10 lab=vss}
 T {trim bits t4..t0 and vbp: joined by label at the gates} 20 1220 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 100 600 3 0 {name=R_t w=0.5e-6 l=130e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {R_t: rppd 0.5u x 130u (~67 kOhm): LSB = I_lsb R_t
-~3.3 mV at I_lsb ~50 nA; rppd tracks the bias resistor} 20 710 0 0 0.15 0.15 {}
+~3.3 mV at I_lsb ~50 nA; rppd tracks the bias resistor} 20 720 0 0 0.15 0.15 {}
 T {bit 4: 16 units} 430 20 0 0 0.2 0.2 {}
 N 260 60 260 380 {lab=vbp}
 C {devices/lab_pin.sym} 260 60 0 0 {name=l1 lab=vbp}
@@ -248,3 +248,16 @@ T {MD[3:0]: diode unit 0.3u/8u: moderate inversion
 puts nd (0.27 V typ, 0.34 V slow_cold) near out
 (0.29 V), so the mirror error from the drain
 voltage cancels at code 16} 2680 760 0 0 0.15 0.15 {}
+T {Wire loads (R6): Cw_out and Cw_nd estimate the route of a plausible floorplan (35 units of three 0.5u/2u PMOS
+in a row about 110 um long, the switches below, the sinks at the end) at about 0.15 fF/um to vss; a drawn leaf
+loses them with its schematic.} 0 -70 0 0 0.2 0.2 {}
+N 180 600 180 630 {lab=out}
+C {devices/capa.sym} 180 660 0 0 {name=Cw_out m=1 value=22.5f}
+C {devices/lab_pin.sym} 180 690 0 1 {name=l50 lab=vss}
+T {Cw_out: ~150 um of route at 0.15 fF/um, 22.5 fF: along the 31 unit
+switches and the 16 sinks, R_t, and on to the comparator's inn} 20 770 0 0 0.15 0.15 {}
+N 2600 500 2680 500 {lab=nd}
+C {devices/capa.sym} 2680 530 0 0 {name=Cw_nd m=1 value=9f}
+C {devices/lab_pin.sym} 2680 560 0 1 {name=l51 lab=vss}
+T {Cw_nd: ~60 um of route at 0.15 fF/um,
+9 fF: feed units, 4 diodes, 16 sink gates} 2760 520 0 0 0.15 0.15 {}

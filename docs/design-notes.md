@@ -121,6 +121,13 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
 - **The noise bench found no noise vector for the ENC.** Cause: after the 1 fC transient the current plot is the
   transient's, where the .noise result vector does not exist. Fix: the integrated noise is kept in a control
   variable before the transient.
+- **The noise bench gave no ENC again** (`signoff sim signoff/javlo.toml noise --corner typ`, at 689c228 and
+  after: 'RHS "1000*onoise_total" invalid'; the same on the generated and on the drawn leaves). Cause: since
+  the threshold pin is set from the first .op (R2), the deck runs .op twice, so ngspice names the noise plots
+  noise2 (spectral densities) and noise3 (integrated); `setplot noise2` selects the spectra, where onoise_total
+  does not exist. Fix, still open (benches/ is outside the redrawing change): select the integrated plot
+  (noise3, or the plot the noise analysis leaves current). A side run of the deck with that one line changed
+  gave 1253 e at typ on the drawn leaves before the wire loads.
 - **tot and saturation found no disc vector.** Cause: disc is a port of the channel, so its net is the bench's
   top-level `disc`, not `xch.disc`. Fix: v(disc).
 - **tot wrote no waveform files.** Cause: ngspice read `$qq.data` as a variable named `qq.data`. Fix: files named
