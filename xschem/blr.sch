@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {blr: Kipnis-Zimmermann baseline restorer, PMOS pair with a bias-set tail limit, output divided 40:1} 0 -270 0 0 0.35 0.35 {}
-T {I_out into fb = (I2 - I1)/40, I1 and I2 the pair currents. Linear with g_b about 42 nS near balance;
-limited at I_rec = I_tail/40, about 4.5 nA, reached at V_on about 120-150 mV (tail limit, DR-1).
+T {I_out into fb = (I2 - I1)/40, I1 and I2 the pair currents. Linear with g_b about 35 nS near balance;
+limited at I_rec = I_tail/40, about 4.5 nA, reached at V_on about 120-155 mV (tail limit, DR-1).
 Sign: sense above ref raises I2, so the blr sources current into fb and sh_x falls back.
 M5 and M6 drains both sit at fb (M6 via the Mps level: d7 = fb + small), so the NMOS ratio error
 at low current is the same in both paths and cancels at balance. vcl is not used (tail-limit option).
@@ -14,10 +14,9 @@ Current about 0.2 uA: tail 0.15 uA, level follower about 40 nA, output mirrors 2
 N 0 0 1300 0 {lab=vdd}
 N 0 880 1300 880 {lab=vss}
 N 0 80 410 80 {lab=vbp}
-N 450 50 450 0 {lab=vdd}
 N 450 80 490 80 {lab=vdd}
 N 490 80 490 0 {lab=vdd}
-N 450 110 450 160 {lab=tail}
+N 450 140 450 160 {lab=tail}
 N 300 160 1200 160 {lab=tail}
 N 720 80 700 80 {lab=vbp}
 N 760 50 760 0 {lab=vdd}
@@ -81,36 +80,43 @@ C {devices/iopin.sym} 0 0 0 1 {name=p7 lab=vdd}
 C {devices/iopin.sym} 0 880 0 1 {name=p8 lab=vss}
 T {vcl and vbn: not used (the tail-limit option needs neither)} 20 970 0 0 0.15 0.15 {}
 T {fb = sh_in} 700 590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 430 80 0 0 {name=Mt l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Mt: 0.5u/2u from vbp: tail about 0.15 uA;
-sets I_rec = I_tail/40 by bias} 20 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 430 80 0 0 {name=Mt[6:0] l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 450 50 0 1 {name=l12 lab=ts[5:0],vdd}
+C {devices/lab_pin.sym} 450 110 0 1 {name=l13 lab=tail,ts[5:0]}
+C {devices/lab_pin.sym} 450 140 0 1 {name=l14 lab=tail}
+T {Mt[6:0]: seven 4u/2u in series, vdd - ts0 ... ts5 - tail:
+the vbp reference's own width (4u/2u) at 1/7, so the tail
+tracks it over corners (a single narrow 0.5u device spread
++-13 %, the stack +-4 %, blr bench); tail ~0.14 uA,
+I_rec = I_tail/40 ~4.5 nA at typ} 20 100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 80 0 0 {name=Mib l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 80 0 0 {name=l1 lab=vbp}
 T {Mib: 0.15u/2u from vbp: about 40 nA for Mps plus
 M7 and M8, above their 2 x I_rec peak} 840 30 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 1000 160 0 0 {name=l2 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 260 0 0 {name=M1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {M1: 0.5u/2u, body at tail: moderate inversion
-at 70 nA so the pair saturates at about
-V_k 110 mV; 1 um2 gate} 20 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 260 0 1 {name=M2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {M2: 0.5u/2u, matched to M1
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 260 0 0 {name=M1 l=2.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M1: 0.5u/2.6u, body at tail: moderate inversion
+at 70 nA; L sets g_b (~35 nS) for tau_d and the
+knee V_on (122-155 mV over corners, row 160)} 20 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 260 0 1 {name=M2 l=2.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M2: 0.5u/2.6u, matched to M1
 as a separate instance} 1260 290 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 300 460 0 0 {name=l3 lab=d1}
 C {devices/lab_wire.sym} 1200 460 0 0 {name=l4 lab=d2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 640 0 1 {name=M3 l=1u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M3: 40 units of 1u/1u (fingers),
-diode for I1: 40:1 with M5;
-pole at d1 about 0.1 us} 20 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 640 0 0 {name=M5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M5: 1 unit 1u/1u:
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 640 0 1 {name=M3 l=1u w=20u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3: 40 units of 0.5u/1u (fingers),
+diode for I1: 40:1 with M5; half the
+1u units' capacitance moves the d1 pole
+out of the blr loop (+2.5 deg of margin)} 20 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 640 0 0 {name=M5 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5: 1 unit 0.5u/1u:
 sinks I1/40 from fb} 660 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 640 0 0 {name=M4 l=1u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M4: 40 units of 1u/1u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 640 0 0 {name=M4 l=1u w=20u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M4: 40 units of 0.5u/1u
 (fingers), diode for I2:
 40:1 with M6} 1260 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 640 0 1 {name=M6 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M6: 1 unit 1u/1u: I2/40 into M7;
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 640 0 1 {name=M6 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M6: 1 unit 0.5u/1u: I2/40 into M7;
 its drain d7 sits at about fb like M5} 940 700 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 760 280 0 0 {name=l5 lab=vs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 360 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -6,10 +6,10 @@ S {}
 E {}
 T {shaper: AC-coupled cascode gain stage with Cf2 and an NMOS source follower (the blr closes the differentiator through fb)} 0 -300 0 0 0.35 0.35 {}
 T {in = csa_out, fb = sh_in, out = sh_out (baseline vref, held by the blr).
-G = (Cc/Cf1) A_sf F / Cf2: 118 mV/fC at typ with the csa (F the pulse shape factor); tau_d = Cf2/(A_sf g_b), about 0.3 us.
-At a fixed ToT slope S = (Cc/Cf1)/I_rec and blr knee V_on = I_rec/g_b, G = F A_sf S V_on / tau_d (DR-1): the gain
-comes from a short tau_d, and Cx holds the peaking (0.87 us at the fast corners, 1.1 typ, 1.47 slow_cold).
-The blr loop is underdamped (zeta about 0.35): 1 fC undershoots by about a third of its peak, which buys about 1.4x gain.
+G = (Cc/Cf1) A_sf F / Cf2 (F the pulse shape factor); tau_d = Cf2/(A_sf g_b), about 0.5 us.
+At a fixed ToT slope S = (Cc/Cf1)/I_rec and blr knee V_on = I_rec/g_b, G = K(zeta) S V_on / t_p (DR-1, R3): S V_on / t_p
+is 130-140 mV/fC at every corner, so the gain is bought only by the blr loop's damping. Cf2 (two units) and Cx are set
+for >= 45 deg of the loop's phase margin at every corner with the fast corners' peaking >= 0.8 us (R3).
 Current 2 uA: gain stage 1 uA, follower 1 uA.} 0 -250 0 0 0.2 0.2 {}
 N 0 0 1320 0 {lab=vdd}
 N 0 720 1400 720 {lab=vss}
@@ -52,14 +52,15 @@ C {devices/iopin.sym} 0 0 0 1 {name=p7 lab=vdd}
 C {devices/iopin.sym} 0 720 0 1 {name=p8 lab=vss}
 T {fb: to the blr (sh_in)} 20 630 0 0 0.15 0.15 {}
 T {bias inputs, joined by label at the gates} 20 800 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 180 480 3 0 {name=Cc model=cap_cmim w=2.6e-6 l=2.6e-6 m=50 spiceprefix=X}
-T {Cc: 50 units of 10.6 fF, 528 fF. Cc/Cf1 = 5.3
-sets the ToT slope (Cc/Cf1)/I_rec, about
-1.2 us/fC at I_rec 4.5 nA} 110 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 560 220 1 0 {name=Cf2 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
-T {Cf2: 1 unit, 10.6 fF. Sets the gain (1/Cf2)
-and, with g_b, tau_d (0.3 us); the same
-unit as Cc, so their ratio is set by count} 460 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 180 480 3 0 {name=Cc model=cap_cmim w=2.25e-6 l=2.25e-6 m=66 spiceprefix=X}
+T {Cc: 66 units of 2.25 um (8.1 fF), 531 fF.
+Cc/Cf1 = 5.3 sets the ToT slope (Cc/Cf1)/I_rec,
+0.9-1.8 us/fC over corners (row 0.5-2.0)} 110 520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 560 220 1 0 {name=Cf2 model=cap_cmim w=2.25e-6 l=2.25e-6 m=2 spiceprefix=X}
+T {Cf2: 2 units, 16.2 fF. Sets the gain (1/Cf2),
+tau_d with g_b, and the blr loop's crossover
+g_b A_sf/Cf2: one unit (10.6 fF) left 31-38 deg
+of phase margin. Cc's unit, the ratio by count} 460 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=Mld l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {Mld: 4u/2u = the vbp reference, 1 uA;
 uncascoded (DR-6) so sh_x can rise
@@ -76,11 +77,11 @@ T {Min: 2u/2u at 1 uA: moderate inversion, gm about
 the blr sink's compliance; 4 um2 gate, negligible
 gate current} 820 520 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 1060 220 0 0 {name=l3 lab=shx}
-C {sg13g2_pr/cap_cmim.sym} 900 320 0 0 {name=Cx model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-T {Cx: 387 fF on sh_x, the integration pole.
-Sets the peaking, 0.87 us at the fast
-corners (row >= 0.8), and the blr loop's
-damping} 1000 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 320 0 0 {name=Cx model=cap_cmim w=14.5e-6 l=14.5e-6 m=1 spiceprefix=X}
+T {Cx: 14.5 um, 316 fF on sh_x, the integration
+pole: sets the peaking at the fast corners
+(row >= 0.8 us) against the blr loop's phase
+margin (row >= 45 deg), which falls as Cx rises} 1000 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=Msf l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Msf: 1u/2u follower at 1 uA: VGS about 0.32 V
 at typ, 0.39 V at slow_cold with body effect;
