@@ -81,6 +81,33 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   9 and 11 fC ran). Cause: the default absolute current tolerance (1 pA) against a csa reset path of ~75 pA and
   gear at reltol 1e-4. Fix: abstol 0.1 pA in the sign-off configuration's simulator options.
 
+- **The blr loop rang with 31-38 deg of phase margin** (R3; loop gain broken between sh_out and the blr's sense
+  gate, ac at the .op, the five corners: 30.7 slow_cold to 38.3 fast_hot; after 1 fC sh_out undershot by 28-34 %
+  of its peak). Cause: with Cf2 one 10.6 fF unit the loop's crossover g_b A_sf / Cf2 sat just above the shaper's
+  integration pole (47 deg of lag at the crossover) and the blr's mirrors added 7-12 deg. Fix, after the attempts
+  below: Cf2 two units of a smaller cmim (2.25 um, 8.1 fF; Cc 66 of the same unit), Cx 316 fF, the blr's mirror
+  units halved (0.5u/1u) and its pair 0.5u/2.6u: 47.9-54.2 deg with the wire loads, gain 93.7-115.4 mV/fC,
+  peaking 0.87-1.35 us; 1 fC now undershoots by 14-17 % and rings once.
+- **Cx alone could not buy the margin** (attempt 1 of R3). Cause: the peaking at the fast corners follows the
+  integration pole: Cx 387 to 255 fF took the margin from 33 to 39 deg but the fast corners' peaking from 0.85
+  to 0.73 us (row >= 0.8). Fix: the crossover lowered by Cf2 instead, with Cx near its old value.
+- **A series rppd ahead of Cc cost gain without holding the peaking** (attempt 2 of R3: 156-830 kOhm, a pole
+  R Cc of 0.08-0.4 us outside the loop). It raised the margin by 4 deg for 300 um (fb sees less of Cc at high
+  frequency) but cost 7 % of the gain and added under 0.03 us of peaking. Not used.
+- **The blr pair made longer (lower g_b) ran into the knee and slope rows** (attempt 3 of R3). Cause: at a fixed
+  I_rec a lower g_b raises V_on = I_rec/g_b (155-165 mV at fast_hot against the own row's 160), and a lower
+  I_rec raises the ToT slope (2.05 us/fC at slow_cold against 2.0). The gain identity G = K(zeta) S V_on / t_p
+  (S V_on / t_p was 133-140 mV/fC at every corner) leaves only the damping to trade: Cf2 two units.
+- **The ToT slope spread 2.2x over corners while the blr bench's recovery current spread 1.3x.** Cause: the blr
+  bench feeds the blr from an ideal 1 uA reference; in the channel the tail follows the beta multiplier's
+  I_u ~ T/R (2.3 nA of recovery at slow_cold, 5 nA at fast_hot in a 12 fC hit), and the tail's single narrow
+  0.5 um PMOS mirrored the 4 um reference with a further +-13 % over process. Fix: the tail is a stack of seven
+  4u/2u PMOS (the reference's own width, as the trimdac's units), +-4 % over process on the ideal reference;
+  ToT slope 0.90-1.84 us/fC (design runs). The T/R part stays: it is the bias cell's.
+- **tot stopped with 'timestep too small' at 10 fC at slow_cold** (node in, 0.6 us after the charge, on the
+  repaired shaper; the same charges alone ran). Cause: a step history that the gear integrator could not
+  continue at the 50 ns maximum step. Fix: the tot transients start at 10 ns with a 40 ns maximum step.
+
 ## trimdac and comparator
 
 - **The LSB ranged 2.8-5.3 mV over corners.** Cause: single narrow PMOS units (0.16u/2u) mirrored from a 4u
@@ -141,6 +168,14 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
 - **The first clean-clone CI run failed on SIGNOFF OPEN.** Cause: make signoff compared the verdict line with
   the exact text 'SIGNOFF OPEN', but signoff writes the design's name and a summary after it. Fix: the verdict is
   matched by its first two words.
+
+- **The noise bench gave no ENC after the threshold pin's change** (R2). Cause: the extra .op moved the plot
+  numbers, and `setplot noise2` then chose the spectral plot, without onoise_total. Fix: the integrated noise is
+  read from the current plot right after .noise.
+- **The threshold search's first guess of the code was 2-5 codes high** (R10, 4 samples at typ). Cause: the
+  margin of sh_out's peak over vth_ch leaves out the comparator's overdrive (the code-16 threshold sat at
+  1.48 fC where the margin said 1.35 fC). Fix: the untrimmed threshold is bisected first and the code guessed
+  from it (guess right or one off), then confirmed at 1.5 fC.
 
 ## Logic: tot_counter
 
