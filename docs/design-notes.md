@@ -87,7 +87,8 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   integration pole (47 deg of lag at the crossover) and the blr's mirrors added 7-12 deg. Fix, after the attempts
   below: Cf2 two units of a smaller cmim (2.25 um, 8.1 fF; Cc 66 of the same unit), Cx 316 fF, the blr's mirror
   units halved (0.5u/1u) and its pair 0.5u/2.6u: 47.9-54.2 deg with the wire loads, gain 93.7-115.4 mV/fC,
-  peaking 0.87-1.35 us; 1 fC now undershoots by 14-17 % and rings once.
+  peaking 0.87-1.35 us; 1 fC now undershoots by 14-18 % of its peak and 4 fC by 42-78 mV, with one swing back
+  (shape runs at the five corners with the wire loads, against 28-34 % and 77-113 mV before).
 - **Cx alone could not buy the margin** (attempt 1 of R3). Cause: the peaking at the fast corners follows the
   integration pole: Cx 387 to 255 fF took the margin from 33 to 39 deg but the fast corners' peaking from 0.85
   to 0.73 us (row >= 0.8). Fix: the crossover lowered by Cf2 instead, with Cx near its old value.
