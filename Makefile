@@ -4,6 +4,7 @@
 #                        power, a table of the figures and build/channel_CORNER.png (sh_out and disc, 4 and 12 fC)
 #   make test            what CI runs: the counter's bench, the logic's synthesis check, and the sign-off run
 #   make netlists        xschem -> build/netlists/BLOCK.spice (generated, not committed)
+#   make layout          the drawn cells' Magic scripts -> build/layout/CELL.gds, and their LVS references
 #   make schematics      rewrite xschem/BLOCK.sch and .sym from their device tables, scripts/schgen/BLOCK.py
 #   make sim BENCH=tot   one bench at CORNER through signoff (while designing)
 #   make clean
@@ -23,7 +24,7 @@ NETDIR      := build/netlists
 NETLISTS    := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 PYTHON      ?= python3
 
-.PHONY: all setup check-corner netlists schematics channel sim test rtl-test rtl-synth signoff clean
+.PHONY: all setup check-corner netlists schematics layout channel sim test rtl-test rtl-synth signoff clean
 
 all: check-corner setup netlists channel
 
@@ -48,6 +49,23 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(NETDIR)) $< > $(NETDIR)/$*.xschem.log 2>&1 || { cat $(NETDIR)/$*.xschem.log; exit 1; }
 	@grep -q "^\.subckt $* " $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
+
+# ---- drawn cells: Magic Tcl scripts to GDS (built, not committed) ----
+# The LVS reference of a drawn cell is its xschem netlist without plain (ideal) capacitors: the schematic's
+# estimated wire loads, which the drawn cell has as real wires instead.
+DRAWN       := comparator
+MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))) $(addprefix build/lvs/,$(addsuffix .spice,$(DRAWN)))
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { cat build/layout/$*.log; exit 1; }
+	@grep "^$*:" build/layout/$*.log
+	@test -s $@
+
+build/lvs/%.spice: $(NETDIR)/%.spice
+	@mkdir -p build/lvs
+	sed -e '/^[Cc]/d' $< > $@
 
 # ---- the channel at one corner: table and plot ----
 channel: check-corner netlists
@@ -79,7 +97,7 @@ rtl-synth:
 	@echo "rtl-synth: tot_counter synthesises with no warning that check -assert rejects"
 
 # ---- sign-off: the verdict is its last line; OPEN passes (what fails is on signoff/pending), FAIL fails ----
-signoff: netlists
+signoff: netlists layout
 	@mkdir -p build
 	signoff run $(CONFIG) > build/signoff.log 2>&1 || true
 	@tail -n 40 build/signoff.log
