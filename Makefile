@@ -5,6 +5,7 @@
 #   make test            what CI runs: the counter's bench, the logic's synthesis check, and the sign-off run
 #   make netlists        xschem -> build/netlists/BLOCK.spice (generated, not committed)
 #   make layout          the drawn cells' Magic scripts -> build/layout/CELL.gds, and their LVS references
+#   make layout-png      doc/layout_CELL.png from the GDS (KLayout's Python module; committed)
 #   make schematics      rewrite xschem/BLOCK.sch and .sym from their device tables, scripts/schgen/BLOCK.py
 #   make sim BENCH=tot   one bench at CORNER through signoff (while designing)
 #   make clean
@@ -24,7 +25,7 @@ NETDIR      := build/netlists
 NETLISTS    := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 PYTHON      ?= python3
 
-.PHONY: all setup check-corner netlists schematics layout channel sim test rtl-test rtl-synth signoff clean
+.PHONY: all setup check-corner netlists schematics layout layout-png channel sim test rtl-test rtl-synth signoff clean
 
 all: check-corner setup netlists channel
 
@@ -66,6 +67,11 @@ build/layout/%.gds: layout/%.tcl
 build/lvs/%.spice: $(NETDIR)/%.spice
 	@mkdir -p build/lvs
 	sed -e '/^[Cc]/d' $< > $@
+
+# A Python with KLayout's module: the tools' own ($PYTHON_EXE) where it is set.
+KLAYOUT_PY  ?= $(or $(PYTHON_EXE),$(PYTHON))
+layout-png: layout
+	$(KLAYOUT_PY) scripts/layout_png.py $(DRAWN)
 
 # ---- the channel at one corner: table and plot ----
 channel: check-corner netlists

@@ -1,0 +1,80 @@
+"""A small PNG of a drawn cell's layout, from the GDS that `make layout` writes (KLayout's Python module).
+
+    python3 scripts/layout_png.py CELL [CELL ...]     build/layout/CELL.gds -> doc/layout_CELL.png
+
+The layers drawn are the ones a reader needs to see the devices and their wiring (wells, active, poly,
+contacts, metal 1-3 and vias, port labels); implants and markers are left out. Colours are set here, not taken
+from the kit's layer properties, so that metal 2 and 3 stand out over the devices.
+"""
+import argparse
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+# GDS layer/datatype: (name, fill colour, frame colour, dither pattern index, transparent)
+LAYERS = [
+    ((31, 0), 'NWell', 0xd0d0f0, 0x6060c0, 5),
+    ((1, 0), 'Activ', 0x30b030, 0x108010, 9),
+    ((5, 0), 'GatPoly', 0xd02020, 0xa01010, 2),
+    ((6, 0), 'Cont', 0x202020, 0x000000, 0),
+    ((8, 0), 'Metal1', 0x4080ff, 0x2050c0, 7),
+    ((19, 0), 'Via1', 0x203080, 0x101840, 0),
+    ((10, 0), 'Metal2', 0xe0a000, 0xa07000, 8),
+    ((29, 0), 'Via2', 0x806000, 0x403000, 0),
+    ((30, 0), 'Metal3', 0xa000c0, 0x700090, 6),
+]
+TEXTS = [(8, 25), (10, 25), (30, 25), (8, 2), (10, 2), (30, 2)]
+
+
+def render(gds, png, width):
+    view = lay.LayoutView()
+    view.set_config('background-color', '#ffffff')
+    view.set_config('grid-visible', 'false')
+    view.set_config('text-visible', 'true')
+    view.set_config('text-color', '#000000')
+    view.set_config('default-text-size', '0.5')
+    view.set_config('text-font', '0')
+    index = view.load_layout(gds, False)
+    layout = view.cellview(index).layout()
+    view.clear_layers()
+    for (layer, datatype), name, fill, frame, dither in LAYERS:
+        props = lay.LayerPropertiesNode()
+        props.source = f'{layer}/{datatype}@{index + 1}'
+        props.name = name
+        props.fill_color = fill
+        props.frame_color = frame
+        props.dither_pattern = dither
+        view.insert_layer(view.end_layers(), props)
+    for layer, datatype in TEXTS:
+        props = lay.LayerPropertiesNode()
+        props.source = f'{layer}/{datatype}@{index + 1}'
+        props.frame_color = 0x000000
+        props.fill_color = 0x000000
+        props.dither_pattern = 1
+        view.insert_layer(view.end_layers(), props)
+    view.max_hier()
+    view.zoom_fit()
+    box = layout.top_cell().dbbox()
+    height = int(width * box.height() / box.width()) + 1
+    view.save_image(png, width, height)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument('cells', nargs='+')
+    ap.add_argument('--width', type=int, default=900, help='image width in pixels')
+    args = ap.parse_args()
+    for cell in args.cells:
+        gds = os.path.join('build', 'layout', cell + '.gds')
+        if not os.path.exists(gds):
+            sys.exit(f'error: {gds} is missing; run make layout first')
+        png = os.path.join('doc', f'layout_{cell}.png')
+        os.makedirs('doc', exist_ok=True)
+        render(gds, png, args.width)
+        print(f'{png}: {os.path.getsize(png) // 1024} KiB')
+
+
+if __name__ == '__main__':
+    main()
