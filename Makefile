@@ -2,7 +2,7 @@
 #
 #   make                 Python packages if missing, netlists, then the channel at CORNER (default typ): a 1 fC pulse, a ToT sweep and idle
 #                        power, a table of the figures and build/channel_CORNER.png (sh_out and disc, 4 and 12 fC)
-#   make test            what CI runs: the counter's bench, the logic's synthesis check, and the sign-off run
+#   make test            what CI runs: the counter's bench, the logic's synthesis check, the drawn cells' and the channel's sign-off runs
 #   make netlists        xschem -> build/netlists/BLOCK.spice (generated, not committed)
 #   make layout          the drawn cells' Magic scripts -> build/layout/CELL.gds, and their LVS references
 #   make layout-png      doc/layout_CELL.png from the GDS (KLayout's Python module; committed)
@@ -74,14 +74,14 @@ layout-png: layout
 	$(KLAYOUT_PY) scripts/layout_png.py $(DRAWN)
 
 # ---- the channel at one corner: table and plot ----
-channel: check-corner netlists
+channel: check-corner netlists layout
 	{ signoff sim $(CONFIG) pulse --corner $(CORNER) || echo "(pulse: a row missed or a run failed; see above)"; } | tee build/pulse_$(CORNER).txt
 	{ signoff sim $(CONFIG) tot --corner $(CORNER) || echo "(tot: a row missed or a run failed; see above)"; } | tee build/tot_$(CORNER).txt
 	{ signoff sim $(CONFIG) idle --corner $(CORNER) || echo "(idle: a row missed or a run failed; see above)"; } | tee build/idle_$(CORNER).txt
 	$(PYTHON) scripts/channel_report.py --corner $(CORNER) --out build/channel_$(CORNER).png \
 	  --tot-out build/tot_$(CORNER).png
 
-sim: check-corner netlists
+sim: check-corner netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---- logic ----
@@ -104,11 +104,17 @@ rtl-synth:
 
 # ---- sign-off: the verdict is its last line; OPEN passes (what fails is on signoff/pending), FAIL fails ----
 signoff: netlists layout
-	@mkdir -p build
+	@mkdir -p build; rm -f build/signoff_cells.failed
+	@for c in $(DRAWN); do \
+	  signoff run signoff/$$c.toml > build/signoff_$$c.log 2>&1 || true; \
+	  last=$$(tail -n 1 build/signoff_$$c.log); echo "signoff $$c: $$last"; \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) cat build/signoff_$$c.log; \
+	    echo "error: the sign-off of signoff/$$c.toml ended with '$$last'" >&2; touch build/signoff_cells.failed;; esac; done
 	signoff run $(CONFIG) > build/signoff.log 2>&1 || true
 	@tail -n 40 build/signoff.log
 	@last=$$(tail -n 1 build/signoff.log); echo "signoff: $$last"; \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "error: sign-off ended with '$$last'" >&2; exit 1;; esac
+	@test ! -e build/signoff_cells.failed
 
 test: rtl-test rtl-synth signoff
 

@@ -2,7 +2,8 @@ comparator block bench: trip points and hysteresis with inn at 0.3 V, and the de
 * The corner header (models, .temp, .param vdd) and the comparator cell (its extraction once drawn) are
 * prepended by the sign-off tool.
 * Bias stand-ins as the bias cell gives them: vbp from a PMOS reference 4u/2u carrying 1 uA (MT then carries
-* 3 uA, M6 2 uA), vbn from an NMOS reference 2u/2u carrying 1 uA (MH then sinks I_h = 2 uA).
+* 3 uA, M6 2 uA), vbn from an NMOS reference 2u/2u carrying 1 uA (MH then sinks I_h = 2 uA); each filtered by
+* 20 pF, as the bias cell's cmim filters do in the channel (the second stage's edges kick vbp through M6).
 * inp rises from 0.2 V to 0.45 V and falls back at 5 mV/us, slow against the comparator's tens of ns, so the
 * trip points are static ones: out rises at inp = inn + offset, falls at inp = inn + offset - V_hys.
 * Then a 20 mV step of overdrive from below the trip point gives the delay to out at vdd/2.
@@ -14,6 +15,8 @@ xpref vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 iref  vbp 0 1u
 xnref vbn vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 irefn vdd vbn 1u
+cfp   vdd vbp 20p
+cfn   vbn 0 20p
 
 vinn  inn 0 0.3
 * inp = vtri + vstp. First run (ktri = 1): a triangle 0.2 -> 0.45 -> 0.2 V over 100 us. Second run (kstp = 1):

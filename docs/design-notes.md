@@ -97,6 +97,26 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   full-rail kick of the second stage. Fix: 1 pF on each stand-in, as the bias cell's filter capacitors do in the
   channel.
 
+## Drawn cells (Magic Tcl, layout/)
+
+- **The comparator's block bench ran out of its 2 minutes** (signoff sim signoff/comparator.toml
+  comparator_block, typ, first run). Cause: one 112 us transient printed every 2 ns and a rerun at 0.1 ns for the
+  delay; ngspice caps its internal step at the print step, so both ran ~10^6 PSP steps. Fix: two runs, a 100 us
+  triangle at 20 ns for the trip points and, after alterparam, a 1.5 us step run at 0.2 ns for the delay (6 s).
+- **The mirror load M3/M4 (one 2u/2u finger each) has no common-centroid order on shared diffusion.** Cause:
+  with one finger a device, A B B A puts M3's drains on the outer strips, so the end dummies would have to sit
+  on n1a. Fix: four 0.5u/2u fingers a device, dummy A A B B B B A A dummy with vss on every outer strip (LVS
+  merges the parallel fingers; the same split on both sides keeps the ratio).
+- **A dummy strapped by its gate to a signal net moves no row.** (planted fault, left dummy's gate on inp and
+  its strap to tail left out: slow_cold hysteresis 65.0 against 64.6 mV, delay 13.4 against 12.1 ns, on
+  Magic's extraction of the faulty GDS). Cause: its source, drain and body are one net, so it only loads inp.
+  Fix: none needed in the design; the fault is aimed at the match (netgen drops only a dummy whose every pin is
+  one net, so this one is an extra device), `fails = "lvs"`.
+- **Tool facts met.** The kit's Magic startup file is libs.tech/magic/ihp-sg13g2.magicrc. magic::gencell
+  places a device's lower left at the box; `getcell DEF child 0 0 parent X Y` then puts its centre where the
+  script says. ngspice outside signoff (to look at a bench's waveforms) needs the kit's .spiceinit (its OSDI
+  models) in the run folder.
+
 ## Schematics
 
 - **xschem exited with an error on the trim DAC** (make netlists). Cause: two labels of the same net on the same
