@@ -2,8 +2,10 @@
 #
 #   make                 Python packages if missing, netlists, then the channel at CORNER (default typ): a 1 fC pulse, a ToT sweep and idle
 #                        power, a table of the figures and build/channel_CORNER.png (sh_out and disc, 4 and 12 fC)
-#   make test            what CI runs: the counter's bench, the logic's synthesis check, and the sign-off run
+#   make test            what CI runs: the counter's bench, the logic's synthesis check, the drawn cells' and the channel's sign-off runs
 #   make netlists        xschem -> build/netlists/BLOCK.spice (generated, not committed)
+#   make layout          the drawn cells' Magic scripts -> build/layout/CELL.gds, and their LVS references
+#   make layout-png      doc/layout_CELL.png from the GDS (KLayout's Python module; committed)
 #   make sim BENCH=tot   one bench at CORNER through signoff (while designing)
 #   make crossings       each block's shortest bench at the crossings of the supply, temperature and passive
 #                        ranges that the five corners leave out (signoff/crossings.toml; outside CI): build/crossings.txt
@@ -25,7 +27,7 @@ NETDIR      := build/netlists
 NETLISTS    := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 PYTHON      ?= python3
 
-.PHONY: all setup check-corner netlists channel sim crossings test rtl-test rtl-synth cosim signoff clean
+.PHONY: all setup check-corner netlists layout layout-png channel sim crossings test rtl-test rtl-synth cosim signoff clean
 
 all: check-corner setup netlists channel
 
@@ -47,21 +49,43 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(abspath $(NETDIR)) $< > $(NETDIR)/$*.xschem.log 2>&1 || { cat $(NETDIR)/$*.xschem.log; exit 1; }
 	@grep -q "^\.subckt $* " $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
 
+# ---- drawn cells: Magic Tcl scripts to GDS (built, not committed) ----
+# The LVS reference of a drawn cell is its xschem netlist without plain (ideal) capacitors: the schematic's
+# estimated wire loads, which the drawn cell has as real wires instead.
+DRAWN       := comparator
+MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))) $(addprefix build/lvs/,$(addsuffix .spice,$(DRAWN)))
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { cat build/layout/$*.log; exit 1; }
+	@grep "^$*:" build/layout/$*.log
+	@test -s $@
+
+build/lvs/%.spice: $(NETDIR)/%.spice
+	@mkdir -p build/lvs
+	sed -e '/^[Cc]/d' $< > $@
+
+# A Python with KLayout's module: the tools' own ($PYTHON_EXE) where it is set.
+KLAYOUT_PY  ?= $(or $(PYTHON_EXE),$(PYTHON))
+layout-png: layout
+	$(KLAYOUT_PY) scripts/layout_png.py $(DRAWN)
+
 # ---- the channel at one corner: table and plot ----
-channel: check-corner netlists
+channel: check-corner netlists layout
 	{ signoff sim $(CONFIG) pulse --corner $(CORNER) || echo "(pulse: a row missed or a run failed; see above)"; } | tee build/pulse_$(CORNER).txt
 	{ signoff sim $(CONFIG) tot --corner $(CORNER) || echo "(tot: a row missed or a run failed; see above)"; } | tee build/tot_$(CORNER).txt
 	{ signoff sim $(CONFIG) idle --corner $(CORNER) || echo "(idle: a row missed or a run failed; see above)"; } | tee build/idle_$(CORNER).txt
 	$(PYTHON) scripts/channel_report.py --corner $(CORNER) --out build/channel_$(CORNER).png \
 	  --tot-out build/tot_$(CORNER).png
 
-sim: check-corner netlists cosim
+sim: check-corner netlists layout cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The crossings (outside CI): every bench of signoff/crossings.toml at each of its corners; a missed figure or a
 # failed run is printed, never hidden. The table in doc/crossings.md is read from build/crossings.txt.
 CROSSINGS := ff_lowv_hot,ss_bcs_cold,ff_wcs_hot,ss_highv_cold
-crossings: netlists cosim
+crossings: netlists layout cosim
 	@mkdir -p build
 	signoff sim signoff/crossings.toml idle pulse blr trimdac startup channel --corner $(CROSSINGS) \
 	  -j $$(nproc) --out build/signoff/crossings 2>&1 | tee build/crossings.txt
@@ -99,12 +123,18 @@ rtl-synth:
 	@echo "rtl-synth: tot_counter synthesises with no warning that check -assert rejects"
 
 # ---- sign-off: the verdict is its last line; OPEN passes (what fails is on signoff/pending), FAIL fails ----
-signoff: netlists cosim
-	@mkdir -p build
+signoff: netlists layout cosim
+	@mkdir -p build; rm -f build/signoff_cells.failed
+	@for c in $(DRAWN); do \
+	  signoff run signoff/$$c.toml > build/signoff_$$c.log 2>&1 || true; \
+	  last=$$(tail -n 1 build/signoff_$$c.log); echo "signoff $$c: $$last"; \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) cat build/signoff_$$c.log; \
+	    echo "error: the sign-off of signoff/$$c.toml ended with '$$last'" >&2; touch build/signoff_cells.failed;; esac; done
 	signoff run $(CONFIG) > build/signoff.log 2>&1 || true
 	@tail -n 40 build/signoff.log
 	@last=$$(tail -n 1 build/signoff.log); echo "signoff: $$last"; \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "error: sign-off ended with '$$last'" >&2; exit 1;; esac
+	@test ! -e build/signoff_cells.failed
 
 test: rtl-test rtl-synth signoff
 
