@@ -9,9 +9,9 @@
 *   vref_nom  the nominal channel's vref at this corner (alterparam, then reset), for the threshold pin
 .include $ROOT/spice/javlo_channel.spice
 
-* The common threshold, vth - vref: 1.5 fC at the channel's nominal gain, 113 mV/fC (pulse bench at typ),
+* The common threshold, vth - vref: 1.5 fC at the channel's nominal gain, 103.8 mV/fC (pulse bench at typ),
 * as a row's threshold DAC would set it; each channel's trim takes out the rest.
-.param vthoff=170m
+.param vthoff=156m
 
 vdd vdd 0 {vdd}
 
