@@ -4,7 +4,7 @@
 #                        power, a table of the figures and build/channel_CORNER.png (sh_out and disc, 4 and 12 fC)
 #   make test            what CI runs: the counter's bench, the logic's synthesis check, the drawn cells' and the channel's sign-off runs
 #   make netlists        xschem -> build/netlists/BLOCK.spice (generated, not committed)
-#   make layout          the drawn cells' Magic scripts -> build/layout/CELL.gds, and their LVS references
+#   make layout          the drawn cells' Magic scripts -> build/layout/CELL.gds (EXTBlock added by layout/extblock.py), and their LVS references
 #   make layout-png      doc/layout_CELL.png from the GDS (KLayout's Python module; committed)
 #   make schematics      rewrite xschem/BLOCK.sch and .sym from their device tables, scripts/schgen/BLOCK.py
 #   make sim BENCH=tot   one bench at CORNER through signoff (while designing)
@@ -54,15 +54,17 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 # ---- drawn cells: Magic Tcl scripts to GDS (built, not committed) ----
 # The LVS reference of a drawn cell is its xschem netlist without plain (ideal) capacitors: the schematic's
 # estimated wire loads, which the drawn cell has as real wires instead.
-DRAWN       := comparator
+DRAWN       := comparator trimdac
 MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))) $(addprefix build/lvs/,$(addsuffix .spice,$(DRAWN)))
 
-build/layout/%.gds: layout/%.tcl
+# Magic draws the cell; then EXTBlock goes over its rppd resistors (Magic leaves that layer out of its GDS).
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { cat build/layout/$*.log; exit 1; }
 	@grep "^$*:" build/layout/$*.log
 	@test -s $@
+	klayout -zz -r layout/extblock.py -rd gds=$@
 
 build/lvs/%.spice: $(NETDIR)/%.spice
 	@mkdir -p build/lvs

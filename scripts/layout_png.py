@@ -3,7 +3,7 @@
     python3 scripts/layout_png.py CELL [CELL ...]     build/layout/CELL.gds -> doc/layout_CELL.png
 
 The layers drawn are the ones a reader needs to see the devices and their wiring (wells, active, poly,
-contacts, metal 1-3 and vias, port labels); implants and markers are left out. Colours are set here, not taken
+poly resistors, contacts, metal 1-3 and vias, port labels); implants and markers are left out. Colours are set here, not taken
 from the kit's layer properties, so that metal 2 and 3 stand out over the devices.
 """
 import argparse
@@ -18,6 +18,7 @@ LAYERS = [
     ((31, 0), 'NWell', 0xd0d0f0, 0x6060c0, 5),
     ((1, 0), 'Activ', 0x30b030, 0x108010, 9),
     ((5, 0), 'GatPoly', 0xd02020, 0xa01010, 2),
+    ((128, 0), 'PolyRes', 0xff8040, 0xc05010, 3),
     ((6, 0), 'Cont', 0x202020, 0x000000, 0),
     ((8, 0), 'Metal1', 0x4080ff, 0x2050c0, 7),
     ((19, 0), 'Via1', 0x203080, 0x101840, 0),

@@ -112,6 +112,14 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   Magic's extraction of the faulty GDS). Cause: its source, drain and body are one net, so it only loads inp.
   Fix: none needed in the design; the fault is aimed at the match (netgen drops only a dummy whose every pin is
   one net, so this one is an extra device), `fails = "lvs"`.
+- **The trim DAC's R_t was no device** (signoff extract signoff/trimdac.toml trimdac, first run: "the resistor
+  has no EXTBlock (111/0)", rppd 0 in the layout against 1). Cause: Magic's GDS leaves EXTBlock out, and the
+  cell property MASKHINTS_EXTBLOCK wrote one fixed 111/0 box whatever coordinates it was given. Fix:
+  layout/extblock.py (KLayout, run by make layout after Magic) draws EXTBlock over the pSD of each cell that
+  holds PolyRes, which Magic writes as the resistor's poly grown by 0.18 um; DRC and the match then pass.
+- **R_t as two 65 um bars in series** (the 130 um bar is longer than the whole cell): LVS adds series lengths;
+  the second pair of heads raises R_t by ~0.2 % (LSB 3.325 mV extracted against 3.318 mV on the schematic,
+  trimdac bench at typ).
 - **Tool facts met.** The kit's Magic startup file is libs.tech/magic/ihp-sg13g2.magicrc. magic::gencell
   places a device's lower left at the box; `getcell DEF child 0 0 parent X Y` then puts its centre where the
   script says. ngspice outside signoff (to look at a bench's waveforms) needs the kit's .spiceinit (its OSDI
