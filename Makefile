@@ -6,6 +6,7 @@
 #   make netlists        xschem -> build/netlists/BLOCK.spice (generated, not committed)
 #   make schematics      rewrite xschem/BLOCK.sch and .sym from their device tables, scripts/schgen/BLOCK.py
 #   make sim BENCH=tot   one bench at CORNER through signoff (while designing)
+#   make powerup         the whole channel from zero, 10 ms supply ramp, at slow_cold: its power-up time (outside CI)
 #   make clean
 
 SHELL       := /bin/bash
@@ -23,7 +24,7 @@ NETDIR      := build/netlists
 NETLISTS    := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 PYTHON      ?= python3
 
-.PHONY: all setup check-corner netlists schematics channel sim test rtl-test rtl-synth signoff clean
+.PHONY: all setup check-corner netlists schematics channel sim powerup test rtl-test rtl-synth signoff clean
 
 all: check-corner setup netlists channel
 
@@ -59,6 +60,10 @@ channel: check-corner netlists
 
 sim: check-corner netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# R9: the channel's own power-up at slow_cold (benches/powerup.sp, tens of ms of simulated time; not in CI)
+powerup: netlists
+	signoff sim $(CONFIG) powerup --corner slow_cold
 
 # ---- logic ----
 VERILATOR_FLAGS := --binary --timing --timescale 1ns/1ps -Wall -Wno-DECLFILENAME \

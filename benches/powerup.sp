@@ -1,0 +1,68 @@
+* Javlo power-up bench: the whole channel from zero (every node discharged, uic), its supply ramped from 0 to VDD
+* in 10 ms (R9). The 38 pF input node must climb from 0 V to its level (~VDD - 0.56 V) through the ~100 pA reset
+* and the input device's gate current while csa_out is railed; then the csa's DC loop must bring csa_out to vrefc
+* and the shaper's baseline loop sh_out to vref.
+* Figures (ms after the ramp's end, 10 ms): powerup_csa_ms, from when |csa_out - vrefc| <= 20 mV for the rest of
+* the run; powerup_shaper_ms, from when |sh_out - vref| <= 10 mV for the rest of the run. A condition not met at
+* the end of the run is said so in a line and gives no figure. Run with `make powerup` (slow_cold, outside CI).
+* The threshold pin and the trim word rise with the supply, as a row's pins would. The first .op (full supply, the
+* level budget's nodesets) only sets the threshold pin's level from the nominal vref, as in every channel deck.
+* A 10 us maximum step: the run takes large steps once the loops settle; 50 us stopped with 'timestep too small'
+* where csa_out falls from its rail (slow_cold, ~15 ms).
+.param code=16 vthoff=170m vref_nom=0.13 tramp=10m
+.include $ROOT/spice/javlo_channel.spice
+
+* dc {vdd} serves the .op (full supply); the uic transient follows the ramp from 0
+vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+
+* Strip model, 38 pF (fixture.inc), calibration pin at ground
+cback in 0 19p
+cnb1  in 0 9.5p
+cnb2  in 0 9.5p
+vcal cal 0 0
+
+* Threshold pin through 1 kOhm (fixture.inc) and the trim word, code 16, both following the supply's ramp
+vvth vth_src 0 dc {vref_nom + vthoff} pwl(0 0 {tramp} {vref_nom + vthoff})
+rvth vth_src vth 1k
+vt4 t4 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+
+xch in cal vth t4 t3 t2 t1 t0 disc vdd 0 javlo_channel
+
+.include $ROOT/benches/nodeset.inc
+
+.control
+op
+let vref_nom_v = v(xch.vref)
+alterparam vref_nom = $&vref_nom_v
+reset
+destroy all
+save v(in) v(xch.csa_out) v(xch.vrefc) v(xch.sh_out) v(xch.vref) v(xch.xcsa.vint) v(xch.xcsa.n1) v(disc) v(vdd)
+tran 10u 100m 0 10u uic
+wrdata powerup.data v(in) v(xch.csa_out) v(xch.vrefc) v(xch.sh_out) v(xch.vref) v(xch.xcsa.vint) v(xch.xcsa.n1) v(disc) v(vdd)
+let n = length(time)
+let tend_ms = time[n-1]*1e3
+* the last sample out of each band; a condition is met from the next sample on, if the run ends inside the band
+let bad_csa = abs(v(xch.csa_out) - v(xch.vrefc)) gt 0.020
+let bad_sh = abs(v(xch.sh_out) - v(xch.vref)) gt 0.010
+let t_csa_ms = (vecmax(time*bad_csa) - 10e-3)*1e3
+let t_sh_ms = (vecmax(time*bad_sh) - 10e-3)*1e3
+let csa_end_mv = 1000*(v(xch.csa_out)[n-1] - v(xch.vrefc)[n-1])
+let sh_end_mv = 1000*(v(xch.sh_out)[n-1] - v(xch.vref)[n-1])
+let in_end_v = v(in)[n-1]
+print tend_ms csa_end_mv sh_end_mv in_end_v
+if bad_csa[n-1]
+  echo "csa_out is $&csa_end_mv mV from vrefc at the end of the run ($&tend_ms ms): not within 20 mV (no powerup_csa_ms)"
+else
+  echo "powerup_csa_ms = $&t_csa_ms"
+end
+if bad_sh[n-1]
+  echo "sh_out is $&sh_end_mv mV from vref at the end of the run ($&tend_ms ms): not within 10 mV (no powerup_shaper_ms)"
+else
+  echo "powerup_shaper_ms = $&t_sh_ms"
+end
+.endc
+.end
