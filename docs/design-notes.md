@@ -34,6 +34,36 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   4.3 nA at V_GS = 0, as much as the tail. Fix: 0.3u/20u devices.
 - **Tail currents at a fifth of design.** Cause: narrow, long sg13_lv NMOS carry far less than W/L predicts in
   deep weak inversion. Fix: sizes set by simulation from one reference diode.
+- **The csa's DC loop had 29-42 degrees of phase margin** (stability bench, first run on the csa above: 41.6 at typ,
+  30.8 at fast_cold, 29.2 at fast_hot; hand estimate 31 at fast_hot). Cause: the loop's zero gm_i g_s / (CINT g_r)
+  sat at 1.5-3x the reset loop's crossover g_r / Cf1: gm_i 23-70 nS, and the sink's gain ran from 3.6 nS at
+  slow_cold to 40 nS at fast_hot because its 15u/2u diode sat at V_GS = 38 mV at fast_hot, out of saturation (1:31
+  there, 1:372 at slow_cold). Fix: a 7:5 cross-coupled integrator pair (gm_i = gm/6, 4-8 nS at nA branch
+  currents), a sink mirror of matched 0.3u/8u units (1:50) behind a 1.9 MOhm V-I (g_s 8.4-11.6 nS): the zero at
+  0.11-0.16 of the crossover, 80-82 degrees at every corner.
+- **A 100 fC hit wound the DC loop up** (saturation, R4: csa_out overshot to 1.0 V at typ and rang for over 1.5 ms).
+  Cause: while csa_out sat at 0.2 V the integrator drove its full tail current into CINT, so the sink was far past
+  the gate current when csa_out came back. Fix: the integrator's tail is a copy of the reset pair's out-side
+  current (zero ~0.1 V below vrefc) plus a 60-100 pA floor: 100 fC now settles within 20 mV in 0.94-1.88 ms with
+  3-9 mV of overshoot (26 mV at fast_hot, below).
+- **The first power-up never settled** (whole channel from zero at slow_cold, csa as before R4: csa_out swung rail
+  to rail every ~18 ms and the run stopped at 33 ms with 'timestep too small' at `in`). Cause: once csa_out rails,
+  the DC loop is a relay driving a double integrator (CINT and the 41 pF at `in`): the sink slews by nA while the
+  reset, its only damping, is worth ~100 pA, so each cycle shrinks by only 4x the reset's balance current. Fix: a
+  clamp from `in` to csa_out (MCL) that conducts only with csa_out near ground, holding `in` while the sink is
+  short, and its twin MCS into the integrator's tail, so the sink catches up in proportion to the clamp's current.
+- **With its tail gated, the integrator took > 60 ms to catch up at power-up** (slow_cold). Cause: the sink starts
+  off (CINT to vdd holds vint at VDD) and vint had ~0.34 V to travel on a ~0.1 nA drive. Fix: MCS at 6x the clamp
+  (and the clamp at 8-12 nA with csa_out at 0): slow_cold now reaches vrefc 33 ms after the ramp (powerup bench).
+- **The gated integrator still drifted during a hit at fast_hot** (the tail kept 0.3-0.8 nA with its gate at 0; the
+  pull mirror then gave 33 % more than it was fed). Cause: sg13_lv NMOS leak 0.1-1.5 nA at V_GS = 0 at fast_hot
+  (0.3u/20u: 0.36 nA, 1u/16u: ~0.8 nA with 0.85 V across), and a weak-inversion mirror whose diode sits at ~1 U_T
+  follows its V_DS. Fix: a 3-stack tail of 0.3u/20u, a cascoded pull mirror (its V_DS matched), a long floor device
+  instead of a mirrored one. Left: the pull cascode's own leakage still adds ~0.1 nA at fast_hot, so 100 fC
+  overshoots by 26 mV there (9 mV at typ); CINT 30 pF took it to 19 mV, not taken for its area.
+- **Longer pull-mirror devices (0.3u/40u, 0.3u/80u) or a 3-stack cascode lost the slow corners' .op** (Newton,
+  gmin and source stepping failed, the transient fallback left the bias off). Cause: the DC loop's gain rose with the
+  mirror's output resistance and its nodes sat far from any nodeset at slow_cold. Fix: kept the 0.3u/20u cascode.
 
 ## bias
 
@@ -121,6 +151,16 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
 - **The first clean-clone CI run failed on SIGNOFF OPEN.** Cause: make signoff compared the verdict line with
   the exact text 'SIGNOFF OPEN', but signoff writes the design's name and a summary after it. Fix: the verdict is
   matched by its first two words.
+- **The noise bench fails on this machine** (`signoff sim signoff/javlo.toml noise` at typ and fast_hot, the
+  corners tried, on the csa before and after R4: 'RHS "1000*onoise_total" invalid'). Cause: after two .op runs
+  ngspice names the noise plots noise2 (spectrum) and noise3 (integrated), so `setplot noise2` selects the
+  spectrum. Fix (benches/noise.sp, not applied in the R4 work): drop the setplot line, as `noise` leaves the
+  integrated plot current.
+- **The stability bench lost its scalars** (first runs). Cause: each ac run opens a new plot and `let` vectors stay
+  in theirs. Fix: scalars kept as control variables (`set x = "$&v"`), vectors of an earlier run read as
+  `{$plot}.name`.
+- **The power-up run stopped with 'timestep too small' at `in`** (slow_cold, 50 us maximum step, as csa_out left its
+  rail at ~15 ms). Fix: a 10 us maximum step; 100 ms of the whole channel take ~25 s.
 
 ## Logic: tot_counter
 
