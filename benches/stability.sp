@@ -17,9 +17,13 @@
 * current into the strip at csa_out and sh_out must agree over frequency. If not, the bench prints why and no
 * figure. After a change of the csa's netlist, its copy here is brought up to date.
 *
-* Figures: csa_pm_deg (least phase margin over sig, dc and bst), blr_pm_deg, and for each loop its crossover
-* frequency (fc_LOOP_khz, each place where |T| falls through 1) and phase margin (pm_LOOP_deg). A loop with no
-* crossover in 10 mHz to 1 GHz is named so in a line, with no margin printed.
+* Figures: csa_pm_deg (least phase margin over sig, dc and bst), blr_pm_deg, and for each loop the crossover
+* frequency and phase margin where its margin is least (fc_LOOP_khz, pm_LOOP_deg); every place where |T| falls
+* through 1 is listed in a line. A loop with no crossover in 10 mHz to 1 GHz is named so in a line, with no margin
+* printed. Each loop's |T| (dB) and phase (deg) against frequency go to loop_LOOP in the run folder.
+* Hand estimates (typ): sig crosses at gm1 Cf1 / (2 pi C_L C_T) = 1.64 mS 0.1 pF / (2 pi 0.54 pF 41.6 pF) = 1.2 MHz;
+* dc at g_r / (2 pi Cf1) = 1.18 nS / (2 pi 0.1 pF) = 1.9 kHz with 90 - atan(0.16) = 81 deg, the zero
+* gm_i g_s / (CINT g_r) lying at 0.16 of it; blr at 1 / (2 pi tau_d) = 1 / (2 pi 0.85 us) = 190 kHz.
 
 .param q=0 tq=1u code=16
 .include $ROOT/benches/fixture.inc
