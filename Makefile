@@ -9,6 +9,7 @@
 #   make sim BENCH=tot   one bench at CORNER through signoff (while designing)
 #   make crossings       each block's shortest bench at the crossings of the supply, temperature and passive
 #                        ranges that the five corners leave out (signoff/crossings.toml; outside CI): build/crossings.txt
+#   make powerup         the whole channel from zero, 10 ms supply ramp, at slow_cold: its power-up time (outside CI)
 #   make cosim           tot_counter with the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
 #   make clean
 
@@ -27,7 +28,7 @@ NETDIR      := build/netlists
 NETLISTS    := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 PYTHON      ?= python3
 
-.PHONY: all setup check-corner netlists layout layout-png channel sim crossings test rtl-test rtl-synth cosim signoff clean
+.PHONY: all setup check-corner netlists layout layout-png channel sim crossings powerup test rtl-test rtl-synth cosim signoff clean
 
 all: check-corner setup netlists channel
 
@@ -91,6 +92,10 @@ crossings: netlists layout cosim
 	@mkdir -p build
 	signoff sim signoff/crossings.toml idle pulse blr trimdac startup channel --corner $(CROSSINGS) \
 	  -j $$(nproc) --out build/signoff/crossings 2>&1 | tee build/crossings.txt
+
+# R9: the channel's own power-up at slow_cold (benches/powerup.sp, tens of ms of simulated time; not in CI)
+powerup: netlists layout
+	signoff sim $(CONFIG) powerup --corner slow_cold
 
 # ---- logic ----
 VERILATOR_FLAGS := --binary --timing --timescale 1ns/1ps -Wall -Wno-DECLFILENAME \
