@@ -86,7 +86,7 @@ sim: check-corner netlists layout cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The crossings (outside CI): every bench of signoff/crossings.toml at each of its corners; a missed figure or a
-# failed run is printed, never hidden. The table in doc/crossings.md is read from build/crossings.txt.
+# failed run is printed, never hidden. The table "Javlo at the crossings" (doc/) is read from build/crossings.txt.
 CROSSINGS := ff_lowv_hot,ss_bcs_cold,ff_wcs_hot,ss_highv_cold
 crossings: netlists layout cosim
 	@mkdir -p build

@@ -14,7 +14,7 @@
 * the oscillator set to 1 Hz (no edge in the run), and 12.9 s against 11.8 s of CPU. A clock stopped through
 * the oscillator's control was tried and dropped: d_osc takes its control only at analog time points, so it
 * restarted up to one analog step late (0.4 us), and the restart lost an edge in d_cosim (codes one or two
-* short of the edges). docs/design-notes.md has the runs.
+* short of the edges). The design notes (section "Channel bench") have the runs.
 
 * disc and the reset into the logic, at VDD/2; the reset ends between two clock edges (rising at 0.1 us + k 0.2 us).
 vrst rst 0 pwl(0 0 0.55u 0 0.551u {vdd})

@@ -13,7 +13,7 @@
 //
 // No output: each change of a d_cosim output cuts ngspice's time step, and a step that ngspice then rejects
 // cannot be undone in the Verilated model; with the counter's outputs on d_cosim, the reader's ack went
-// missing from the record and the counter saw one clock edge twice (docs/design-notes.md).
+// missing from the record and the counter saw one clock edge twice (design notes, section "Channel bench").
 module tot_counter_cosim (
     input logic [2:0] in  // {clk, rst_n, disc}
 );
