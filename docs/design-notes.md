@@ -201,6 +201,11 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   generated bias.sch and blr.sch. Fix, still open (tests/faults is outside the redrawing change): rewrite both
   patches against the drawn files with the same faults (MS3's gate on vss; Mt 2u wide, M1 and M2 8u long, Mib
   0.3u wide); until then signoff's fault checks cannot plant them.
+- **The stability bench gave no figure once the csa's repair (R4) was drawn** (`signoff sim signoff/javlo.toml
+  stability idle pulse --corner typ`: operating points equal to 0.008 mV, but ac responses 8.5 % apart at csa_out
+  and sh_out). Cause: the bench's copy csa_loops was written from the generated netlist, which has no wire loads,
+  while the drawn leaf keeps R6's Cw_* (15 with the new nets nq, nbc, nbo, vcb). Fix: the copy carries the same
+  Cw_* on the same nets (Cw_out on out, the driving side of the dc break): 0.018 % at typ, 0.002 % at fast_hot.
 
 ## Benches, scripts and CI
 
@@ -237,6 +242,9 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   `{$plot}.name`.
 - **The power-up run stopped with 'timestep too small' at `in`** (slow_cold, 50 us maximum step, as csa_out left its
   rail at ~15 ms). Fix: a 10 us maximum step; 100 ms of the whole channel take ~25 s.
+- **signoff sim measured nothing in a fresh worktree** ('schematic of trimdac: there is no file
+  build/lvs/trimdac.spice' for every bench). Cause: the drawn cells' LVS references come from `make layout`,
+  which `make netlists` does not run. Fix: `make layout` before `signoff sim` (`make sim` runs both).
 
 - **The noise bench gave no ENC after the threshold pin's change** (R2). Cause: the extra .op moved the plot
   numbers, and `setplot noise2` then chose the spectral plot, without onoise_total. Fix: the integrated noise is
