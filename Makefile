@@ -53,6 +53,7 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 # The LVS reference of a drawn cell is its xschem netlist without plain (ideal) capacitors: the schematic's
 # estimated wire loads, which the drawn cell has as real wires instead.
 DRAWN       := comparator
+DRAWN       += shaper
 MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))) $(addprefix build/lvs/,$(addsuffix .spice,$(DRAWN)))
 

@@ -144,6 +144,17 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   places a device's lower left at the box; `getcell DEF child 0 0 parent X Y` then puts its centre where the
   script says. ngspice outside signoff (to look at a bench's waveforms) needs the kit's .spiceinit (its OSDI
   models) in the run folder.
+- **shaper: Magic DRC flagged two metal1 risers beside gate contacts** (first drawing, M1.b). Cause: Mld's gate
+  contact is below it (botc), where the generator moves the active area 0.095 um up, so the gate riser missed
+  the bar; Msf's drain strip ran up past its own gate contact 0.08 um away. Fix: the riser ends on the bar, and
+  Msf's drain jogs right before it rises to vdd.
+- **shaper: the extraction put 24.4 fF from in to fb and 1.1 fF from shx to fb** (signoff run
+  signoff/shaper.toml, pex; 4.6 % on Cc, 6.7 % on Cf2). Moving the Metal5 tabs of fb out from under the
+  TopMetal1 straps changed nothing (24.9 fF). Cause: Magic counts 0.19 fF from a unit's TopMetal1 pad to its
+  Metal5 plate through the MIM (one unit extracted alone), which the MIM's own top plate shields in silicon;
+  66 units make about 12 fF; the rest is the straps over the plates' 0.6 um Metal5 margins and fringe. Kept: the simulated
+  netlist is the sign-off's; on the channel it costs 1 % of gain and adds 0.02 us of peaking (pulse at typ and
+  slow_cold, shaper extracted, blr schematic).
 
 ## Schematics
 
