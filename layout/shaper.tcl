@@ -18,8 +18,8 @@
 # Plates (a MIM's top plate comes first in the schematic):
 #   bottom (Metal5) of all 68 units = fb, one mesh of 1 um Metal5 tabs along rows and columns (no Metal5 wider
 #     than 30 um, so the kit's slit rule does not apply);
-#   top (TopMetal1) of Cc's 66 = in, a grid of TopMetal1 straps along the columns and rows 1 and 7;
-#   top of Cf2's 2 = shx, joined on TopMetal1 between them, up on TopMetal2 (TopVia2) and out over the array to
+#   top (TopMetal1) of Cc's 66 = in, each up a TopVia2 to TopMetal2 straps along the rows;
+#   top of Cf2's 2 = shx, joined on TopMetal1 between them, up on TopMetal2 (TopVia2) and out along row 4 to
 #     Cx's top plate.
 # Cx: top plate (TopMetal1) = shx, down through TopVia1 and a metal3 column to the transistors; bottom plate
 #   (Metal5) = vss, down a via stack to the substrate-tap bar.
@@ -157,17 +157,30 @@ for {set i 0} {$i < 8} {incr i} {
     set j1 [expr {($i == 0 || $i == 7) ? 7 : 8}]
     R m5 [expr {[XC $i]+1.225}] [YC $j0] [expr {[XC $i]+1.725}] [YC $j1]
 }
-# in: Cc's top plates, TopMetal1 straps 1.85 um wide (the unit's own top-plate width) along the columns,
-# broken in columns 3 and 4 around Cf2, and along rows 1 and 7, which join every column's parts
+# in: Cc's top plates, each up through a TopVia2 (its TopMetal1 pad widened to 1.9 um) onto TopMetal2 straps
+# along the rows, joined by a TopMetal2 spine over column 0. TopMetal1 straps between units cross the 0.6 um
+# Metal5 margins of both plates (0.14 fF of in-fb a crossing in Magic's extraction, 70 crossings in the first
+# drawing); TopMetal2 is some 5 um further from Metal5. Row 4 carries the shx route (TopMetal2) to the right of
+# Cf2, so the three Cc units there, (5..7, 4), join row 5 by TopMetal1 straps instead.
 set hw 0.925
-foreach {i j0 j1} {0 1 7  1 0 8  2 0 8  3 0 3  3 5 8  4 0 3  4 5 8  5 0 8  6 0 8  7 1 7} {
-    R m6 [expr {[XC $i]-$hw}] [expr {[YC $j0]-$hw}] [expr {[XC $i]+$hw}] [expr {[YC $j1]+$hw}]
+for {set i 0} {$i < 8} {incr i} {
+    for {set j 0} {$j < 9} {incr j} {
+        if {[lsearch -exact $corners [list $i $j]] >= 0} continue
+        if {[lsearch -exact $cf2 [list $i $j]] >= 0} continue
+        if {$j == 4 && $i >= 5} continue
+        V6 [XC $i] [YC $j]
+    }
 }
-foreach j {1 7} {
-    R m6 [expr {[XC 0]-$hw}] [expr {[YC $j]-$hw}] [expr {[XC 7]+$hw}] [expr {[YC $j]+$hw}]
+for {set j 0} {$j < 9} {incr j} {
+    set i1 [expr {($j == 0 || $j == 8) ? 6 : ($j == 4 ? 2 : 7)}]
+    R m7 [expr {[XC 0]-1.0}] [expr {[YC $j]-1.0}] [expr {[XC $i1]+1.0}] [expr {[YC $j]+1.0}]
+}
+R m7 [expr {[XC 0]-1.0}] [YC 0] [expr {[XC 0]+1.0}] [YC 8]
+foreach i {5 6 7} {
+    R m6 [expr {[XC $i]-$hw}] [YC 4] [expr {[XC $i]+$hw}] [YC 5]
 }
 # in: to the port at the left edge along row 4
-R m6 0.0 [expr {[YC 4]-$hw}] [XC 0] [expr {[YC 4]+$hw}]
+R m7 0.0 [expr {[YC 4]-1.0}] [XC 0] [expr {[YC 4]+1.0}]
 # shx: Cf2's two top plates joined between them (1.9 um for TopVia2), up to TopMetal2 at the array's centre
 set xcf [expr {([XC 3] + [XC 4])/2.0}]
 set ycf [YC 4]
@@ -267,7 +280,7 @@ STACK 11.19 47.6
 R m3  11.09 44.4 11.29 47.6
 
 # ---------------- ports ----------------
-PORT in    m6  0.0 [expr {[YC 4]-$hw}] 1.0 [expr {[YC 4]+$hw}] 1 input  signal
+PORT in    m7  0.0 [expr {[YC 4]-1.0}] 1.0 [expr {[YC 4]+1.0}] 1 input  signal
 PORT out   m2 50.6 40.55 51.0 40.75 2 output signal
 PORT fb    m2  0.0 42.5  0.4 42.7  3 inout  signal
 PORT vbn   m2  0.0 43.7  0.4 43.9  4 input  signal
