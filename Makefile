@@ -54,6 +54,7 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 # estimated wire loads, which the drawn cell has as real wires instead.
 DRAWN       := comparator
 DRAWN       += shaper
+DRAWN       += blr
 MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))) $(addprefix build/lvs/,$(addsuffix .spice,$(DRAWN)))
 

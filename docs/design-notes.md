@@ -149,12 +149,37 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   the bar; Msf's drain strip ran up past its own gate contact 0.08 um away. Fix: the riser ends on the bar, and
   Msf's drain jogs right before it rises to vdd.
 - **shaper: the extraction put 24.4 fF from in to fb and 1.1 fF from shx to fb** (signoff run
-  signoff/shaper.toml, pex; 4.6 % on Cc, 6.7 % on Cf2). Moving the Metal5 tabs of fb out from under the
-  TopMetal1 straps changed nothing (24.9 fF). Cause: Magic counts 0.19 fF from a unit's TopMetal1 pad to its
-  Metal5 plate through the MIM (one unit extracted alone), which the MIM's own top plate shields in silicon;
-  66 units make about 12 fF; the rest is the straps over the plates' 0.6 um Metal5 margins and fringe. Kept: the simulated
-  netlist is the sign-off's; on the channel it costs 1 % of gain and adds 0.02 us of peaking (pulse at typ and
-  slow_cold, shaper extracted, blr schematic).
+  signoff/shaper.toml, pex, first drawing with TopMetal1 straps; 4.6 % on Cc, 6.7 % on Cf2). Moving fb's
+  Metal5 tabs out from under the straps changed nothing (24.9 fF). Cause: Magic counts 0.19 fF from a unit's
+  TopMetal1 pad to its Metal5 plate through the MIM (one unit extracted alone), which the MIM's own top plate
+  shields in silicon (66 units: about 12 fF), and 0.14 fF for each TopMetal1 strap that crosses the 0.6 um
+  Metal5 margins between two units (70 crossings). Fix: Cc's top plates go up through TopVia2 onto TopMetal2
+  straps, 19.6 fF; the pad count stays (the sign-off simulates Magic's netlist). With both cells drawn the
+  channel's ToT slope rose 3.9 % at typ and 3.6 % at slow_cold (tot), mostly from this Cc excess.
+- **blr: a one-finger pair has no common-centroid order.** Cause: M1 and M2 are one 0.5u/2.6u finger each, and
+  on shared diffusion each device's fingers come in pairs around its drain. Fix: each is two 0.25u fingers in
+  parallel, M1 M2 M2 M1 on the strips d1 tail d2 tail d1, with dummy islands at the ends (an end strip is d1,
+  so a dummy cannot share it). Cost: g_b +2.0 to +3.2 %, I_rec -0.5 to -0.8 % (blr_block, extracted against
+  schematic, typ, slow_cold, fast_hot); V_on -2.5 mV (blr bench on the schematic with the pair so split).
+- **blr: M5 (M6) cannot sit among M3's (M4's) fingers on shared diffusion.** Cause: its drain strip would be
+  shared with an M3 finger or with a dummy, and a dummy whose pins are not all on one net is an extra device
+  to LVS. Fix: M5 in its own island between two islands of twenty M3 fingers, each ending in a vss dummy.
+- **blr: the extraction cost the blr loop 4.0 to 4.8 deg of phase margin** (first drawing; loop broken at the
+  blr's sense gate, ac at the .op of the pulse bench's run, blr extracted alone, slow_hot and fast_cold).
+  Cause: the wiring on d7 (removing its 3 fF in the extracted netlist gave back 2.7 deg at fast_cold), with
+  1.0 fF of d2-d7 from d7's metal2 run along row 2 over M4's drains, and 1.3 fF of d1-fb from fb's run over
+  M3's drains. Fix: d7 up a metal3 column and along metal3 over no device, fb's metal2 below M3's drains
+  (d2-d7 0.45 fF, d1-fb 0.64 fF): with both cells drawn the margin is 48.0-54.8 deg at the five corners against
+  47.9-56.4 on the schematic (side runs of that ac deck on the pulse bench's runs; the project has no loop
+  bench yet, blr_stability is pending).
+- **blr: Magic DRC notches** (M1.b 0.15 um between a dummy's gate tie and a via pad on the same strip; M3.b
+  0.2 um between a metal3 run and the via pad it joins). Fix: the tie stops below the via, the run joins the
+  pad.
+- **blr_block printed no g_b** (first run). Cause: `print` of a vector with a scalar prints a table, which signoff
+  does not read as a figure. Fix: the scalar printed alone.
+- **doc/layout_shaper.png shows no capacitor.** Cause: scripts/layout_png.py draws layers up to Metal3 only,
+  and the array is MIM, Metal5 and TopMetal1-2. Open: the script needs those layers (outside the drawing
+  change).
 
 ## Schematics
 
