@@ -12,12 +12,12 @@
 # left empty: 68 units, symmetric about the centre under both mirrors and a half turn. Cf2's two units are the
 # two middle units of the middle row, so both are surrounded by Cc units on every side and their centroid is
 # the array's centre, as is that of Cc's 66. No dummies: the ratio Cc/Cf2 (the gain, 1/Cf2 the blr loop's
-# crossover) is met by the count, the units that see the array's edge are all Cc's (30 of 66), and the gain
+# crossover) is met by the count, the units on the array's edge are all Cc's (26 of 66), and the gain
 # row's range (90-160 mV/fC) and the cmim's own process spread dwarf an edge bias spread over Cc. Nothing in
 # the cell needs them for DRC (the kit's density rules are a chip-level fill matter).
 # Plates (a MIM's top plate comes first in the schematic):
-#   bottom (Metal5) of all 68 units = fb, one mesh of 1 um Metal5 tabs along rows and columns (no Metal5 wider
-#     than 30 um, so the kit's slit rule does not apply);
+#   bottom (Metal5) of all 68 units = fb, one mesh of 0.5 um Metal5 tabs along the plates' edges (no Metal5
+#     wider than 30 um, so the kit's slit rule does not apply);
 #   top (TopMetal1) of Cc's 66 = in, each up a TopVia2 to TopMetal2 straps along the rows;
 #   top of Cf2's 2 = shx, joined on TopMetal1 between them, up on TopMetal2 (TopVia2) and out along row 4 to
 #     Cx's top plate.
