@@ -3,7 +3,8 @@
     python3 scripts/layout_png.py CELL [CELL ...]     build/layout/CELL.gds -> doc/layout_CELL.png
 
 The layers drawn are the ones a reader needs to see the devices and their wiring (wells, active, poly,
-poly resistors, contacts, metal 1-3 and vias, port labels); implants and markers are left out. Colours are set here, not taken
+poly resistors, contacts, metal 1-5, the MIM capacitors and the top metals with their vias, port labels); implants
+and markers are left out. Colours are set here, not taken
 from the kit's layer properties, so that metal 2 and 3 stand out over the devices.
 """
 import argparse
@@ -25,8 +26,18 @@ LAYERS = [
     ((10, 0), 'Metal2', 0xe0a000, 0xa07000, 8),
     ((29, 0), 'Via2', 0x806000, 0x403000, 0),
     ((30, 0), 'Metal3', 0xa000c0, 0x700090, 6),
+    ((49, 0), 'Via3', 0x500060, 0x300040, 0),
+    ((50, 0), 'Metal4', 0x00a0a0, 0x007070, 5),
+    ((66, 0), 'Via4', 0x005050, 0x003030, 0),
+    ((67, 0), 'Metal5', 0x808000, 0x505000, 9),
+    ((36, 0), 'MIM', 0xff60a0, 0xc03070, 3),
+    ((129, 0), 'Vmim', 0x602040, 0x401020, 0),
+    ((125, 0), 'TopVia1', 0x404040, 0x202020, 0),
+    ((126, 0), 'TopMetal1', 0xc0c0c0, 0x606060, 2),
+    ((133, 0), 'TopVia2', 0x303030, 0x101010, 0),
+    ((134, 0), 'TopMetal2', 0xffd0a0, 0xa08060, 4),
 ]
-TEXTS = [(8, 25), (10, 25), (30, 25), (8, 2), (10, 2), (30, 2)]
+TEXTS = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25), (8, 2), (10, 2), (30, 2)]
 
 
 def render(gds, png, width):
