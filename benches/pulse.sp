@@ -29,7 +29,7 @@ print gain_mv_fc peaking_us
 * 20 fC: the saturated level (DR-6)
 alterparam q=20f
 reset
-tran 10n 9u 0 20n
+tran 10n 9u 0 40n
 meas tran base20 find v(xch.sh_out) at=0.9u
 meas tran vsat max v(xch.sh_out) from=1u to=9u
 let dvsat_mv = 1000*(vsat - base20)
