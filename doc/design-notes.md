@@ -290,6 +290,16 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   1.48 fC where the margin said 1.35 fC). Fix: the untrimmed threshold is bisected first and the code guessed
   from it (guess right or one off), then confirmed at 1.5 fC.
 
+- **The .op does not converge at ss transistors with bcs passives** (make crossings, ss_bcs_cold: 1.08 V,
+  -20 C). gmin stepping and source stepping fail; ngspice's short transient fallback leaves the csa railed
+  (csa_out 715 mV under vrefc, `in` at 0.18 V), and idle, pulse and channel read that false state. The channel
+  powered up from zero with 0.5 us steps does reach its operating point there (26 ms after the ramp), so the
+  circuit works; with 4-10 us steps the power-up stops with 'timestep too small' at node `in` where csa_out
+  leaves a rail. Tried: a nodeset of `in` at its real level (no change). Open: it stands on signoff/pending.
+- **pulse stopped with 'timestep too small' at ff, 1.08 V, 60 C** (crossing ff_lowv_hot, the 20 fC transient,
+  node in, 0.13 us after the charge). Cause: as in tot, a step history that gear could not continue at the
+  20 ns maximum step with 10 ns first step. Fix: 10 ns first step, 40 ns maximum (also 2 ns/10 ns passed).
+
 ## Logic: tot_counter
 
 - **A reset in the middle of a hit converted the rest of the hit** (counter bench, case reset_mid, first run).
