@@ -41,7 +41,7 @@ alterparam vref_nom = $&vref_nom_v
 reset
 destroy all
 save v(in) v(xch.csa_out) v(xch.vrefc) v(xch.sh_out) v(xch.vref) v(xch.xcsa.vint) v(xch.xcsa.n1) v(disc) v(vdd)
-tran 10u 100m 0 10u uic
+tran 1u 60m 0 1u uic
 wrdata powerup.data v(in) v(xch.csa_out) v(xch.vrefc) v(xch.sh_out) v(xch.vref) v(xch.xcsa.vint) v(xch.xcsa.n1) v(disc) v(vdd)
 let n = length(time)
 let tend_ms = time[n-1]*1e3

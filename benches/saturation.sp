@@ -20,7 +20,7 @@ op
 let csa_out_vrefc_mv = 1000*(v(xch.csa_out) - v(xch.vrefc))
 let sh_out_vref_mv = 1000*(v(xch.sh_out) - v(xch.vref))
 print csa_out_vrefc_mv sh_out_vref_mv
-tran 20n 160u 0 50n
+tran 10n 160u 0 40n
 wrdata sat_20_4.data v(disc) v(xch.sh_out) v(xch.csa_out)
 destroy all
 alterparam q=100f
