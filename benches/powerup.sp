@@ -41,7 +41,11 @@ alterparam vref_nom = $&vref_nom_v
 reset
 destroy all
 save v(in) v(xch.csa_out) v(xch.vrefc) v(xch.sh_out) v(xch.vref) v(xch.xcsa.vint) v(xch.xcsa.n1) v(disc) v(vdd)
-tran 1u 60m 0 1u uic
+* trapezoidal integration for this run alone: gear stopped with 'timestep too small' at node in (5-15 ms, where
+* csa_out leaves a rail) at 1-10 us steps on the drawn core; trap at 10 us and gear at 0.5 us (60 ms, ten times
+* the CPU) gave the same figures at slow_cold (33.02 and 33.03 ms, 4.96 and 4.95 ms)
+option method=trap
+tran 10u 100m 0 10u uic
 wrdata powerup.data v(in) v(xch.csa_out) v(xch.vrefc) v(xch.sh_out) v(xch.vref) v(xch.xcsa.vint) v(xch.xcsa.n1) v(disc) v(vdd)
 let n = length(time)
 let tend_ms = time[n-1]*1e3
