@@ -9,9 +9,11 @@
 *   vref_nom  the nominal channel's vref at this corner (alterparam, then reset), for the threshold pin
 .include $ROOT/spice/javlo_channel.spice
 
-* The common threshold, vth - vref: 1.5 fC at the channel's nominal gain, 103.8 mV/fC (pulse bench at typ),
-* as a row's threshold DAC would set it; each channel's trim takes out the rest.
-.param vthoff=156m
+* The common threshold, vth - vref: set so that the channel's code-16 threshold sits at 1.5 fC on average, as a
+* row's threshold DAC would be set: 1.5 fC at the typ gain (102 mV/fC, 153 mV) plus the comparator's dynamic
+* overdrive, which lowers the threshold by ~0.07 fC (64 mismatch samples at typ with 156 mV: mean code-16
+* threshold 1.43 fC); each channel's trim takes out the rest.
+.param vthoff=163m
 
 vdd vdd 0 {vdd}
 

@@ -9,7 +9,7 @@
 * level budget's nodesets) only sets the threshold pin's level from the nominal vref, as in every channel deck.
 * A 10 us maximum step: the run takes large steps once the loops settle; 50 us stopped with 'timestep too small'
 * where csa_out falls from its rail (slow_cold, ~15 ms).
-.param code=16 vthoff=156m vref_nom=0.13 tramp=10m
+.param code=16 vthoff=163m vref_nom=0.13 tramp=10m
 .include $ROOT/spice/javlo_channel.spice
 
 * dc {vdd} serves the .op (full supply); the uic transient follows the ramp from 0
