@@ -121,6 +121,7 @@ XMCP vcb vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1
 XMCD vcb vcb vss vss sg13_lv_nmos w=8u l=2u ng=8 m=1
 XMCL in vcb out vss sg13_lv_nmos w=1u l=2u ng=1 m=1
 XMCS tb vcb out vss sg13_lv_nmos w=6u l=2u ng=6 m=1
+XMCH vint vbp out vdd sg13_lv_pmos w=1u l=16u ng=1 m=1
 * the leaf's wire loads (Cw_*, R6), on the same nets; Cw_out on out, the driving side of the dc break
 Cw_out out vss 30f m=1
 Cw_n1 n1 vss 22.5f m=1

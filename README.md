@@ -37,17 +37,25 @@ typ, slow_cold and fast_hot):
 
 @@CELLS@@
 
-![the drawn core: comparator, trimdac, shaper, blr](doc/layout_comparator.png)
-![trimdac](doc/layout_trimdac.png)
+![comparator: common-centroid input pair and mirror load with dummies](doc/layout_comparator.png)
+![trimdac: 35 unit sources in a point-symmetric array with a dummy ring, sink and diode units interleaved](doc/layout_trimdac.png)
 ![shaper: Cc and Cf2 as 68 units of one cmim in a common-centroid array, Cx beside it](doc/layout_shaper.png)
-![blr](doc/layout_blr.png)
+![blr: the 40:1 mirrors with their single units among the forty, the pair M1 M2 M2 M1 with dummies, the tail stack](doc/layout_blr.png)
 
 **Margins.** The aim is 10 % of each limit at the worst corner. Tight rows, and why:
-@@MARGINS@@
+@@MARGINS_LIST@@
 
 **Mismatch.** @@MISMATCH@@
 
-**Crossings.** @@CROSSINGS@@
+**Crossings.** `make crossings` ran each block's shortest bench (idle, pulse, blr, trimdac, startup, channel) at
+the four crossings of the specification's ranges that the corners leave out (ff at 1.08 V and 60 C; ss with bcs
+passives at 1.08 V and -20 C; ff with wcs passives at 1.32 V and 60 C; ss at 1.32 V and -20 C), on the drawn core's
+extraction, before the csa's latch repair (MCH) below; the table is in doc/ ("Javlo at the crossings"). Every
+figure measured there holds its row; the tightest are trimdac code 16 at ff with wcs passives (-1.61 mV against
++-1.7 mV) and the gain there (93.7 mV/fC). At ss with bcs passives the channel's .op does not converge (the
+transient fallback leaves the csa railed); the power-up from zero reaches the operating point there (csa_out
+within 20 mV of vrefc 26 ms after the ramp, 0.5 us steps), so the circuit works, but the benches that start from
+the .op cannot be judged there: it stands on signoff/pending (crossing_ss_bcs_cold).
 
 **Power-up.** @@POWERUP@@
 

@@ -65,6 +65,17 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   gmin and source stepping failed, the transient fallback left the bias off). Cause: the DC loop's gain rose with the
   mirror's output resistance and its nodes sat far from any nodeset at slow_cold. Fix: kept the 0.3u/20u cascode.
 
+- **The csa's DC loop had a latched state** (clean-clone CI run, threshold bench: 4 of 64 mismatch samples at typ,
+  seeds 2, 41, 59, 63, gave no threshold). The .op converged to csa_out 1.185 V (near VDD), `in` 0.489 V, vint
+  0.074 V; a 3 ms transient from it did not move and 700 fC changed nothing. Cause: with csa_out near VDD the
+  integrator's NMOS pairs are blind (their tail 4 mV under the PMOS-diode loads, both halves in triode with equal
+  currents), so vint holds with the 50:1 sink at its maximum (8.06 nA), which balances M1's gate current at that
+  low `in` (7.87 nA in strong inversion): csa_out stays railed. Power-up drives csa_out to the top rail, so a
+  channel could also power up into it. Fix: MCH, a PMOS 1u/16u from csa_out to vint with its gate on vbp: off at
+  the operating point (csa_out ~vbp + |Vtp| below its threshold), it conducts once csa_out nears VDD and pulls vint
+  to the sink-off side; all 64 samples then give a threshold (samples 2, 41, 59, 63: codes 21, 0, 12, 0),
+  csa_stability 79.8-80.1 deg and csa_level 0.96-7.27 mV at typ and fast_hot (signoff sim).
+
 ## bias
 
 - **vrefc spread too far over corners.** Cause: a purely PTAT vrefc (I*R) moved against the VDD-referenced
