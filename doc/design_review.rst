@@ -149,7 +149,9 @@ in use or at a corner not run), *process* (how the design is built or checked).
      - serious
      - the integrator a degenerated 7:5 cross-coupled pair whose tail follows the reset pair's current and
        vanishes below vrefc (anti-windup); a cascoded pull mirror; the V-I degenerated 1.9 MOhm; a clamp that
-       conducts only near ground at power-up
+       conducts only near ground at power-up. The clean-clone CI run then found a latched state (csa_out railed
+       high, the integrator blind, the sink at its maximum: 4 of 64 threshold samples); MCH from csa_out to vint
+       removes it (design notes, csa)
      - row csa_stability, every corner (bench stability); saturation states settle_us_100fc and
        overshoot_mv_100fc at every corner; row channel_sequence at typ
    * - R5
