@@ -41,11 +41,11 @@ alterparam vref_nom = $&vref_nom_v
 reset
 destroy all
 save v(in) v(xch.csa_out) v(xch.vrefc) v(xch.sh_out) v(xch.vref) v(xch.xcsa.vint) v(xch.xcsa.n1) v(disc) v(vdd)
-* trapezoidal integration for this run alone: gear stopped with 'timestep too small' at node in (5-15 ms, where
-* csa_out leaves a rail) at 1-10 us steps on the drawn core; trap at 10 us and gear at 0.5 us (60 ms, ten times
-* the CPU) gave the same figures at slow_cold (33.02 and 33.03 ms, 4.96 and 4.95 ms)
+* trapezoidal integration for this run alone, 2 us steps, 60 ms: gear stopped with 'timestep too small' at node in
+* (5-15 ms, where csa_out leaves a rail) at 1-10 us steps on the drawn core, and trap at 10 us did too once MCH was
+* in; trap at 2 us and gear at 0.5 us (four times the CPU) gave the same figures at slow_cold (36.93 ms, 4.94 ms)
 option method=trap
-tran 10u 100m 0 10u uic
+tran 2u 60m 0 2u uic
 wrdata powerup.data v(in) v(xch.csa_out) v(xch.vrefc) v(xch.sh_out) v(xch.vref) v(xch.xcsa.vint) v(xch.xcsa.n1) v(disc) v(vdd)
 let n = length(time)
 let tend_ms = time[n-1]*1e3

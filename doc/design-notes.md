@@ -312,9 +312,9 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   step history at a 20 ns first step. Fix: 10 ns first step, 40 ns maximum (5 ns/20 ns passed as well).
 - **The power-up run stopped with 'timestep too small' on the drawn core** (make powerup, slow_cold: node in at
   14.7 ms with 10 us steps, at 5.3 ms with 1 us steps, where csa_out leaves a rail; reltol 1e-3 did not help).
-  Cause: gear's step control at that node. Fix: the power-up run alone integrates with trap at 10 us steps; a
-  gear run at 0.5 us steps (60 ms, ten times the CPU) gave the same times (33.02 against 33.03 ms, 4.96 against
-  4.95 ms).
+  Cause: gear's step control at that node. Fix: the power-up run alone integrates with trap, at 2 us steps since
+  MCH (trap at 10 us stalled at 14.6 ms then); a gear run at 0.5 us steps gave the same times (36.93 ms for
+  csa_out, 4.94 ms for sh_out, at slow_cold).
 - **pulse stopped with 'timestep too small' at ff, 1.08 V, 60 C** (crossing ff_lowv_hot, the 20 fC transient,
   node in, 0.13 us after the charge). Cause: as in tot, a step history that gear could not continue at the
   20 ns maximum step with 10 ns first step. Fix: 10 ns first step, 40 ns maximum (also 2 ns/10 ns passed).
