@@ -20,7 +20,7 @@ print csa_out_vrefc_mv sh_out_vref_mv
 foreach qq 0.25f 0.5f 0.75f 1f 1.25f 1.5f 1.75f 2f 2.25f 2.5f 2.75f 3f 4f 5f 6f 8f 10f 12f 14f 16f 18f 20f
   alterparam q = $qq
   reset
-  tran 10n 75u 0 40n
+  tran 5n 75u 0 20n
   wrdata tot_$qq v(disc) v(xch.sh_out)
   destroy all
 end

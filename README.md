@@ -20,7 +20,14 @@ bias are schematics.
 
 ## Results
 
-@@RUN@@
+Figures from `.ci/run` on a clean clone (empty HOME, shared/ beside it) of commit b212c2a, 2026-12-22, 8 cores:
+CI wall time 1252 s, CPU time 112.4 min (user and sys of everything it ran; the budget is 200 CPU-minutes, about
+100 minutes on 2 cores). That run ended SIGNOFF FAIL on one item: the tot bench at typ stopped with 'timestep too
+small' (node in, 5.7 us into one charge's transient); every other row of every corner was measured and met. The
+tot bench's transients were then changed (see the design notes, benches) and tot was run alone at the five
+corners (`signoff sim signoff/javlo.toml tot --corner typ,slow_cold,slow_hot,fast_cold,fast_hot`): its three rows
+below come from that run (gear, 5 ns first step, 20 ns maximum), the rest from the CI run. The final commit's own CI run is the one CI makes on
+submission.
 
 Each row is measured at every corner it names; "worst" is the corner nearest the limit and "margin" the distance
 from it as a share of the limit. Source: *ext* = the bench's cells all from the drawn core's extraction
@@ -29,13 +36,52 @@ schematics (with their estimated wire loads, R6); *sch* = the bias alone, a sche
 project's, guarding the design reviews' findings; the others are the specification's and the rows its check
 names. What is not met or not built stands on signoff/pending, which CI prints.
 
-@@TABLE@@
+| row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | worst margin | source | status |
+|---|---|---|---|---|---|---|---|---|---|
+| enc | ≤ 1800 e | 1144 | 974.1 | 1206 | 1038 | 1257 | 30 % (fast_hot) | ext+sch | met |
+| enc_stretch (stretch) | ≤ 1400 e | 1144 | 974.1 | 1206 | 1038 | 1257 | 10 % (fast_hot) | ext+sch | met |
+| gain | 90 to 160 mV/fC | 102 | 98.17 | 92.21 | 113.5 | 104.3 | 2 % (slow_hot) | ext+sch | met |
+| peaking | 0.8 to 2 us | 1.091 | 1.391 | 1.351 | 0.9114 | 0.9114 | 14 % (fast_cold) | ext+sch | met |
+| tot_slope | 0.5 to 2 us/fC | 1.292 | 1.916 | 1.375 | 1.274 | 0.9825 | 4 % (slow_cold) | ext+sch | met (tot run alone, see above) |
+| tot_monotonic | ≤ 0 steps | 0 | 0 | 0 | 0 | 0 |  | ext+sch | met (tot run alone, see above) |
+| tot_20fc_in_code | ≤ 254 counts | 136 | 199 | 145 | 134 | 106 | 22 % (slow_cold) | ext+sch | met (tot run alone, see above) |
+| saturation_counted | exactly 2 hits | 2 | 2 | 2 | 2 | 2 |  | ext+sch | met |
+| baseline | ≤ 10 mV | 0.4881 | 0.2346 | 0.4698 | 1.396 | 1.324 | 86 % (fast_cold) | ext+sch | met |
+| power | ≤ 200 uW | 92.31 | – | – | – | – | 54 % (typ) | ext+sch | met |
+| dispersion | ≤ 400 e | 166.8 (typ, sigma of 64 samples) |  |  |  |  | 58 % (typ, sigma of 64 samples) | ext+sch | met |
+| dispersion_stretch (stretch) | ≤ 250 e | 166.8 (typ, sigma of 64 samples) |  |  |  |  | 33 % (typ, sigma of 64 samples) | ext+sch | met |
+| dispersion_untrimmed (stretch) | stated e | 1218 (typ, sigma of 64 samples) |  |  |  |  |  | ext+sch | stated |
+| channel_code | ≤ 0 codes | 0 | 0 | 0 | 0 | 0 |  | ext+sch | met |
+| channel_sequence | ≤ 0 codes | 0 | – | – | – | – |  | ext+sch | met |
+| csa_stability | ≥ 45 deg | 80.1 | 81.47 | 81.7 | 80.78 | 79.85 | 77 % (fast_hot) | ext+sch | met |
+| blr_stability | ≥ 45 deg | 48.77 | 47.91 | 49.26 | 48.17 | 54.74 | 6 % (slow_cold) | ext+sch | met |
+| bias_startup | 0.9 to 1.1 | 1 | 1 | 1 | 1 | 1 | 9 % (slow_cold) | sch | met |
+| model_inl | ≤ 3 % | – | – | – | – | – |  |  | pending: not built yet |
+| model_agreement | ≤ 10 % | – | – | – | – | – |  |  | pending: not built yet |
+| counter_bench | ≤ 0 failures | – | – | – | – | – |  |  | pending: not built yet |
+| logic_reset | ≤ 0 outputs | – | – | – | – | – |  |  | pending: not built yet |
+| flow_setup | ≥ 0 ns | – | – | – | – | – |  |  | pending: not built yet |
+| flow_hold | ≥ 0 ns | – | – | – | – | – |  |  | pending: not built yet |
+| flow_drc | ≤ 0 violations | – | – | – | – | – |  |  | pending: not built yet |
+| blr_von (own) | ≤ 160 mV | 137.5 | 122.5 | 152.5 | 120 | 150 | 5 % (slow_hot) | ext | met |
+| blr_flat (own) | ≤ 1.1 | 1.003 | 1.001 | 1.007 | 1.001 | 1.006 | 8 % (slow_hot) | ext | met |
+| csa_level (own) | -20 to 20 mV | 0.9644 | 0.3271 | 1.126 | 0.7415 | 7.269 | 64 % (fast_hot) | ext+sch | met |
+| trimdac_code16 (own) | -1.7 to 1.7 mV | -0.365 | 0.8364 | 0.08238 | -0.7166 | -1.32 | 22 % (fast_hot) | ext | met |
+| trimdac_code0 (own) | ≤ -40 mV | -53.56 | -52.75 | -54.49 | -55.11 | -55 | 32 % (slow_cold) | ext | met |
+| trimdac_code31 (own) | ≥ 40 mV | 49.51 | 51.06 | 51.24 | 50.29 | 49.04 | 23 % (fast_hot) | ext | met |
+| trim_pinned (own) (stretch) | stated | 0.03125 (typ, mean of 64 samples) |  |  |  |  |  | ext+sch | stated |
+| startup_fast_ramp (own) | ≥ 2.5 uA | 5.894 | 4.074 | 5.397 | 6.105 | 7.892 | 63 % (slow_cold) | sch | met |
 
 The drawn cells, each signed off alone in CI (`signoff run signoff/CELL.toml`: DRC in the kit's KLayout deck, LVS
 in netgen against the schematic without its wire loads, extraction of capacitance, one row on a block bench at
 typ, slow_cold and fast_hot):
 
-@@CELLS@@
+| cell | area | own row | typ | slow_cold | fast_hot | DRC | LVS | planted fault |
+|---|---|---|---|---|---|---|---|---|
+| comparator | 503 um² | hysteresis (≥ 40 mV) | 71.27 | 64.42 | 75.16 | pass | pass | lvs (a dummy's gate on inp) |
+| trimdac | 4755 um² | code16 (-1.7 to 1.7 mV) | -0.365 | 0.8364 | -1.32 | pass | pass | – |
+| shaper | 2620 um² | shaper_gain (90 to 160 mV/fC) | 106.1 | 108.8 | 103.4 | pass | pass | – |
+| blr | 900 um² | blr_irec (2.65 to 10.6 nA) | 4.031 | 3.835 | 3.761 | pass | pass | blr_von, in javlo.toml (a strap across the tail stack) |
 
 ![comparator: common-centroid input pair and mirror load with dummies](doc/layout_comparator.png)
 ![trimdac: 35 unit sources in a point-symmetric array with a dummy ring, sink and diode units interleaved](doc/layout_trimdac.png)
@@ -43,9 +89,23 @@ typ, slow_cold and fast_hot):
 ![blr: the 40:1 mirrors with their single units among the forty, the pair M1 M2 M2 M1 with dummies, the tail stack](doc/layout_blr.png)
 
 **Margins.** The aim is 10 % of each limit at the worst corner. Tight rows, and why:
-@@MARGINS_LIST@@
+- gain, 2 % at slow_hot: the gain identity G = K(zeta) S V_on / t_p (S the ToT slope, V_on the blr's knee, t_p
+  the peaking) holds S V_on / t_p at 130-140 mV/fC at every corner, so with S, V_on and the fast corners' t_p at
+  their limits the gain is bought only by the blr loop's damping (K ~0.7 at 48 deg); the extracted shaper's
+  in-fb capacitance (20 fF, 12 fF of it Magic's pad-to-plate count under the cmim) took another 1-2 %
+  (design notes, shaper and blr: three attempts).
+- tot_slope, 4 % at slow_cold: the recovery current follows the bias's I_u ~ T/R, lowest cold with wcs
+  resistors; the extracted in-fb capacitance adds 3.7 % to Cc.
+- blr_von (own), 5 % at slow_hot, and blr_stability, 6 % at slow_cold: the other two ends of the same budget.
+- blr_flat (own), 8 %; bias_startup, 9 % (the ratio sits at 1.00 in a 0.9-1.1 window).
+- enc_stretch, 10 % at fast_hot; every other row has 10 % or more.
 
-**Mismatch.** @@MISMATCH@@
+**Mismatch.** The threshold bench at typ, 64 fixed-seed samples, the common threshold one plain voltage for all
+(R2), in the same CI run: threshold after trim sigma 167 e (row 400 e, stretch 250 e), untrimmed sigma 1218 e
+(mean 9694 e at code 16), 2 of 64 pinned at a code end more than one LSB from 1.5 fC. Trim codes (code: count):
+0:2, 1:1, 2:1, 4:1, 5:3, 6:2, 7:3, 8:2, 9:7, 11:2, 12:3, 13:4, 14:3, 15:2, 16:4, 17:3, 18:3, 19:3, 20:1, 21:2,
+22:2, 23:6, 24:1, 25:1, 26:1, 28:1. The untrimmed spread is wider than the plan's 5-15 mV (about 20 mV at
+102 mV/fC) since the blr's 40:1 mirror units were halved for the loop's margin (R3).
 
 **Crossings.** `make crossings` ran each block's shortest bench (idle, pulse, blr, trimdac, startup, channel) at
 the four crossings of the specification's ranges that the corners leave out (ff at 1.08 V and 60 C; ss with bcs
@@ -57,9 +117,15 @@ transient fallback leaves the csa railed); the power-up from zero reaches the op
 within 20 mV of vrefc 26 ms after the ramp, 0.5 us steps), so the circuit works, but the benches that start from
 the .op cannot be judged there: it stands on signoff/pending (crossing_ss_bcs_cold).
 
-**Power-up.** @@POWERUP@@
+**Power-up.** `make powerup` (slow_cold, the whole channel from zero with a 10 ms supply ramp, on the final
+design): csa_out stays within 20 mV of vrefc from 36.9 ms after the ramp ends, sh_out within 10 mV of vref from
+4.9 ms. At the crossings (before MCH): 9.7 ms (ff, 1.08 V, 60 C), 13.2 ms (ff, wcs), 34.2 ms (ss, 1.32 V) and
+26.2 ms (ss, bcs).
 
-**Recovery from 100 fC.** @@RECOVERY@@
+**Recovery from 100 fC.** The saturation bench (CI run): csa_out stays within 20 mV of vrefc from 1151 us
+after the hit at typ, 1875 us at slow_cold, 1244 us at slow_hot, 1047 us at fast_cold and 936 us at fast_hot;
+its overshoot above vrefc is 9.0, 3.1, 6.6, 8.8 and 26.2 mV (monotonic but for fast_hot's one damped overshoot).
+The channel bench's sequence at typ (8, 4, 20, 100 fC, then 8 fC 2 ms after the 100 fC hit) gives every code.
 
 ![shaper output and discriminator at typ](doc/channel_typ.png)
 ![ToT against charge at typ](doc/tot_typ.png)

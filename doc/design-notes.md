@@ -307,6 +307,9 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   powered up from zero with 0.5 us steps does reach its operating point there (26 ms after the ramp), so the
   circuit works; with 4-10 us steps the power-up stops with 'timestep too small' at node `in` where csa_out
   leaves a rail. Tried: a nodeset of `in` at its real level (no change). Open: it stands on signoff/pending.
+- **tot stopped with 'timestep too small' at typ** (clean-clone CI run after MCH: node in, 5.7 us into one charge).
+  Cause: the step history again. Fix: tot's transients at a 5 ns first step and 20 ns maximum (all five corners
+  ran; trap at 10 ns/40 ns stopped at slow_hot).
 - **saturation stopped with 'timestep too small' at slow_cold** (clean-clone CI run, the 20 fC transient, node
   in, 0.17 us after the charge; it had run in the design runs before the csa's repair merged). Cause: the same
   step history at a 20 ns first step. Fix: 10 ns first step, 40 ns maximum (5 ns/20 ns passed as well).
