@@ -28,7 +28,7 @@ NETDIR      := build/netlists
 NETLISTS    := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 PYTHON      ?= python3
 
-.PHONY: all setup check-corner netlists layout layout-png channel sim crossings powerup test rtl-test rtl-synth cosim signoff clean
+.PHONY: all setup check-corner netlists layout layout-png channel sim crossings powerup dispersion-corners noise-sweeps test rtl-test rtl-synth cosim signoff clean
 
 all: check-corner setup netlists channel
 
@@ -96,6 +96,19 @@ crossings: netlists layout cosim
 # R9: the channel's own power-up at slow_cold (benches/powerup.sp, tens of ms of simulated time; not in CI)
 powerup: netlists layout
 	signoff sim $(CONFIG) powerup --corner slow_cold
+
+# ---- the datasheet's runs outside CI (doc/datasheet.md names each) ----
+# Threshold dispersion before and after trim at slow_cold and fast_hot: 16 fixed-seed mismatch samples each.
+dispersion-corners: netlists layout
+	@mkdir -p build/datasheet
+	signoff sim $(CONFIG) threshold --corner slow_cold,fast_hot --samples 16 -j 2 \
+	  --out build/datasheet/dispersion 2>&1 | tee build/datasheet/dispersion.txt
+
+# ENC against the detector capacitance and against the input device's length (scripts/enc_sweep.py), at typ,
+# slow_cold and fast_hot.
+noise-sweeps: netlists layout
+	@mkdir -p build/datasheet
+	signoff sim $(CONFIG) enc_sweep --corner typ,slow_cold,fast_hot -j 3 --out build/datasheet/enc_sweep 2>&1 | tee build/datasheet/enc_sweep.txt
 
 # ---- logic ----
 VERILATOR_FLAGS := --binary --timing --timescale 1ns/1ps -Wall -Wno-DECLFILENAME \

@@ -81,6 +81,18 @@ class Ngspice:
         if len(self.errors) > before:
             raise NgspiceError(f"{command}: " + "; ".join(self.errors[before:]))
 
+    def vector_names(self):
+        """The names of the vectors in the current plot."""
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        names, k = [], 0
+        vecs = self.lib.ngSpice_AllVecs(self.lib.ngSpice_CurPlot())
+        while vecs[k]:
+            names.append(vecs[k].decode())
+            k += 1
+        return names
+
     def vector(self, name):
         info = self.lib.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.v_realdata:

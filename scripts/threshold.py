@@ -75,15 +75,33 @@ class Channel:
         self.ng.cmd(f"source {nominal}")
         self.ng.cmd("op")
         self.vref_nom = float(self.ng.vector("v(xch.vref)")[0])
+        # the sample's .op starts from the nominal channel's: every node's voltage as a .nodeset in place of the
+        # level budget's (nodeset.inc, at typ levels), so that a mismatch sample at a slow corner does not leave
+        # gmin and source stepping for ngspice's transient fallback, which can settle in a false state
+        nodesets = self._nodesets()
         self.ng.cmd("destroy all")
         self.ng.cmd("remcirc")
-        deck = self._deck(run_dir, "threshold.sp", header, cells, fixture, code=16)
+        sample_fixture = "\n".join(line for line in fixture.splitlines()
+                                    if not line.lower().startswith(".nodeset")) + "\n" + nodesets
+        deck = self._deck(run_dir, "threshold.sp", header, cells, sample_fixture, code=16)
         self.ng.cmd(f"source {deck}")
         self.ng.cmd(f"alterparam vref_nom={self.vref_nom:.6f}")
         self.ng.cmd("reset")
         self.code = 16
         self.trials = 0
         self.retries = 0
+
+    def _nodesets(self):
+        """.nodeset lines of every circuit node's voltage at the current operating point."""
+        lines = []
+        for name in self.ng.vector_names():
+            if "#" in name or name.startswith("@") or name.startswith("v-") or "(" in name:
+                continue
+            value = float(self.ng.vector(name)[0])
+            lines.append(f".nodeset v({name})={value:.6g}")
+        if len(lines) < 20:
+            raise SystemExit(f"the nominal .op gave only {len(lines)} node voltages")
+        return "\n".join(lines) + "\n"
 
     @staticmethod
     def _deck(run_dir, name, header, cells, fixture, code):
@@ -213,6 +231,8 @@ def main():
     except NgspiceError as err:
         print(f"simulation failed: {err}", file=sys.stderr)
         sys.exit(1)
+    fallbacks = sum("transient op started" in line.lower() for line in ch.ng.log)
+    print(f"transient_op_fallbacks = {fallbacks}")
     print(f"trim code {code} (first guess {guess}), {ch.trials} transients, "
           f"{ch.retries} run again with a finer step")
     print(f"threshold_fc = {trimmed:.4f}")
