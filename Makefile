@@ -101,13 +101,20 @@ powerup: netlists layout
 VERILATOR_FLAGS := --binary --timing --timescale 1ns/1ps -Wall -Wno-DECLFILENAME \
                    --x-initial unique --x-assign unique -j 2
 
+LOGIC_RTL := rtl/tot_counter.sv rtl/javlo_ctrl.sv rtl/javlo_digital.sv
+
+# The counter's bench and javlo_digital's, each self-checking from a random initial state (fixed seed).
 rtl-test:
 	@mkdir -p build/rtl
-	verilator --lint-only -Wall rtl/tot_counter.sv
+	verilator --lint-only -Wall --top-module javlo_digital $(LOGIC_RTL)
 	verilator $(VERILATOR_FLAGS) --top-module tot_counter_tb -Mdir build/rtl/tot_counter \
 	  rtl/tot_counter.sv rtl/tb/tot_counter_tb.sv > build/rtl/verilator.log 2>&1 || { cat build/rtl/verilator.log; exit 1; }
 	build/rtl/tot_counter/Vtot_counter_tb +verilator+rand+reset+2 +verilator+seed+7 +verilator+quiet | { grep -v '^- ' || true; } | tee build/rtl/tot_counter.log
 	@grep -qx "BENCH PASS" build/rtl/tot_counter.log || { echo "error: the counter's bench did not pass" >&2; exit 1; }
+	verilator $(VERILATOR_FLAGS) --top-module javlo_digital_tb -Mdir build/rtl/javlo_digital \
+	  $(LOGIC_RTL) rtl/tb/javlo_digital_tb.sv > build/rtl/verilator_digital.log 2>&1 || { cat build/rtl/verilator_digital.log; exit 1; }
+	build/rtl/javlo_digital/Vjavlo_digital_tb +verilator+rand+reset+2 +verilator+seed+7 +verilator+quiet | { grep -v '^- ' || true; } | tee build/rtl/javlo_digital.log
+	@grep -qx "BENCH PASS" build/rtl/javlo_digital.log || { echo "error: javlo_digital's bench did not pass" >&2; exit 1; }
 
 # tot_counter in ngspice's d_cosim for the channel bench (Verilator through ngspice's vlnggen script). vlnggen
 # names the library after the first source that ends in .v, so the wrapper is linked in under that name.
@@ -125,9 +132,9 @@ $(COSIM): rtl/tot_counter_cosim.sv rtl/tot_counter.sv
 
 rtl-synth:
 	@mkdir -p build/rtl
-	TMPDIR=/tmp yosys -q -p "read_slang rtl/tot_counter.sv; synth -top tot_counter; check -assert; stat" \
+	TMPDIR=/tmp yosys -q -p "read_slang $(LOGIC_RTL); synth -top javlo_digital; check -assert; tee -o build/rtl/synth_stat.txt stat" \
 	  > build/rtl/synth.log 2>&1 || { cat build/rtl/synth.log; exit 1; }
-	@echo "rtl-synth: tot_counter synthesises with no warning that check -assert rejects"
+	@echo "rtl-synth: javlo_digital (tot_counter, javlo_ctrl) synthesises with no warning that check -assert rejects"
 
 # ---- sign-off: the verdict is its last line; OPEN passes (what fails is on signoff/pending), FAIL fails ----
 signoff: netlists layout cosim

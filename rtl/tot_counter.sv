@@ -14,6 +14,11 @@
 //   - A hit that begins while a code waits for its ack is not converted: it sets missed, which is read with
 //     the held code and cleared by ack (a rise in the very cycle of the ack sets it anew, so that hit is
 //     reported with the next code).
+//   - en (the channel's mask, inverted, from javlo_ctrl) gates hits: with en low no rise starts a conversion,
+//     sets missed or pulses seen, and a running conversion is dropped without a code (a strip masked in
+//     mid-hit gives no truncated code). A hit already high when en rises is waited out, as after reset: only
+//     a rise seen with en high is a hit. A code already held stays until its ack.
+//   - seen pulses for one cycle at each rise of the synchronised disc with en high (javlo_ctrl's hit flag).
 //
 // One clock, asynchronous active-low reset; the reset state waits for disc low. The synchroniser resets to
 // high, so the flops' flush after reset cannot pass for a low disc and arm a conversion in mid-hit.
@@ -22,11 +27,13 @@ module tot_counter (
     input  logic       rst_n,   // active-low reset, asynchronous assert
     input  logic       disc,    // discriminator bit, asynchronous to clk
     input  logic       ack,     // reader's acknowledge of the held code, synchronous to clk
+    input  logic       en,      // hits enabled (the channel is not masked), synchronous to clk
     output logic [7:0] code,    // ToT in clock periods (255 = overflow)
     output logic       valid,   // a code is held for the reader
     output logic       ovf,     // the held code overflowed
     output logic       missed,  // a hit began while a code was held; read with code, cleared by ack
-    output logic       busy     // a conversion is running
+    output logic       busy,    // a conversion is running
+    output logic       seen     // one-cycle pulse: a hit began (a rise of the synchronised disc with en high)
 );
 
   typedef enum logic [1:0] {
@@ -42,7 +49,7 @@ module tot_counter (
   logic [7:0] cnt;
 
   wire disc_s = sync[1];
-  wire rise   = disc_s & ~disc_q;
+  wire rise   = disc_s & ~disc_q & en;  // a masked strip's rises are no hits
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -66,7 +73,9 @@ module tot_counter (
           end
         end
         COUNT: begin
-          if (disc_s) begin
+          if (!en) begin
+            state <= WAIT_LOW;  // masked in mid-hit: dropped, no truncated code
+          end else if (disc_s) begin
             if (cnt == 8'd254) begin  // the 255th high sample: overflow ends the conversion
               code  <= 8'd255;
               ovf   <= 1'b1;
@@ -98,5 +107,6 @@ module tot_counter (
   end
 
   assign busy = (state == COUNT);
+  assign seen = rise;
 
 endmodule

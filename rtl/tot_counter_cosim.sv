@@ -27,17 +27,21 @@ module tot_counter_cosim (
   logic        ack;
   logic [31:0] edges;  // rising clock edges since reset, for the bench's time stamps
 
+  /* verilator lint_off PINCONNECTEMPTY */  // seen: the hit flag is javlo_ctrl's, not this bench's
   tot_counter u_counter (
       .clk   (clk),
       .rst_n (rst_n),
       .disc  (disc),
       .ack   (ack),
+      .en    (1'b1),
       .code  (code),
       .valid (valid),
       .ovf   (ovf),
       .missed(missed),
-      .busy  (busy)
+      .busy  (busy),
+      .seen  ()
   );
+  /* verilator lint_on PINCONNECTEMPTY */
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -19,12 +19,13 @@ module tot_counter_tb;
 
   logic clk, rst_n, disc, ack;
   logic [7:0] code;
-  logic valid, ovf, missed, busy;
+  logic valid, ovf, missed, busy, started;
   int unsigned errors = 0, checks = 0;
   int unsigned cases_run = 0, cases_failed = 0;
   int unsigned samples_high;  // the bench's own count of high samples of the current hit
+  int unsigned starts;        // pulses of the counter's seen output (hits begun)
 
-  tot_counter dut (.clk, .rst_n, .disc, .ack, .code, .valid, .ovf, .missed, .busy);
+  tot_counter dut (.clk, .rst_n, .disc, .ack, .en(1'b1), .code, .valid, .ovf, .missed, .busy, .seen(started));
 
   initial begin
     clk = 1'b0;
@@ -33,6 +34,7 @@ module tot_counter_tb;
 
   // The bench's reference: sample disc at every rising edge, as the counter's synchroniser does.
   always @(posedge clk) if (disc) samples_high <= samples_high + 1;
+  always @(posedge clk) if (started) starts <= starts + 1;
 
   // Watchdog, by cycle count.
   initial begin
@@ -121,6 +123,7 @@ module tot_counter_tb;
     automatic int unsigned n;
     automatic int unsigned seed = 1;
     void'($urandom(seed));
+    starts = 0;
     disc = 1'b1;  // stuck high through reset
     ack  = 1'b0;
     rst_n = 1'b1;
@@ -146,10 +149,13 @@ module tot_counter_tb;
     // ---- single: random isolated hits ----
     begin_case("single");
     for (int i = 0; i < 60; i++) begin
+      automatic int unsigned starts0;
       n = 1 + ($urandom % 300);
       repeat (3 + ($urandom % 5)) @(posedge clk);
+      starts0 = starts;
       hit(n);
       expect_code(n, $sformatf("hit %0d of %0d samples", i, n));
+      check(starts == starts0 + 1, $sformatf("one seen pulse for hit %0d (%0d)", i, starts - starts0));
       check(!missed, "no missed flag on an isolated hit");
       do_ack();
       #1 check(!valid, "valid cleared by ack");
