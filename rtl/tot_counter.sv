@@ -96,7 +96,8 @@ module tot_counter (
             valid  <= 1'b0;
             ovf    <= 1'b0;
             missed <= rise;
-            state  <= disc_s ? WAIT_LOW : IDLE;
+            if (disc_s) state <= WAIT_LOW;  // (an if, not ?: of two enum values, which Icarus rejects)
+            else state <= IDLE;
           end else if (rise) begin
             missed <= 1'b1;
           end
