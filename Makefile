@@ -10,7 +10,8 @@
 #   make crossings       each block's shortest bench at the crossings of the supply, temperature and passive
 #                        ranges that the five corners leave out (signoff/crossings.toml; outside CI): build/crossings.txt
 #   make powerup         the whole channel from zero, 10 ms supply ramp, at slow_cold: its power-up time (outside CI)
-#   make cosim           tot_counter with the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
+#   make cosim           tot_counter with the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so,
+#                        and javlo_digital with the counter bench's reader: build/cosim_digital/javlo_digital_cosim.so
 #   make clean
 
 SHELL       := /bin/bash
@@ -121,7 +122,9 @@ rtl-test:
 VLNGGEN := $(shell d=$$(dirname "$$(command -v ngspice)" 2>/dev/null) && echo "$$d/../share/ngspice/scripts/vlnggen")
 COSIM   := build/cosim/tot_counter_cosim.so
 
-cosim: $(COSIM)
+COSIM_DIGITAL := build/cosim_digital/javlo_digital_cosim.so
+
+cosim: $(COSIM) $(COSIM_DIGITAL)
 
 $(COSIM): rtl/tot_counter_cosim.sv rtl/tot_counter.sv
 	@rm -rf build/cosim && mkdir -p build/cosim
@@ -129,6 +132,14 @@ $(COSIM): rtl/tot_counter_cosim.sv rtl/tot_counter.sv
 	cd build/cosim && ngspice -b -- "$(VLNGGEN)" --top-module tot_counter_cosim -Wall -Wno-DECLFILENAME \
 	  tot_counter_cosim.v ../../rtl/tot_counter.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "error: vlnggen did not write $@" >&2; exit 1; }
+
+# javlo_digital with the counter bench's reader for d_cosim (bench counter), the same way.
+$(COSIM_DIGITAL): rtl/javlo_digital_cosim.sv $(LOGIC_RTL)
+	@rm -rf build/cosim_digital && mkdir -p build/cosim_digital
+	ln -s ../../rtl/javlo_digital_cosim.sv build/cosim_digital/javlo_digital_cosim.v
+	cd build/cosim_digital && ngspice -b -- "$(VLNGGEN)" --top-module javlo_digital_cosim -Wall -Wno-DECLFILENAME \
+	  javlo_digital_cosim.v $(addprefix ../../,$(LOGIC_RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cosim_digital/vlnggen.log; echo "error: vlnggen did not write $@" >&2; exit 1; }
 
 rtl-synth:
 	@mkdir -p build/rtl
