@@ -35,6 +35,8 @@ Failures counted (counter.failures):
   missed   a word's missed bit differs from whether a held pulse rose while it was held
   hit      the hit flag rises with no unmasked rise before it; it is low 4 T after an unmasked, seen rise; it is
            not cleared by an ack; a read word with the flag low
+  latency  busy not rising on the third clock edge after disc rises (the synchroniser's two flops and the rise
+           detector), a word not on the third edge after disc falls (the second after the 255th high sample)
   busy     busy with valid; busy rising with no converting rise; a conversion that does not end in its word
   fastor   its pulses differ from disc & ~mask (the model's disc, the bench's mask register) by more than 5 ns
            at an edge, or a pulse missing or extra
@@ -306,7 +308,7 @@ class Bench:
             if w["read"]:
                 valid_edges.extend(w["read"])
         for (r, f), (rd, fd) in zip(self.pulses, d_pulses):
-            rec = {"r": r, "f": f, "w": (f - r) / T, "marks": []}
+            rec = {"r": r, "f": f, "w": (f - r) / T, "marks": [], "rd": rd, "fd": fd}
             n = int(np.count_nonzero((self.edges > rd) & (self.edges < fd)))
             rec["n"] = n
             amb = []
@@ -387,6 +389,7 @@ class Bench:
                         self.count("code", f"{where}: {p['w']:.2f} periods gave {w['code']} ovf={w['ovf']:d}")
                     if w["code"] != min(p["n"], 255):
                         self.count("code", f"{where}: code {w['code']}, {p['n']} edges with disc high")
+                    self.judge_latency(p, w, where)
                     held = [q for q in self.recs if q["cls"] in ("held", "held_at_ack") and q.get("on") is w]
                     if w.get("missed") is not None and w["missed"] != bool(held):
                         self.count("missed", f"{where}: missed {w['missed']:d} with {len(held)} pulses held")
@@ -401,6 +404,23 @@ class Bench:
         self.judge_hit()
         self.judge_busy()
         self.judge_fastor()
+
+    def judge_latency(self, p, w, where):
+        """busy rises on the third clock edge after disc rises (two synchroniser flops, the rise detector); the
+        word comes on the third edge after disc falls, or on the second after the 255th high sample."""
+        after_r = self.edges[self.edges > p["rd"]]
+        high = self.edges[(self.edges > p["rd"]) & (self.edges < p["fd"])]
+        if p["n"] >= 255:
+            due_v = self.edges[self.edges > high[254]][1]
+        else:
+            due_v = self.edges[self.edges > p["fd"]][2]
+        if abs(w["v"] - due_v) > 1e-9:
+            self.count("latency", f"{where}: the word at {w['v'] * 1e6:.3f} us, due on the edge at "
+                                  f"{due_v * 1e6:.3f} us")
+        busy = self.out["busy"]
+        due_b = after_r[2]
+        if not (busy.at(due_b - 1e-12) == "0" and busy.at(due_b + 1e-12) == "1"):
+            self.count("latency", f"{where}: busy does not rise on the third edge after disc ({due_b * 1e6:.3f} us)")
 
     def unmasked_rises(self):
         return [p["r"] for p in self.recs if p["cls"] in ("convert", "held", "held_at_ack", "dropped", "reset")
@@ -541,7 +561,7 @@ def main():
     print(f"  the logic's disc against the model's crossings: {b.disc_gap * 1e9:.3f} ns at most")
     print(f"  reads printed by the reader: {len(b.reads)}, equal to the recorded outputs")
     total = 0
-    for kind in ("code", "words", "missed", "hit", "busy", "fastor", "cover", "ambiguous"):
+    for kind in ("code", "latency", "words", "missed", "hit", "busy", "fastor", "cover", "ambiguous"):
         items = b.failures.get(kind, [])
         total += len(items)
         print(f"  {kind}: {len(items)} failures")
