@@ -330,6 +330,37 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   synchroniser and the rise detector reset to 1 (disc taken as high), so only a real low sample of disc arms the
   counter after reset.
 
+## Logic: javlo_ctrl, javlo_digital, the reset test and the counter bench
+
+- **Icarus would not compile tot_counter** (reset test, first run: 'This assignment requires an explicit cast').
+  Cause: `state <= disc_s ? WAIT_LOW : IDLE`, a ?: of two enum values, which Icarus types as a plain vector
+  (Verilator and Yosys take it). Fix: an if/else in DONE's ack branch.
+- **javlo_digital's bench expected busy to drop at the edge that writes the mask** (case mask, first run).
+  Cause: the bench; the mask register takes the write at that edge and tot_counter sees en low one edge later.
+  Fix: the check waits one edge.
+- **The counter bench's first sequence starved the preamplifier** (24 hits in 1.4 ms, around the model's first
+  card: 4 disc pulses, csa_out at its lower clamp from the second hit on). Cause: the hits' charge came at about
+  320 pA on average, against the DC reset's ~100 pA, so csa_out drifted down by Q/Cf1 a hit and never recovered
+  (the transistor channel does the same: its rate limit is about I_r/Q). Fix: scripts/counter_sequence.py waits
+  15 us/fC of an episode's charge before the next (6.7 ms in all).
+- **d_cosim's outputs cut ngspice's steps at the disc edges** (counter bench, first run, outputs with d_cosim's
+  default-like 1 ns delay: three 'XSPICE time is behind vtime' warnings around the 100 fC hit). Cause: fastor
+  follows disc at once, so each comparator edge gave an output change in mid-step; d_cosim then truncated the
+  step, ngspice rejected the shortened one at the fast edge and went back behind the Verilated model's time,
+  which cannot be rolled back (the channel bench met the same with its reader's outputs). Fix: d_cosim's delay
+  300 ns, longer than the transient's largest step (100 ns): every output goes out at once at the logic's time
+  plus 300 ns, no step is cut, and the bench takes the 300 ns off the outputs' record. No warning since; the
+  bench exits non-zero on one.
+- **A pile-up's second hit of 2.4 fC gave no disc pulse** around the model's first card (episode 15): the
+  case was not exercised there. Fix: the sequence's pile-up-before hits B are 3 to 6 fC; the bench counts a
+  case of the sequence that is not exercised as a failure (cover).
+- **The synchroniser's second flop left out passed the counter bench** (mutation runs of the bench before the
+  planted fault was chosen: fastor not gated, the hit flag not cleared by ack, the mask gating the counter's
+  disc, missed not set, the mask not reset were caught; the one-flop synchroniser gave the same codes). Cause:
+  in simulation a synchroniser only delays; the bench did not check when a word comes. Fix: the bench checks
+  the latency (busy on the third edge after disc rises, the word on the third edge after it falls, or on the
+  second after the 255th high sample); the one-flop synchroniser then gave 24 latency failures.
+
 ## Channel bench (tot_counter in d_cosim)
 
 - **vlnggen wrote a hidden `.so`** (make cosim, first try). Cause: vlnggen names the library after the first
