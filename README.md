@@ -59,7 +59,7 @@ names. What is not met or not built stands on signoff/pending, which CI prints.
 | model_inl | ≤ 3 % | – | – | – | – | – |  |  | pending: not built yet |
 | model_agreement | ≤ 10 % | – | – | – | – | – |  |  | pending: not built yet |
 | counter_bench | ≤ 0 failures | – | – | – | – | – |  |  | pending: not built yet |
-| logic_reset | ≤ 0 outputs | – | – | – | – | – |  |  | pending: not built yet |
+| logic_reset | ≤ 0 outputs | 0 | – | – | – | – |  | Icarus | met (`signoff sim signoff/javlo.toml reset --corner typ`, branch logic) |
 | flow_setup | ≥ 0 ns | – | – | – | – | – |  |  | pending: not built yet |
 | flow_hold | ≥ 0 ns | – | – | – | – | – |  |  | pending: not built yet |
 | flow_drc | ≤ 0 violations | – | – | – | – | – |  |  | pending: not built yet |
@@ -122,6 +122,15 @@ design): csa_out stays within 20 mV of vrefc from 36.9 ms after the ramp ends, s
 4.9 ms. At the crossings (before MCH): 9.7 ms (ff, 1.08 V, 60 C), 13.2 ms (ff, wcs), 34.2 ms (ss, 1.32 V) and
 26.2 ms (ss, bcs).
 
+**Logic.** javlo_digital (rtl/) is one channel's logic for a row: clk (5 MHz), rst_n (active low, asynchronous
+assert, release synchronised by two flops), disc (asynchronous; two-flop synchroniser), cfg_mask and cfg_we (the
+mask register, written at a clock edge), ack; rdata[10:0] = {valid, missed, ovf, code[7:0]} (one word, held until
+ack), busy, hit (a hit since the last ack) and fastor (disc & ~mask, unclocked). The word comes on the third clock
+edge after disc falls (a code of 255 with ovf on the second after the 255th high sample); a hit while a word is
+held sets missed and gives no code; a masked channel gives no code, hit, missed or fast-OR, a mask set in mid-hit
+drops the conversion and one cleared in mid-hit waits for disc low; reset clears the mask. Yosys (make rtl-synth):
+30 flip-flops.
+
 **Recovery from 100 fC.** The saturation bench (CI run): csa_out stays within 20 mV of vrefc from 1151 us
 after the hit at typ, 1875 us at slow_cold, 1244 us at slow_hot, 1047 us at fast_cold and 936 us at fast_hot;
 its overshoot above vrefc is 9.0, 3.1, 6.6, 8.8 and 26.2 mV (monotonic but for fast_hot's one damped overshoot).
@@ -142,8 +151,9 @@ that fails stands on signoff/pending with its figure and reason; `SIGNOFF FAIL` 
     make                  # sets up what it needs, then the channel at typ: a 1 fC pulse, a ToT sweep and idle
                           # power, a table, and build/channel_typ.png (sh_out and disc for 4 and 12 fC)
     make CORNER=slow_cold # the same at another corner (typ slow_cold slow_hot fast_cold fast_hot)
-    make test             # what CI runs (.ci/run): the counter's bench, the logic's synthesis check, signoff run
-    make cosim            # tot_counter and the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
+    make test             # what CI runs (.ci/run): the logic's Verilator benches, its synthesis check, signoff run
+    make cosim            # the logic for d_cosim: tot_counter with the channel bench's reader (build/cosim/) and
+                          # javlo_digital with the counter bench's reader (build/cosim_digital/)
     make layout           # the drawn cells' Magic Tcl scripts -> build/layout/CELL.gds, and their LVS references
     make layout-png       # doc/layout_CELL.png from the GDS (KLayout's Python module)
     make crossings        # each block's shortest bench at the crossings of the specification's ranges (outside CI)
@@ -161,9 +171,10 @@ While designing: `make netlists` and `signoff sim signoff/javlo.toml BENCH --cor
 | benches/ | plain ngspice decks, one a bench; fixture.inc (strip model, charge source, threshold pin, trim word, channel) and nodeset.inc (the level budget's .nodeset) are included by every channel deck; channel_code.sp and channel_sequence.sp with channel_logic.inc put tot_counter in the same run through d_cosim (bench channel, scripts/channel_bench.py) |
 | layout/CELL.tcl | the drawn core (comparator, trimdac, shaper, blr): one short Magic Tcl script a cell, the kit's devices placed and wired by hand-written coordinates, common-centroid matching with dummies; layout/extblock.py adds the rppd's EXTBlock that Magic leaves out |
 | scripts/ | measurements after a deck (tot_post.py, saturation_post.py), the trim procedure (threshold.py, one mismatch sample a run, through libngspice), the channel bench with its counter (channel_bench.py), make's report (channel_report.py), the layout pictures (layout_png.py) |
-| rtl/ | tot_counter.sv, its self-checking Verilator bench, and tot_counter_cosim.sv (the counter with the channel bench's reader, one input vector, for d_cosim) |
+| rtl/ | javlo_digital.sv (the channel's logic: tot_counter.sv and javlo_ctrl.sv, the reset release, mask register, hit flag, the reader's word, busy and fast-OR), the self-checking Verilator benches of tot_counter and javlo_digital and javlo_digital's Icarus reset test (rtl/tb/), and the d_cosim wrappers with the benches' readers, one input and one output vector: tot_counter_cosim.sv (channel bench), javlo_digital_cosim.sv (counter bench) |
 | signoff/ | javlo.limits.toml (the specification's locked limits, unchanged), javlo.toml (benches, cells and the drawn cells' layouts, own rows, faults), CELL.toml (each drawn cell's own sign-off), crossings.toml (the crossings, outside CI), pending (every open item) |
 | tests/faults/ | planted faults, each a patch whose first lines say it is a deliberate test bug, applied by signoff to a copy |
+| tests/cases/ | counter_sequence.inc, the counter bench's fixed-seed sequence (written by scripts/counter_sequence.py --seed 2027) |
 | doc/ | design-notes.md (each design failure: cause and fix), design_review.rst (one table of every review: DR-1 to DR-11, the second reading's cases, R1 to R10, and the run or row that covers each), crossings.md (the crossings' table), the plots |
 
 ## Requirements
