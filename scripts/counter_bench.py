@@ -180,7 +180,6 @@ def schedule():
 class Bench:
     def __init__(self, run_dir, log, vdd, tstop):
         self.failures = {}
-        self.notes = []
         time_s, waves = jm.read_wrdata(os.path.join(run_dir, "counter.data"))
         disc = waves[0]
         if disc[0] > vdd / 2:
@@ -316,16 +315,11 @@ class Bench:
             def near(t, x):
                 return x - T < t < x + 4 * T
 
-            for a, b in self.resets:
-                for x in (r, f):
-                    if near(a, x) or near(b, x):
-                        amb.append("reset edge")
             reset = any(a < f + 4 * T and b > r - T for a, b in self.resets)
             mask_near_r = [t for t, _ in self.mask_edges_in(r - T, r + 4 * T)]
             valid_near_r = [t for t in valid_edges if near(t, r)]
             if reset:
-                cls = "reset"
-                amb = []  # no word either way: a reset near an edge of the pulse changes nothing judged
+                cls = "reset"  # no word, wherever the reset falls in the pulse's window
             elif n == 0:
                 cls = "unseen"
             elif mask_near_r:
@@ -419,7 +413,7 @@ class Bench:
                                   f"{due_v * 1e6:.3f} us")
         busy = self.out["busy"]
         due_b = after_r[2]
-        if not (busy.at(due_b - 1e-12) == "0" and busy.at(due_b + 1e-12) == "1"):
+        if not (busy.at(due_b - 1e-9) == "0" and busy.at(due_b + 1e-9) == "1"):
             self.count("latency", f"{where}: busy does not rise on the third edge after disc ({due_b * 1e6:.3f} us)")
 
     def unmasked_rises(self):

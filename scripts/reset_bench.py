@@ -9,6 +9,7 @@ runs. Exits non-zero when Icarus fails to compile or run, or a run does not repo
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -23,6 +24,10 @@ def main():
     if missing:
         print(f"missing: {', '.join(missing)}", file=sys.stderr)
         sys.exit(1)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"{tool} (Icarus Verilog) is not on PATH", file=sys.stderr)
+            sys.exit(1)
     image = os.path.join(run_dir, "javlo_digital_reset.vvp")
     comp = subprocess.run(["iverilog", "-g2012", "-o", image, "-s", "javlo_digital_reset_tb"]
                           + [os.path.join(ROOT, s) for s in SOURCES], capture_output=True, text=True)
