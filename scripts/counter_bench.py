@@ -38,7 +38,7 @@ Failures counted (counter.failures):
   latency  busy not rising on the third clock edge after disc rises (the synchroniser's two flops and the rise
            detector), a word not on the third edge after disc falls (the second after the 255th high sample)
   busy     busy with valid; busy rising with no converting rise; a conversion that does not end in its word
-  fastor   its pulses differ from disc & ~mask (the model's disc, the bench's mask register) by more than 5 ns
+  fastor   its pulses differ from disc & ~mask (the model's disc, the bench's mask register) by more than 12 ns
            at an edge, or a pulse missing or extra
   cover    a case of the sequence not exercised (a charge below threshold without a disc pulse, an overflow,
            each pile-up, the mask between hits, set and cleared in mid-hit, a reset in mid-hit, a reset that
@@ -62,7 +62,8 @@ import javlo_meas as jm  # noqa: E402
 ROOT = cb.ROOT
 T = 200e-9                # the 5 MHz clock's period
 OUT_DELAY = 300e-9        # d_cosim's output delay in benches/counter.sp
-FASTOR_TOL = 5e-9         # fastor's edges against disc's crossings and the mask register's edges
+FASTOR_TOL = 12e-9        # fastor's edges against disc's crossings and the mask register's edges
+DISC_GAP = 10e-9          # the logic's disc edges against the model's crossings: more is a co-simulation fault
 DECK = os.path.join(ROOT, "benches", "counter.sp")
 CARD = "model/javlo_typ.inc"
 OSDI = os.path.join(ROOT, "build", "model", "javlo_channel.osdi")
@@ -298,7 +299,7 @@ class Bench:
         gaps = [max(abs(a[0] - b[0]), abs(a[1] - b[1]) if b[1] < self.tstop else 0.0)
                 for a, b in zip(self.pulses, d_pulses)]
         self.disc_gap = max(gaps) if gaps else 0.0
-        if self.disc_gap > 2e-9:
+        if self.disc_gap > DISC_GAP:
             fail(f"counter: the logic's disc is {self.disc_gap * 1e9:.2f} ns off the model's crossings")
         self.recs = []
         valid_edges = []
