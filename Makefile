@@ -10,8 +10,7 @@
 #   make crossings       each block's shortest bench at the crossings of the supply, temperature and passive
 #                        ranges that the five corners leave out (signoff/crossings.toml; outside CI): build/crossings.txt
 #   make powerup         the whole channel from zero, 10 ms supply ramp, at slow_cold: its power-up time (outside CI)
-#   make cosim           tot_counter with the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so,
-#                        and javlo_digital with the counter bench's reader: build/cosim_digital/javlo_digital_cosim.so
+#   make cosim           tot_counter with the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
 #   make clean
 
 SHELL       := /bin/bash
@@ -126,20 +125,20 @@ COSIM_DIGITAL := build/cosim_digital/javlo_digital_cosim.so
 
 cosim: $(COSIM) $(COSIM_DIGITAL)
 
-$(COSIM): rtl/tot_counter_cosim.sv rtl/tot_counter.sv
-	@rm -rf build/cosim && mkdir -p build/cosim
-	ln -s ../../rtl/tot_counter_cosim.sv build/cosim/tot_counter_cosim.v
-	cd build/cosim && ngspice -b -- "$(VLNGGEN)" --top-module tot_counter_cosim -Wall -Wno-DECLFILENAME \
-	  tot_counter_cosim.v ../../rtl/tot_counter.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	@test -f $@ || { cat build/cosim/vlnggen.log; echo "error: vlnggen did not write $@" >&2; exit 1; }
-
-# javlo_digital with the counter bench's reader for d_cosim (bench counter), the same way.
+# javlo_digital with the counter bench's reader (bench counter), built the same way.
 $(COSIM_DIGITAL): rtl/javlo_digital_cosim.sv $(LOGIC_RTL)
 	@rm -rf build/cosim_digital && mkdir -p build/cosim_digital
 	ln -s ../../rtl/javlo_digital_cosim.sv build/cosim_digital/javlo_digital_cosim.v
 	cd build/cosim_digital && ngspice -b -- "$(VLNGGEN)" --top-module javlo_digital_cosim -Wall -Wno-DECLFILENAME \
 	  javlo_digital_cosim.v $(addprefix ../../,$(LOGIC_RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim_digital/vlnggen.log; echo "error: vlnggen did not write $@" >&2; exit 1; }
+
+$(COSIM): rtl/tot_counter_cosim.sv rtl/tot_counter.sv
+	@rm -rf build/cosim && mkdir -p build/cosim
+	ln -s ../../rtl/tot_counter_cosim.sv build/cosim/tot_counter_cosim.v
+	cd build/cosim && ngspice -b -- "$(VLNGGEN)" --top-module tot_counter_cosim -Wall -Wno-DECLFILENAME \
+	  tot_counter_cosim.v ../../rtl/tot_counter.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "error: vlnggen did not write $@" >&2; exit 1; }
 
 rtl-synth:
 	@mkdir -p build/rtl
