@@ -58,7 +58,7 @@ names. What is not met or not built stands on signoff/pending, which CI prints.
 | bias_startup | 0.9 to 1.1 | 1 | 1 | 1 | 1 | 1 | 9 % (slow_cold) | sch | met |
 | model_inl | ≤ 3 % | – | – | – | – | – |  |  | pending: not built yet |
 | model_agreement | ≤ 10 % | – | – | – | – | – |  |  | pending: not built yet |
-| counter_bench | ≤ 0 failures | – | – | – | – | – |  |  | pending: not built yet |
+| counter_bench | ≤ 0 failures | 0 | – | – | – | – |  | model | met (`signoff sim signoff/javlo.toml counter --corner typ` on branch logic merged with branch model 32a8bc9 and its `make model-params` card, in a scratch clone) |
 | logic_reset | ≤ 0 outputs | 0 | – | – | – | – |  | Icarus | met (`signoff sim signoff/javlo.toml reset --corner typ`, branch logic) |
 | flow_setup | ≥ 0 ns | – | – | – | – | – |  |  | pending: not built yet |
 | flow_hold | ≥ 0 ns | – | – | – | – | – |  |  | pending: not built yet |
