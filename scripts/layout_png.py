@@ -1,6 +1,7 @@
 """A small PNG of a drawn cell's layout, from the GDS that `make layout` writes (KLayout's Python module).
 
     python3 scripts/layout_png.py CELL [CELL ...]     build/layout/CELL.gds -> doc/layout_CELL.png
+    python3 scripts/layout_png.py --gds G --png P TOP  one GDS (e.g. the routed logic from make flow) -> P
 
 The layers drawn are the ones a reader needs to see the devices and their wiring (wells, active, poly,
 poly resistors, contacts, metal 1-5, the MIM capacitors and the top metals with their vias, port labels); implants
@@ -40,7 +41,7 @@ LAYERS = [
 TEXTS = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25), (8, 2), (10, 2), (30, 2)]
 
 
-def render(gds, png, width):
+def render(gds, png, width, top_texts=False):
     view = lay.LayoutView()
     view.set_config('background-color', '#ffffff')
     view.set_config('grid-visible', 'false')
@@ -61,7 +62,8 @@ def render(gds, png, width):
         view.insert_layer(view.end_layers(), props)
     for layer, datatype in TEXTS:
         props = lay.LayerPropertiesNode()
-        props.source = f'{layer}/{datatype}@{index + 1}'
+        # a routed block's labels only at its top (its ports), not the standard cells' pins
+        props.source = f'{layer}/{datatype}@{index + 1}' + (' #0..1' if top_texts else '')
         props.frame_color = 0x000000
         props.fill_color = 0x000000
         props.dither_pattern = 1
@@ -77,14 +79,18 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument('cells', nargs='+')
     ap.add_argument('--width', type=int, default=900, help='image width in pixels')
+    ap.add_argument('--gds', help='the GDS of a single CELL (default: build/layout/CELL.gds)')
+    ap.add_argument('--png', help='the image of a single CELL (default: doc/layout_CELL.png)')
     args = ap.parse_args()
+    if (args.gds or args.png) and len(args.cells) != 1:
+        sys.exit('error: --gds and --png name one cell')
     for cell in args.cells:
-        gds = os.path.join('build', 'layout', cell + '.gds')
+        gds = args.gds or os.path.join('build', 'layout', cell + '.gds')
         if not os.path.exists(gds):
-            sys.exit(f'error: {gds} is missing; run make layout first')
-        png = os.path.join('doc', f'layout_{cell}.png')
-        os.makedirs('doc', exist_ok=True)
-        render(gds, png, args.width)
+            sys.exit(f'error: {gds} is missing; run make layout (or make flow) first')
+        png = args.png or os.path.join('doc', f'layout_{cell}.png')
+        os.makedirs(os.path.dirname(png) or '.', exist_ok=True)
+        render(gds, png, args.width, top_texts=bool(args.gds))
         print(f'{png}: {os.path.getsize(png) // 1024} KiB')
 
 
