@@ -141,7 +141,7 @@ flow:
 	$(PYTHON) scripts/flow_bench.py --design $(FLOW_DESIGN) --rtl $(FLOW_RTL) --work build/flow | tee build/flow.txt
 
 flow-png:
-	$(KLAYOUT_PY) scripts/layout_png.py --gds build/flow/results/ihp-sg13g2/$(FLOW_DESIGN)/base/6_final.gds \
+	$(KLAYOUT_PY) scripts/layout_png.py --width 700 --gds build/flow/results/ihp-sg13g2/$(FLOW_DESIGN)/base/6_final.gds \
 	  --png doc/flow_$(FLOW_DESIGN).png $(FLOW_DESIGN)
 
 # ---- sign-off: the verdict is its last line; OPEN passes (what fails is on signoff/pending), FAIL fails ----

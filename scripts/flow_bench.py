@@ -34,14 +34,15 @@ class FlowError(Exception):
     pass
 
 
-def run(cmd, log, cwd=None, env=None):
-    """Run a command with its output in log; a non-zero exit is a failure, with the log's tail shown."""
+def run(cmd, log, cwd=None, env=None, allowed=(0,)):
+    """Run a command with its output in log; an exit not allowed is a failure, with the log's tail shown."""
     with open(log, "w") as out:
         proc = subprocess.run(cmd, cwd=cwd, env=env, stdout=out, stderr=subprocess.STDOUT)
-    if proc.returncode != 0:
+    if proc.returncode not in allowed:
         tail = Path(log).read_text(errors="replace").splitlines()[-40:]
         sys.stderr.write("\n".join(tail) + "\n")
         raise FlowError(f"{cmd[0]} exited with {proc.returncode} (log: {log})")
+    return proc.returncode
 
 
 def need(path):
@@ -125,8 +126,13 @@ def klayout_drc(args, work, gds):
         shutil.rmtree(drc_dir)
     python = os.environ.get("PYTHON_EXE") or sys.executable
     # Density is a rule of the finished chip, after its fill, not of a block inside it (signoff help decks).
-    run([python, str(DRC_SCRIPT), f"--path={gds}", f"--topcell={args.design}", f"--run_dir={drc_dir}",
-         "--mp=1", "--density_thr=1", "--no_density"], work / "drc.log")
+    # run_drc.py exits with 1 when it found violations: then they are counted (and must be there), not a crash.
+    log = work / "drc.log"
+    code = run([python, str(DRC_SCRIPT), f"--path={gds}", f"--topcell={args.design}", f"--run_dir={drc_dir}",
+                "--mp=1", "--density_thr=1", "--no_density"], log, allowed=(0, 1))
+    failed = "Violations were detected in the layout" in log.read_text(errors="replace")
+    if code == 1 and not failed:
+        raise FlowError(f"run_drc.py exited with 1 without reporting violations (log: {log})")
     dbs = sorted(drc_dir.glob("*.lyrdb"))
     if not dbs:
         raise FlowError(f"the DRC run wrote no .lyrdb in {drc_dir}")
@@ -140,6 +146,8 @@ def klayout_drc(args, work, gds):
             rule = (item.findtext("category") or "?").strip("'")
             rules[rule] = rules.get(rule, 0) + 1
             total += 1
+    if failed != (total > 0):
+        raise FlowError(f"run_drc.py's verdict and the {total} markers of its reports disagree (log: {log})")
     print(f"# KLayout DRC ({', '.join(d.name for d in dbs)}): {total} markers"
           + (": " + ", ".join(f"{r} {n}" for r, n in sorted(rules.items())) if rules else ""))
     return total
@@ -148,7 +156,8 @@ def klayout_drc(args, work, gds):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--design", default="javlo_digital")
-    ap.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the RTL (default: rtl/)")
+    ap.add_argument("--rtl", default=os.environ.get("JAVLO_RTL") or str(ROOT / "rtl"),
+                    help="folder of the RTL (default: $JAVLO_RTL, else rtl/)")
     ap.add_argument("--work", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build/flow"))
     ap.add_argument("--cores", type=int, default=2, help="OpenROAD's threads (NUM_CORES)")
     ap.add_argument("--keep", action="store_true", help="keep an earlier run's results (make's own dependencies)")

@@ -355,3 +355,18 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   with disc_d high in that record (a difference voids the run). No d_cosim warning since, at any corner.
 - **signoff took a printed line starting with 'ERROR' for the command's failure.** Cause: the bench's own
   per-hit lines marked the errors they counted so. Fix: they are marked '[counted: ...]'.
+
+## Flow (ORFS on ihp-sg13g2, flow/ and scripts/flow_bench.py)
+
+- **The synchroniser's first flop was left untimed** (make flow on tot_counter alone, first run: check_setup
+  found sync[0]/D unconstrained). Cause: set_max_delay -from an input that has no input delay starts no path in
+  OpenSTA, so the bound on disc constrained nothing. Fix: the asynchronous inputs (disc, rst_n) get an input delay
+  of 0 on clk only to start their paths; set_max_delay -ignore_clock_latency 10 ns replaces the clock's check and
+  set_false_path -hold removes the hold check. The bench fails on any check_setup complaint.
+- **Hold margin thin after routing** (tot_counter alone, HOLD_SLACK_MARGIN 0.1 ns: 0.094 ns at the fast corner
+  after routing; met, but the routed wires had taken the repair's margin). Fix: HOLD_SLACK_MARGIN 0.2 ns
+  (javlo_digital: 0.21 ns after routing).
+- **A DRC marker would have voided the bench instead of being counted** (a Metal1 square of 0.1 um planted into
+  the routed GDS: run_drc.py exits 1 when it finds violations, which the script took for a crash). Fix: exit 1
+  is accepted when its log reports violations, and the markers counted in its report must agree with its
+  verdict (the planted square gave drc_violations = 3: M1.a twice, M1.d once).
