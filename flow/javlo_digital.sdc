@@ -62,7 +62,7 @@ set_false_path -hold -from [get_ports $async_names]
 # fastor = disc & ~mask feeds the row's fast-OR (the trigger), with no clock: the channel's share of the
 # trigger's latency is bounded to 5 ns from disc, and from the mask register (which changes only while the
 # row is configured). No hold check: nothing samples fastor with clk.
-if {[llength [get_ports -quiet $unclocked_out_names]]} {
+if {[llength [get_ports -quiet $unclocked_out_names]]} {  ;# tot_counter run alone (FLOW_DESIGN=tot_counter) has no fastor
   set_max_delay 5.0 -ignore_clock_latency -to [get_ports $unclocked_out_names]
   set_max_delay 5.0 -from [get_ports disc] -to [get_ports $unclocked_out_names]
   set_false_path -hold -to [get_ports $unclocked_out_names]
