@@ -6,14 +6,14 @@
 #   make netlists        xschem -> build/netlists/BLOCK.spice (generated, not committed)
 #   make layout          the drawn cells' Magic scripts -> build/layout/CELL.gds (EXTBlock added by layout/extblock.py), and their LVS references
 #   make layout-png      doc/layout_CELL.png from the GDS (KLayout's Python module; committed)
+#   make flow           the logic through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) in build/flow: slack at the slow
+#                        and fast corners, router and KLayout DRC violations, size (FLOW_DESIGN=tot_counter for the counter alone)
+#   make flow-png        doc/flow_javlo_digital.png from build/flow's routed GDS
 #   make sim BENCH=tot   one bench at CORNER through signoff (while designing)
 #   make crossings       each block's shortest bench at the crossings of the supply, temperature and passive
 #                        ranges that the five corners leave out (signoff/crossings.toml; outside CI): build/crossings.txt
 #   make powerup         the whole channel from zero, 10 ms supply ramp, at slow_cold: its power-up time (outside CI)
 #   make cosim           tot_counter with the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
-#   make flow           the logic through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) in build/flow: slack at the slow
-#                        and fast corners, router and KLayout DRC violations, size (FLOW_DESIGN=tot_counter for the counter alone)
-#   make flow-png        doc/flow_javlo_digital.png from build/flow's routed GDS
 #   make clean
 
 SHELL       := /bin/bash
@@ -132,18 +132,6 @@ rtl-synth:
 	  > build/rtl/synth.log 2>&1 || { cat build/rtl/synth.log; exit 1; }
 	@echo "rtl-synth: tot_counter synthesises with no warning that check -assert rejects"
 
-# ---- the logic through ORFS (flow/config.mk, flow/javlo_digital.sdc); signoff's bench 'flow' runs the same script ----
-.PHONY: flow flow-png
-FLOW_DESIGN ?= javlo_digital
-FLOW_RTL    ?= rtl
-flow:
-	@mkdir -p build
-	$(PYTHON) scripts/flow_bench.py --design $(FLOW_DESIGN) --rtl $(FLOW_RTL) --work build/flow | tee build/flow.txt
-
-flow-png:
-	$(KLAYOUT_PY) scripts/layout_png.py --width 700 --gds build/flow/results/ihp-sg13g2/$(FLOW_DESIGN)/base/6_final.gds \
-	  --png doc/flow_$(FLOW_DESIGN).png $(FLOW_DESIGN)
-
 # ---- sign-off: the verdict is its last line; OPEN passes (what fails is on signoff/pending), FAIL fails ----
 signoff: netlists layout cosim
 	@mkdir -p build; rm -f build/signoff_cells.failed
@@ -162,3 +150,15 @@ test: rtl-test rtl-synth signoff
 
 clean:
 	rm -rf build
+
+# ---- the logic through ORFS (flow/config.mk, flow/javlo_digital.sdc); signoff's bench 'flow' runs the same script ----
+.PHONY: flow flow-png
+FLOW_DESIGN ?= javlo_digital
+FLOW_RTL    ?= rtl
+flow:
+	@mkdir -p build
+	$(PYTHON) scripts/flow_bench.py --design $(FLOW_DESIGN) --rtl $(FLOW_RTL) --work build/flow | tee build/flow.txt
+
+flow-png:
+	$(KLAYOUT_PY) scripts/layout_png.py --width 700 --gds build/flow/results/ihp-sg13g2/$(FLOW_DESIGN)/base/6_final.gds \
+	  --png doc/flow_$(FLOW_DESIGN).png $(FLOW_DESIGN)
