@@ -140,12 +140,13 @@ that fails stands on signoff/pending with its figure and reason; `SIGNOFF FAIL` 
 **Logic through the flow.** javlo_digital (tot_counter and javlo_ctrl) placed and routed by the kit's stock
 OpenROAD flow (ORFS, ihp-sg13g2; flow/config.mk, flow/javlo_digital.sdc) at 5 MHz with 40 ns port budgets
 against the 64-channel row, timed after routing at the flow's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
-Liberty with 5 % derates (`signoff sim signoff/javlo.toml flow --corner typ`, logic of branch logic 6c84e1e):
+Liberty with 5 % derates (`signoff sim signoff/javlo.toml flow --corner typ` on the RTL of branch logic at 6c84e1e,
+unchanged at 3031ab4):
 setup slack 4.38 ns at slow and 4.74 ns at fast (the worst path is the 5 ns bound from the mask register to
 fastor; the clocked paths have over 150 ns), hold slack 0.79 ns at slow and 0.21 ns at fast, 0 router
 violations, 0 markers of the kit's KLayout deck (main and extra rules, density left to the chip). Die
 121.4 x 121.4 um, 255 cells without fill (30 registers, 95 timing-repair buffers, 69 of them for hold), cell
-area 4008 um², 56 % of the core. About 3 CPU-minutes.
+area 4008 um², 56 % of the core. About 3.3 CPU-minutes (2 min 56 s wall).
 
 ![javlo_digital routed by ORFS: standard cells under the core ring and TopMetal stripes](doc/flow_javlo_digital.png)
 
