@@ -6,6 +6,9 @@
 #   make netlists        xschem -> build/netlists/BLOCK.spice (generated, not committed)
 #   make layout          the drawn cells' Magic scripts -> build/layout/CELL.gds (EXTBlock added by layout/extblock.py), and their LVS references
 #   make layout-png      doc/layout_CELL.png from the GDS (KLayout's Python module; committed)
+#   make flow           the logic through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) in build/flow: slack at the slow
+#                        and fast corners, router and KLayout DRC violations, size (FLOW_DESIGN=tot_counter for the counter alone)
+#   make flow-png        doc/flow_javlo_digital.png from build/flow's routed GDS
 #   make sim BENCH=tot   one bench at CORNER through signoff (while designing)
 #   make crossings       each block's shortest bench at the crossings of the supply, temperature and passive
 #                        ranges that the five corners leave out (signoff/crossings.toml; outside CI): build/crossings.txt
@@ -177,3 +180,15 @@ test: rtl-test rtl-synth signoff
 
 clean:
 	rm -rf build
+
+# ---- the logic through ORFS (flow/config.mk, flow/javlo_digital.sdc); signoff's bench 'flow' runs the same script ----
+.PHONY: flow flow-png
+FLOW_DESIGN ?= javlo_digital
+FLOW_RTL    ?= rtl
+flow:
+	@mkdir -p build
+	$(PYTHON) scripts/flow_bench.py --design $(FLOW_DESIGN) --rtl $(FLOW_RTL) --work build/flow | tee build/flow.txt
+
+flow-png:
+	$(KLAYOUT_PY) scripts/layout_png.py --width 700 --gds build/flow/results/ihp-sg13g2/$(FLOW_DESIGN)/base/6_final.gds \
+	  --png doc/flow_$(FLOW_DESIGN).png $(FLOW_DESIGN)
