@@ -11,6 +11,7 @@
 #                        ranges that the five corners leave out (signoff/crossings.toml; outside CI): build/crossings.txt
 #   make powerup         the whole channel from zero, 10 ms supply ramp, at slow_cold: its power-up time (outside CI)
 #   make cosim           tot_counter with the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
+#   make model           the channel's Verilog-A model (OpenVAF): build/model/javlo_channel.osdi
 #   make clean
 
 SHELL       := /bin/bash
@@ -28,7 +29,7 @@ NETDIR      := build/netlists
 NETLISTS    := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 PYTHON      ?= python3
 
-.PHONY: all setup check-corner netlists layout layout-png channel sim crossings powerup test rtl-test rtl-synth cosim signoff clean
+.PHONY: all setup check-corner netlists layout layout-png channel sim crossings powerup test rtl-test rtl-synth cosim model signoff clean
 
 all: check-corner setup netlists channel
 
@@ -82,7 +83,7 @@ channel: check-corner netlists layout
 	$(PYTHON) scripts/channel_report.py --corner $(CORNER) --out build/channel_$(CORNER).png \
 	  --tot-out build/tot_$(CORNER).png
 
-sim: check-corner netlists layout cosim
+sim: check-corner netlists layout cosim model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The crossings (outside CI): every bench of signoff/crossings.toml at each of its corners; a missed figure or a
@@ -123,6 +124,15 @@ $(COSIM): rtl/tot_counter_cosim.sv rtl/tot_counter.sv
 	  tot_counter_cosim.v ../../rtl/tot_counter.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "error: vlnggen did not write $@" >&2; exit 1; }
 
+# ---- the channel's Verilog-A model (OpenVAF; loaded by signoff through [spice] osdi in signoff/javlo.toml) ----
+MODEL_OSDI := build/model/javlo_channel.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/javlo_channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
 rtl-synth:
 	@mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/tot_counter.sv; synth -top tot_counter; check -assert; stat" \
@@ -130,7 +140,7 @@ rtl-synth:
 	@echo "rtl-synth: tot_counter synthesises with no warning that check -assert rejects"
 
 # ---- sign-off: the verdict is its last line; OPEN passes (what fails is on signoff/pending), FAIL fails ----
-signoff: netlists layout cosim
+signoff: netlists layout cosim model
 	@mkdir -p build; rm -f build/signoff_cells.failed
 	@for c in $(DRAWN); do \
 	  signoff run signoff/$$c.toml > build/signoff_$$c.log 2>&1 || true; \
