@@ -27,6 +27,8 @@ module javlo_channel(in, cal, vth, t4, t3, t2, t1, t0, disc, vdd, vss, csa_out, 
     electrical shx;     // the shaper's gain-stage output (Cf2, Cx, the follower's gate)
     electrical ib;      // the blr's output current through its mirrors' pole, as a voltage (V = I * S_I)
     electrical cy;      // the comparator's state, -1 (disc low) to +1 (disc high)
+    electrical r1, r2;  // the DC reset's current through its two slow stages, as voltages (V = I * S_R)
+    electrical z1;      // the csa's slow output branch (G_z in series with C_z = G_z tau_z)
 
     // ---- csa: charge-sensitive preamplifier ----
     parameter real Cf1    = 100e-15 from (0:inf);  // feedback capacitor (F)
@@ -35,10 +37,13 @@ module javlo_channel(in, cal, vth, t4, t3, t2, t1, t0, disc, vdd, vss, csa_out, 
     parameter real A0     = 8000    from (0:inf);  // open-loop gain, in to csa_out
     parameter real gm1    = 2e-3    from (0:inf);  // input transconductance (S)
     parameter real C_L    = 1e-12   from (0:inf);  // capacitance of csa_out to vss, without Cc (F)
+    parameter real G_z    = 0       from [0:inf);  // the open-loop gain's slow step: extra output conductance
+    parameter real tau_z  = 1e-6    from (0:inf);  //   G_z above 1/(2 pi tau_z) (cascode and load nodes) (S, s)
     parameter real V_in0  = 0.64;                  // DC level of in (V)
     parameter real V_refc = 0.79;                  // csa_out's DC level, held there by the reset (V)
     parameter real I_r    = 100e-12 from (0:inf);  // the DC reset's largest current (A)
     parameter real g_r    = 2e-9    from (0:inf);  // the DC reset's conductance near vrefc (S)
+    parameter real tau_r  = 10e-6   from (0:inf);  // time constant of each of the reset path's two slow stages (s)
     parameter real V_clo  = 0.2;                   // csa_out's lowest level (its load's compliance) (V)
     parameter real V_chi  = 1.1;                   // csa_out's highest level (V)
 
@@ -63,6 +68,7 @@ module javlo_channel(in, cal, vth, t4, t3, t2, t1, t0, disc, vdd, vss, csa_out, 
     parameter real I_rec  = 4e-9    from (0:inf);  // recovery current limit, sh_out above vref (A)
     parameter real I_recn = 4e-9    from (0:inf);  // current limit, sh_out below vref (A)
     parameter real p_b    = 1.5     from [1:inf);  // knee sharpness: I = I_rec x / (1 + x^(2 p_b))^(1/(2 p_b))
+    parameter real lam_b  = 0       from [0:inf);  // the current's relative rise with fb (its output mirrors) (1/V)
     parameter real tau_b  = 0.1e-6  from (0:inf);  // the blr's mirror pole (s)
 
     // ---- trimdac: vth_ch = vth + V_tos + (code - 16) I_lsb R_t ----
@@ -80,9 +86,10 @@ module javlo_channel(in, cal, vth, t4, t3, t2, t1, t0, disc, vdd, vss, csa_out, 
 
     // numerical scales (no physics): smooth-clamp softness, the blr current's voltage scale, the comparator's
     // decision width, output resistances of the observable nodes
-    parameter real V_soft = 10e-3   from (0:inf);
-    parameter real G_cl   = 0.1     from (0:inf);
+    parameter real V_soft = 2e-3    from (0:inf);
+    parameter real G_cl   = 1e-3    from (0:inf);
     parameter real S_I    = 1e8     from (0:inf);
+    parameter real S_R    = 1e10    from (0:inf);
     parameter real V_w    = 2e-3    from (0:inf);
     parameter real R_o    = 1e3     from (0:inf);
 
@@ -108,16 +115,25 @@ module javlo_channel(in, cal, vth, t4, t3, t2, t1, t0, disc, vdd, vss, csa_out, 
         v_shx = V(shx, vss);
         v_sh  = V(sh_out, vss);
 
-        // csa: the input device's gm1 into csa_out, output conductance gm1/A0, Cf1 from csa_out to in; its
+        // csa: the input device's gm1 into csa_out, output conductance gm1/A0 (gm1/A0 + G_z above 1/(2 pi tau_z):
+        // the gain falls in a step from A0 to about gm1/G_z, so csa_out keeps falling for microseconds as the
+        // strip gives up its share), Cf1 from csa_out to in; its
         // output clips softly at V_clo and V_chi (the amplifier's gain is lost there and the charge stays on
         // the strip); the DC reset removes charge from in while csa_out is off vrefc, linear (g_r) near it and
-        // limited at I_r.
+        // limited at I_r, through two slow stages of tau_r each (its nA mirrors and the held sink: after a hit
+        // the recovery of csa_out starts some microseconds late).
         I(in, vss)      <+ C_in * ddt(V(in, vss));
         I(cal, in)      <+ Cinj * ddt(V(cal, in));
         I(in, csa_out)  <+ Cf1 * ddt(V(in, csa_out));
         I(csa_out, vss) <+ gm1 * e_in + (gm1 / A0) * (v_co - V_refc) + C_L * ddt(v_co);
+        I(csa_out, z1)  <+ G_z * V(csa_out, z1);
+        I(z1, vss)      <+ G_z * tau_z * ddt(V(z1, vss));
         I(csa_out, vss) <+ G_cl * (softplus(v_co - V_chi, V_soft) - softplus(V_clo - v_co, V_soft));
-        I(in, vss)      <+ I_r * tanh(g_r * (V_refc - v_co) / I_r);
+        I(r1, vss)      <+ (V(r1, vss) - S_R * I_r * tanh(g_r * (V_refc - v_co) / I_r)) / R_o;
+        I(r1, vss)      <+ tau_r * ddt(V(r1, vss)) / R_o;
+        I(r2, vss)      <+ (V(r2, vss) - V(r1, vss)) / R_o;
+        I(r2, vss)      <+ tau_r * ddt(V(r2, vss)) / R_o;
+        I(in, vss)      <+ V(r2, vss) / S_R;
 
         // shaper: Cc from csa_out to fb, the gain stage (gm2, gain A2, Cx at shx) with Cf2 from shx to fb; shx
         // clamps softly at the levels that put sh_out at V_sat and V_slo
@@ -131,12 +147,14 @@ module javlo_channel(in, cal, vth, t4, t3, t2, t1, t0, disc, vdd, vss, csa_out, 
         I(sh_out, vss)  <+ (v_sh - A_sf * (v_shx - V_gs)) / R_o;
 
         // blr: current into fb against sh_out - vref, g_b near balance, limited at I_rec (I_recn below vref)
-        // with a knee of sharpness p_b, through its mirrors' pole tau_b
+        // with a knee of sharpness p_b, scaled by 1 + lam_b (fb - V_fb0) (fb falls far below its level while the
+        // shaper is saturated, and the output mirrors give less there), through its mirrors' pole tau_b
         x_b = g_b * (v_sh - V_ref - V_bos);
         if (x_b >= 0)
             i_b = x_b / pow(1 + pow(x_b / I_rec, 2 * p_b), 1 / (2 * p_b));
         else
             i_b = x_b / pow(1 + pow(-x_b / I_recn, 2 * p_b), 1 / (2 * p_b));
+        i_b = i_b * (1 + lam_b * (v_fb - V_fb0));
         I(ib, vss)      <+ (V(ib, vss) - S_I * i_b) / R_o;
         I(ib, vss)      <+ tau_b * ddt(V(ib, vss)) / R_o;
         I(vss, fb)      <+ V(ib, vss) / S_I;
