@@ -12,6 +12,7 @@
 #   make powerup         the whole channel from zero, 10 ms supply ramp, at slow_cold: its power-up time (outside CI)
 #   make cosim           tot_counter with the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
 #   make model           the channel's Verilog-A model (OpenVAF): build/model/javlo_channel.osdi
+#   make model-params    the model bench at typ, and its fit written to model/javlo_typ.inc (committed)
 #   make clean
 
 SHELL       := /bin/bash
@@ -29,7 +30,7 @@ NETDIR      := build/netlists
 NETLISTS    := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 PYTHON      ?= python3
 
-.PHONY: all setup check-corner netlists layout layout-png channel sim crossings powerup test rtl-test rtl-synth cosim model signoff clean
+.PHONY: all setup check-corner netlists layout layout-png channel sim crossings powerup test rtl-test rtl-synth cosim model model-params signoff clean
 
 all: check-corner setup netlists channel
 
@@ -132,6 +133,12 @@ model: $(MODEL_OSDI)
 $(MODEL_OSDI): model/javlo_channel.va
 	@mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# The typical card that the counter bench instantiates: the model bench's own fit at typ.
+model-params: netlists layout model
+	rm -rf build/model/params
+	signoff sim $(CONFIG) model --corner typ --out build/model/params
+	$(PYTHON) scripts/model_params.py build/model/params/spec/model/typ model/javlo_typ.inc
 
 rtl-synth:
 	@mkdir -p build/rtl

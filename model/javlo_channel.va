@@ -67,8 +67,11 @@ module javlo_channel(in, cal, vth, t4, t3, t2, t1, t0, disc, vdd, vss, csa_out, 
     parameter real g_b    = 35e-9   from (0:inf);  // transconductance near balance (S)
     parameter real I_rec  = 4e-9    from (0:inf);  // recovery current limit, sh_out above vref (A)
     parameter real I_recn = 4e-9    from (0:inf);  // current limit, sh_out below vref (A)
-    parameter real p_b    = 1.5     from [1:inf);  // knee sharpness: I = I_rec x / (1 + x^(2 p_b))^(1/(2 p_b))
-    parameter real lam_b  = 0       from [0:inf);  // the current's relative rise with fb (its output mirrors) (1/V)
+    parameter real p_b    = 1.5     from [1:inf);  // knee sharpness: K(x) = x / (1 + |x|^(2 p_b))^(1/(2 p_b))
+    parameter real lam_p  = 0       from [0:inf);  // the sourcing mirror's output conductance: exp(lam_p (fb - V_fb0))
+    parameter real vk_p   = 1       from (0:inf);  //   and its fall near vss: (1 - exp(-fb/vk_p)) (1/V, V)
+    parameter real lam_n  = 0       from [0:inf);  // the sinking mirror's, the same with lam_n and vk_n
+    parameter real vk_n   = 1       from (0:inf);
     parameter real tau_b  = 0.1e-6  from (0:inf);  // the blr's mirror pole (s)
 
     // ---- trimdac: vth_ch = vth + V_tos + (code - 16) I_lsb R_t ----
@@ -93,7 +96,7 @@ module javlo_channel(in, cal, vth, t4, t3, t2, t1, t0, disc, vdd, vss, csa_out, 
     parameter real V_w    = 2e-3    from (0:inf);
     parameter real R_o    = 1e3     from (0:inf);
 
-    real e_in, v_co, v_fb, v_shx, v_sh, x_b, i_b, v_thr, b4, b3, b2, b1, b0, code, u_c, v_dd;
+    real e_in, v_co, v_fb, v_shx, v_sh, x_b, k_b, i_m, f_b, i_b, v_thr, b4, b3, b2, b1, b0, code, u_c, v_dd;
 
     analog function real softplus;   // smooth max(x, 0) with softness s
         input x, s;
@@ -146,15 +149,18 @@ module javlo_channel(in, cal, vth, t4, t3, t2, t1, t0, disc, vdd, vss, csa_out, 
         // the follower
         I(sh_out, vss)  <+ (v_sh - A_sf * (v_shx - V_gs)) / R_o;
 
-        // blr: current into fb against sh_out - vref, g_b near balance, limited at I_rec (I_recn below vref)
-        // with a knee of sharpness p_b, scaled by 1 + lam_b (fb - V_fb0) (fb falls far below its level while the
-        // shaper is saturated, and the output mirrors give less there), through its mirrors' pole tau_b
-        x_b = g_b * (v_sh - V_ref - V_bos);
-        if (x_b >= 0)
-            i_b = x_b / pow(1 + pow(x_b / I_rec, 2 * p_b), 1 / (2 * p_b));
-        else
-            i_b = x_b / pow(1 + pow(-x_b / I_recn, 2 * p_b), 1 / (2 * p_b));
-        i_b = i_b * (1 + lam_b * (v_fb - V_fb0));
+        // blr: current into fb against sh_out - vref. The pair splits its tail as (1 + K)/2 and (1 - K)/2, with
+        // K = x / (1 + |x|^(2 p_b))^(1/(2 p_b)), x = g_b (sh_out - vref - V_bos) / I_m, so that the current is
+        // g_b near balance and reaches I_rec (sourcing) and -I_recn (sinking) past the knee; each side's 40:1
+        // output mirror gives less as fb falls below its level V_fb0 (fb falls far while the shaper is
+        // saturated): its output conductance, exp(lam (fb - V_fb0)), and its fall towards vss, (1 - exp(-fb/vk))
+        // over the same at V_fb0; the current goes through the mirrors' pole tau_b.
+        i_m = 0.5 * (I_rec + I_recn);
+        x_b = g_b * (v_sh - V_ref - V_bos) / i_m;
+        k_b = x_b / pow(1 + pow(x_b * x_b, p_b), 1 / (2 * p_b));
+        f_b = softplus(v_fb, 5e-3);
+        i_b = 0.5 * (1 + k_b) * I_rec * exp(lam_p * (v_fb - V_fb0)) * (1 - exp(-f_b / vk_p)) / (1 - exp(-V_fb0 / vk_p))
+              - 0.5 * (1 - k_b) * I_recn * exp(lam_n * (v_fb - V_fb0)) * (1 - exp(-f_b / vk_n)) / (1 - exp(-V_fb0 / vk_n));
         I(ib, vss)      <+ (V(ib, vss) - S_I * i_b) / R_o;
         I(ib, vss)      <+ tau_b * ddt(V(ib, vss)) / R_o;
         I(vss, fb)      <+ V(ib, vss) / S_I;

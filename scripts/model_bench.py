@@ -9,7 +9,7 @@ and bias from their schematics), in $SIGNOFF_DIR:
     from the .op, 5 ns first step and 20 ns maximum as in the tot bench);
  2. each block alone, biased by the bias cell, with ideal sources for its neighbours at the channel's levels:
       csa      ac of csa_out and in for a current into in (38 pF strip, Cc's load as 0.55 pF to an ac ground),
-               ac from cal, and transients of 20 fC (the reset's recovery) and 60 fC (csa_out's clip);
+               ac from cal, and transients of 20 fC (the reset's recovery, 200 us) and 60 fC (csa_out's clip);
       shaper   ac of fb, shx and sh_out for csa_out, with a linear blr stand-in of known g_b, and a transient
                of a -250 mV then +250 mV step of csa_out (the saturated levels);
       blr      dc sweep of its current into fb against sense - vref from -0.3 to +0.6 V (far past the shaper's
@@ -245,7 +245,7 @@ let hcr = real(v(csa_out))
 let hci = imag(v(csa_out))
 wrdata csa_cal hcr hci
 destroy all
-tran 5n 60u 0 20n
+tran 5n 200u 0 50n
 wrdata csa_tr20 v(csa_out) v(in)
 destroy all
 alterparam q = 60f
@@ -442,7 +442,7 @@ def fit_csa(r, lv, cv):
     # Cf1 (1 + 1/A0) + (C_strip + C_in + Cinj)/A0 that csa_out sees from in
     t, (vo, _vi) = jm.read_wrdata(os.path.join(r.run_dir, "csa_tr20"))
     c_eff = cf1 * (1 + 1 / a0) + (C_STRIP + cin + cinj) / a0
-    tg = np.arange(TQ_S + 3e-6, t[-1], 0.05e-6)
+    tg = np.arange(TQ_S + 3e-6, t[-1], 0.1e-6)
     vg = np.interp(tg, t, vo)
     v_ref_c = float(cv["v_out0"])
 
@@ -466,7 +466,7 @@ def fit_csa(r, lv, cv):
         return out
 
     sol_r = least_squares(lambda p: (recovery(p) - vg) * 1e3, np.log([80e-12, 10e-6]),
-                          bounds=(np.log([1e-12, 0.1e-6]), np.log([10e-9, 1e-3])))
+                          bounds=(np.log([1e-12, 0.1e-6]), np.log([2e-9, 1e-3])))
     i_r, tau_r = np.exp(sol_r.x)
     slope = float(np.polyfit(tg[-200:], vg[-200:], 1)[0])
     t60, (vo60, _) = jm.read_wrdata(os.path.join(r.run_dir, "csa_tr60"))
@@ -514,10 +514,20 @@ def fit_shaper(r, lv, sv):
                 V_gs=v_gs, V_sat=sv["out_max"], V_slo=sv["out_min"], fit_rms_shaper=rms)
 
 
-def knee(x, i_p, i_n, p):
-    """The blr's static curve: x / (1 + (x / I)^(2p))^(1/(2p)) with I = i_p above zero and i_n below."""
-    lim = np.where(x >= 0, i_p, i_n)
-    return x / (1 + (np.abs(x) / lim) ** (2 * p)) ** (1 / (2 * p))
+def softplus(x, s):
+    return np.where(x > 30 * s, x, s * np.log1p(np.exp(np.minimum(x, 30 * s) / s)))
+
+
+def blr_current(vd, fb, fb0, gb, ip, inn, p, lam_p, vk_p, lam_n, vk_n, v_bos):
+    """The model's blr current (model/javlo_channel.va): the pair's split (1 +- K)/2 of I_rec and I_recn, each
+    scaled by its output mirror's exp(lam (fb - V_fb0)) (1 - exp(-fb/vk)) / (1 - exp(-V_fb0/vk))."""
+    i_m = 0.5 * (ip + inn)
+    x = gb * (vd - v_bos) / i_m
+    k = x / (1 + np.abs(x) ** (2 * p)) ** (1 / (2 * p))
+    f = softplus(fb, 5e-3)
+    kp = np.exp(lam_p * (fb - fb0)) * (1 - np.exp(-f / vk_p)) / (1 - np.exp(-fb0 / vk_p))
+    kn = np.exp(lam_n * (fb - fb0)) * (1 - np.exp(-f / vk_n)) / (1 - np.exp(-fb0 / vk_n))
+    return 0.5 * (1 + k) * ip * kp - 0.5 * (1 - k) * inn * kn
 
 
 def fit_blr(r, lv):
@@ -542,15 +552,19 @@ def fit_blr(r, lv):
 
     def resid(p):
         gb, ip, inn, pb = np.exp(p[:4])
-        lam = p[4]
-        return (knee(gb * (vd_all - v_bos), ip, inn, 1 + pb) * (1 + lam * dfb) - ib_all) / scale
+        vk_p, vk_n = np.exp(p[5]), np.exp(p[7])
+        return (blr_current(vd_all, v_fb0 + dfb, v_fb0, gb, ip, inn, 1 + pb, p[4], vk_p, p[6], vk_n, p[8])
+                - ib_all) / scale
 
-    p0 = np.concatenate([np.log([g0, i_pos0, i_neg0, 0.5]), [1.0]])
-    lo = np.concatenate([np.log([g0 / 3, i_pos0 / 2, i_neg0 / 2, 1e-3]), [0.0]])
-    hi = np.concatenate([np.log([g0 * 3, i_pos0 * 10, i_neg0 * 10, 20]), [4.0]])
+    p0 = np.concatenate([np.log([g0, i_pos0, i_neg0, 0.5]), [1.0, np.log(0.05), 1.0, np.log(0.05), v_bos]])
+    lo = np.concatenate([np.log([g0 / 3, i_pos0 / 2, i_neg0 / 2, 1e-3]),
+                         [0.0, np.log(1e-3), 0.0, np.log(1e-3), v_bos - 0.05]])
+    hi = np.concatenate([np.log([g0 * 3, i_pos0 * 10, i_neg0 * 10, 20]),
+                         [10.0, np.log(10.0), 10.0, np.log(10.0), v_bos + 0.05]])
     sol = least_squares(resid, p0, bounds=(lo, hi))
     gb, ip, inn, pb = np.exp(sol.x[:4])
-    lam = float(sol.x[4])
+    lam_p, vk_p, lam_n, vk_n = float(sol.x[4]), float(np.exp(sol.x[5])), float(sol.x[6]), float(np.exp(sol.x[7]))
+    v_bos = float(sol.x[8])
     rms = float(np.sqrt(np.mean(sol.fun ** 2)))
 
     f, (ybr, ybi) = ac_data(r.run_dir, "blr_ac")
@@ -565,7 +579,9 @@ def fit_blr(r, lv):
 
     sol2 = least_squares(resid_ac, np.log([abs(y[0]), 50e-9]))
     g_ac, tau_b = np.exp(sol2.x)
-    return dict(g_b=gb, I_rec=ip, I_recn=inn, p_b=1 + pb, lam_b=lam, V_bos=v_bos, tau_b=tau_b, fit_rms_blr=rms,
+    return dict(g_b=gb, I_rec=ip, I_recn=inn, p_b=1 + pb, lam_p=lam_p, vk_p=vk_p, lam_n=lam_n, vk_n=vk_n,
+                V_bos=v_bos, tau_b=tau_b,
+                fit_rms_blr=rms,
                 g_b_ac=g_ac, i_max_sweep=i_pos0)
 
 
@@ -586,7 +602,7 @@ def fit_comparator(cv):
 MODEL_ORDER = ["Cf1", "Cinj", "C_in", "A0", "gm1", "C_L", "G_z", "tau_z", "V_in0", "V_refc", "I_r", "g_r", "tau_r", "V_clo",
                "V_chi",
                "Cc", "Cf2", "C_fb", "gm2", "A2", "Cx", "V_fb0", "V_shx0", "A_sf", "V_gs", "V_sat", "V_slo",
-               "V_ref", "V_bos", "g_b", "I_rec", "I_recn", "p_b", "lam_b", "tau_b",
+               "V_ref", "V_bos", "g_b", "I_rec", "I_recn", "p_b", "lam_p", "vk_p", "lam_n", "vk_n", "tau_b",
                "R_t", "I_lsb", "V_tos", "V_trr", "V_hys", "tau_c", "I_dd"]
 
 
