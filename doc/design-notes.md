@@ -355,3 +355,40 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   with disc_d high in that record (a difference voids the run). No d_cosim warning since, at any corner.
 - **signoff took a printed line starting with 'ERROR' for the command's failure.** Cause: the bench's own
   per-hit lines marked the errors they counted so. Fix: they are marked '[counted: ...]'.
+
+## Channel model (Verilog-A) and its bench
+
+Runs: `signoff sim signoff/javlo.toml model --corner C` (scripts/model_bench.py), and side runs of its fits on
+the same run folders.
+
+- **The first model's ToT was 7-12 % short** (typ: 9.89 against 10.68 us at 8 fC, 24.3 against 27.2 us at 20 fC).
+  Cause: the model's DC reset acted at once after a hit, while the transistor csa's recovery starts late: after
+  20 fC its csa_out stays flat for ~10 us and reaches its full slope (~0.7 mV/us at typ) after ~40 us (csa alone
+  with the bias cell), so in the model csa_out gave back part of the step during the ToT and the blr had less to
+  restore. Fix: the reset's current through two slow stages of tau_r each (13.7 us at typ), fitted with I_r to
+  the csa's 20 fC recovery: -2.3 % at 8 fC.
+- **The blr gives less current in the channel than on its dc sweep** (blr with the bias cell at typ, sense - vref
+  = +0.5 V: 3.58 nA with fb at its level 0.279 V, 2.47 nA at 0.05 V). While the shaper is saturated, fb falls
+  as far as csa_out's step through Cc (~0.19 V at 20 fC) and the output mirrors lose current. Fix: the blr swept
+  at three fb levels and its current scaled with fb in the model: 20 fC from -6.7 % to +0.4 % at typ.
+- **A linear fb factor gave the model a false operating point** (slow_cold and fast_hot: .op with sh_out
+  saturated and disc high; "no complete discriminator pulse at 3 fC"). Cause: with the current scaled by
+  1 + lam (fb - V_fb0), fb = V_fb0 - 1/lam also makes it zero. Fix: factors that stay positive.
+- **The reset's fit ran to its bound at slow_cold** (I_r = 10 nA). Cause: 60 us of recovery record, where the
+  slow corner's recovery was still speeding up. Fix: a 200 us record (the csa alone costs ~5 s).
+- **The blr's fit left 7.5 % rms at fast_hot, and the model's INL there was 2.8 %** (convex codes). Cause: at
+  fb = 33 mV the sinking mirror (NMOS to vss) is in triode and loses half its current, the sourcing one 30 %;
+  one common factor could not follow both. Fix: the pair's split between two mirrors, each with its own
+  exp(lam (fb - V_fb0)) (1 - exp(-fb/vk)) factor: rms 0.7 %, INL 1.24 % at fast_hot.
+- **The model's saturated level sat 58 mV low** (typ: 0.72 against 0.775 V). Cause: the soft clamp on shx
+  (0.1 S, 10 mV) conducted the gain stage's current well below its level. Fix: 1 mS and 2 mV.
+- **Open: the model's ToT at 3 fC is 8.6-14.2 % short** (five corners). Two causes are seen in the waveforms:
+  the transistor csa_out keeps falling for some microseconds after the step (the csa's open-loop gain falls
+  from ~5700 at 1 kHz to ~1900 at 100 kHz, which the model's single gain step follows only in part), and it
+  steps by 1 mV (typ) to 2.5 mV (fast_hot) when disc switches: the bias lines move by ~0.5 mV with the
+  comparator's state (vrefc and vbp at typ, 20 fC), which no block of the model has. The rows (8 fC, and the
+  INL) are not moved by this; DR-9's 3 fC figure is stated.
+- **The model's blr loop has less phase margin than the transistors'** (43.8 against 48.8 deg at typ, 44.3
+  against 47.9 at slow_cold, 47.9 against 54.7 at fast_hot: the fitted parameters' loop gain, loop broken at
+  the blr's output, csa_out held). The blr's own ac fits one pole well up to 1 MHz, so the difference is in the
+  shaper and csa around it (the stability bench breaks the loop in the whole channel). Open.
