@@ -12,7 +12,7 @@
 #   make powerup         the whole channel from zero, 10 ms supply ramp, at slow_cold: its power-up time (outside CI)
 #   make cosim           tot_counter with the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
 #   make model           the channel's Verilog-A model (OpenVAF): build/model/javlo_channel.osdi
-#   make model-params    the model bench at typ, and its fit written to model/javlo_typ.inc (committed)
+#   make model-params    the model bench at typ, its fit written to model/javlo_typ.inc and doc/model_typ.png (committed)
 #   make clean
 
 SHELL       := /bin/bash
@@ -139,6 +139,7 @@ model-params: netlists layout model
 	rm -rf build/model/params
 	signoff sim $(CONFIG) model --corner typ --out build/model/params
 	$(PYTHON) scripts/model_params.py build/model/params/spec/model/typ model/javlo_typ.inc
+	$(PYTHON) scripts/model_report.py build/model/params/spec/model/typ doc/model_typ.png
 
 rtl-synth:
 	@mkdir -p build/rtl

@@ -56,8 +56,8 @@ names. What is not met or not built stands on signoff/pending, which CI prints.
 | csa_stability | ≥ 45 deg | 80.1 | 81.47 | 81.7 | 80.78 | 79.85 | 77 % (fast_hot) | ext+sch | met |
 | blr_stability | ≥ 45 deg | 48.77 | 47.91 | 49.26 | 48.17 | 54.74 | 6 % (slow_cold) | ext+sch | met |
 | bias_startup | 0.9 to 1.1 | 1 | 1 | 1 | 1 | 1 | 9 % (slow_cold) | sch | met |
-| model_inl | ≤ 3 % | – | – | – | – | – |  |  | pending: not built yet |
-| model_agreement | ≤ 10 % | – | – | – | – | – |  |  | pending: not built yet |
+| model_inl | ≤ 3 % | 1.162 | 0.6413 | 0.626 | 1.343 | 1.236 | 55 % (fast_cold) | ext+sch | met (model bench alone, signoff sim, see below) |
+| model_agreement | ≤ 10 % | 1.228 | 0.7261 | 1.211 | 0.8564 | 1.049 | 88 % (typ) | ext+sch | met (model bench alone, signoff sim, see below) |
 | counter_bench | ≤ 0 failures | – | – | – | – | – |  |  | pending: not built yet |
 | logic_reset | ≤ 0 outputs | – | – | – | – | – |  |  | pending: not built yet |
 | flow_setup | ≥ 0 ns | – | – | – | – | – |  |  | pending: not built yet |
@@ -127,6 +127,21 @@ after the hit at typ, 1875 us at slow_cold, 1244 us at slow_hot, 1047 us at fast
 its overshoot above vrefc is 9.0, 3.1, 6.6, 8.8 and 26.2 mV (monotonic but for fast_hot's one damped overshoot).
 The channel bench's sequence at typ (8, 4, 20, 100 fC, then 8 fC 2 ms after the 100 fC hit) gives every code.
 
+**Model.** model/javlo_channel.va (OpenVAF) is the channel in behaviour: the csa (Cf1, finite gain with a step,
+the ~100 pA reset through its slow stages, csa_out's clip), the shaper (Cc, the gain stage with Cf2 and Cx, the
+follower and its saturated level), the blr (g_b near balance, I_rec and its fall as fb drops, its mirrors' pole),
+the trimdac ((code-16) I_lsb R_t) and the comparator (hysteresis from positive feedback on a state node). The
+model bench (scripts/model_bench.py) fits it at each corner from the blocks simulated alone with the bias cell,
+simulates the transistor channel's ToT at 3, 8 and 20 fC in the same run, and runs the model; the code is
+tot_counter's count of 5 MHz rising edges with disc high at a fixed clock phase, the INL the largest distance
+from the least-squares line over 3-20 fC in 0.5 fC steps. The figures above are from `signoff sim
+signoff/javlo.toml model --corner C` at each corner alone (commit 32a8bc9's model and bench), 1.0-1.3 CPU-min a
+corner; ToT error at 3 fC (DR-9, stated) 10.1, 8.6, 9.7, 10.4 and 14.2 %, at 20 fC 0.42, 0.44, 0.25, 0.57 and
+1.9 % (typ, slow_cold, slow_hot, fast_cold, fast_hot). The typical card model/javlo_typ.inc is written by
+`make model-params`.
+
+![model against transistors at typ, and the model's code](doc/model_typ.png)
+
 ![shaper output and discriminator at typ](doc/channel_typ.png)
 ![ToT against charge at typ](doc/tot_typ.png)
 
@@ -144,12 +159,14 @@ that fails stands on signoff/pending with its figure and reason; `SIGNOFF FAIL` 
     make CORNER=slow_cold # the same at another corner (typ slow_cold slow_hot fast_cold fast_hot)
     make test             # what CI runs (.ci/run): the counter's bench, the logic's synthesis check, signoff run
     make cosim            # tot_counter and the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
+    make model            # the channel's Verilog-A model (OpenVAF): build/model/javlo_channel.osdi (every bench loads it)
+    make model-params     # the model bench at typ: model/javlo_typ.inc (the typical card) and doc/model_typ.png
     make layout           # the drawn cells' Magic Tcl scripts -> build/layout/CELL.gds, and their LVS references
     make layout-png       # doc/layout_CELL.png from the GDS (KLayout's Python module)
     make crossings        # each block's shortest bench at the crossings of the specification's ranges (outside CI)
     make powerup          # the whole channel from zero with a 10 ms supply ramp at slow_cold (outside CI)
 
-While designing: `make netlists` and `signoff sim signoff/javlo.toml BENCH --corner typ` (one bench, one corner).
+While designing: `make netlists layout model` and `signoff sim signoff/javlo.toml BENCH --corner typ` (one bench, one corner).
 
 ## Layout of the project
 
