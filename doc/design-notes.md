@@ -392,3 +392,14 @@ the same run folders.
   against 47.9 at slow_cold, 47.9 against 54.7 at fast_hot: the fitted parameters' loop gain, loop broken at
   the blr's output, csa_out held). The blr's own ac fits one pole well up to 1 MHz, so the difference is in the
   shaper and csa around it (the stability bench breaks the loop in the whole channel). Open.
+- **The model's saturation is harder than the transistors'** (doc/model_typ.png, 8 fC at typ: the transistor
+  sh_out sags from 0.77 to ~0.45 V over 6 us while the model's holds at its clamp, then falls faster; the ToT
+  agrees within 1.2 %, as the charge the blr restores sets it). Cause: the gain stage's gain falls gradually as
+  shx nears the top (its PMOS load leaves saturation), where the model has a clamp. Open; it matters where the
+  blr's current follows sh_out's level (the planted fault below).
+- **The planted blr fault moves model_inl only through the code's coarseness** (tests/faults/blr_tail_shorted.patch
+  on a scratch clone, `signoff sim ... model`: inl 4.33 % at typ, 6.61 % at fast_hot, 2.38 % at slow_cold).
+  Cause: the slip raises the tail five-fold (I_rec 19.6 nA, g_b 98 nS at typ), so the limit is still reached
+  below the saturated swing and ToT stays straight (1.5 % of its span at typ) with a slope of ~0.28 us/fC; the
+  code span falls to 17-24 counts and one count is 4-6 % of it. A slip that takes the limit out entirely
+  (ToT logarithmic in charge) is not written yet.
