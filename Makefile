@@ -14,6 +14,8 @@
 #                        ranges that the five corners leave out (signoff/crossings.toml; outside CI): build/crossings.txt
 #   make powerup         the whole channel from zero, 10 ms supply ramp, at slow_cold: its power-up time (outside CI)
 #   make cosim           tot_counter with the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
+#   make model           the channel's Verilog-A model (OpenVAF): build/model/javlo_channel.osdi
+#   make model-params    the model bench at typ, its fit written to model/javlo_typ.inc and doc/model_typ.png (committed)
 #   make clean
 
 SHELL       := /bin/bash
@@ -31,7 +33,7 @@ NETDIR      := build/netlists
 NETLISTS    := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 PYTHON      ?= python3
 
-.PHONY: all setup check-corner netlists layout layout-png channel sim crossings powerup dispersion-corners noise-sweeps test rtl-test rtl-synth cosim signoff clean
+.PHONY: all setup check-corner netlists layout layout-png channel sim crossings powerup dispersion-corners noise-sweeps test rtl-test rtl-synth cosim model model-params signoff clean
 
 all: check-corner setup netlists channel
 
@@ -85,7 +87,7 @@ channel: check-corner netlists layout
 	$(PYTHON) scripts/channel_report.py --corner $(CORNER) --out build/channel_$(CORNER).png \
 	  --tot-out build/tot_$(CORNER).png
 
-sim: check-corner netlists layout cosim
+sim: check-corner netlists layout cosim model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The crossings (outside CI): every bench of signoff/crossings.toml at each of its corners; a missed figure or a
@@ -156,6 +158,22 @@ $(COSIM): rtl/tot_counter_cosim.sv rtl/tot_counter.sv
 	  tot_counter_cosim.v ../../rtl/tot_counter.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "error: vlnggen did not write $@" >&2; exit 1; }
 
+# ---- the channel's Verilog-A model (OpenVAF; loaded by signoff through [spice] osdi in signoff/javlo.toml) ----
+MODEL_OSDI := build/model/javlo_channel.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/javlo_channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# The typical card that the counter bench instantiates: the model bench's own fit at typ.
+model-params: netlists layout model
+	rm -rf build/model/params
+	signoff sim $(CONFIG) model --corner typ --out build/model/params
+	$(PYTHON) scripts/model_params.py build/model/params/spec/model/typ model/javlo_typ.inc
+	$(PYTHON) scripts/model_report.py build/model/params/spec/model/typ doc/model_typ.png
+
 rtl-synth:
 	@mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -p "read_slang $(LOGIC_RTL); synth -top javlo_digital; check -assert; tee -o build/rtl/synth_stat.txt stat" \
@@ -163,7 +181,7 @@ rtl-synth:
 	@echo "rtl-synth: javlo_digital (tot_counter, javlo_ctrl) synthesises with no warning that check -assert rejects"
 
 # ---- sign-off: the verdict is its last line; OPEN passes (what fails is on signoff/pending), FAIL fails ----
-signoff: netlists layout cosim
+signoff: netlists layout cosim model
 	@mkdir -p build; rm -f build/signoff_cells.failed
 	@for c in $(DRAWN); do \
 	  signoff run signoff/$$c.toml > build/signoff_$$c.log 2>&1 || true; \
