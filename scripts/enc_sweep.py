@@ -81,6 +81,27 @@ def input_length(cells, l_um):
     return new
 
 
+def operating_point(run_dir, header, cells, fixture):
+    """.nodeset lines of every node of the unchanged channel's .op at this corner: each sweep point's .op starts
+    there in place of the level budget's nodesets (at typ levels), so that a changed input device or strip at a
+    slow corner does not leave gmin and source stepping for ngspice's transient fallback."""
+    deck = os.path.join(run_dir, "nominal_op.sp")
+    with open(deck, "w") as f:
+        f.write(f"* Javlo ENC sweep: the unchanged channel's .op\n{header}\n{cells}\n.param q=1f tq=1u code=16\n")
+        f.write(f"{fixture}\n.control\nop\nprint all\n.endc\n.end\n")
+    text = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, capture_output=True, text=True).stdout
+    if "Transient op" in text:
+        raise SystemExit("the unchanged channel's .op fell back to a transient op")
+    lines = [f".nodeset v({n})={v}" for n, v in re.findall(r"^(\w[\w.]*) = ([-+0-9.eE]+)$", text, re.M)]
+    if len(lines) < 20:
+        raise SystemExit(f"the unchanged channel's .op gave only {len(lines)} node voltages")
+    return "\n".join(lines)
+
+
+def with_nodesets(fixture, nodesets):
+    return "\n".join(l for l in fixture.splitlines() if not l.lower().startswith(".nodeset")) + "\n" + nodesets
+
+
 def run(run_dir, name, header, cells, fixture):
     deck = os.path.join(run_dir, name + ".sp")
     with open(deck, "w") as f:
@@ -102,6 +123,7 @@ def main():
     header = open(os.environ["SIGNOFF_HEADER"]).read()
     cells = open(os.environ["SIGNOFF_NETLIST"]).read()
     fixture = inline(os.path.join(ROOT, "benches", "fixture.inc"))
+    fixture = with_nodesets(fixture, operating_point(run_dir, header, cells, fixture))
     enc = []
     for c in CDET_PF:
         name = f"cdet_{c:g}pf"
