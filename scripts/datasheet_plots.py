@@ -27,6 +27,7 @@ COLOURS = {"typ": "k", "slow_cold": "tab:blue", "slow_hot": "tab:purple", "fast_
            "fast_hot": "tab:red"}
 PERIOD_US = 0.2  # 5 MHz counter clock
 ELECTRONS_PER_FC = 6241.5
+OFF_SCALE_E = (5000.0, 14000.0)  # the dispersion histograms' common scale
 
 
 def need(path):
@@ -164,10 +165,17 @@ def dispersion(ci, disp, out, plt):
     fig, axes = plt.subplots(1, len(sets), figsize=(3.2 * len(sets), 2.9), squeeze=False)
     for ax, (corner, rows) in zip(axes[0], sets):
         trimmed, untrimmed = rows[:, 0], rows[:, 1]
-        bins = np.linspace(min(untrimmed.min(), trimmed.min()), max(untrimmed.max(), trimmed.max()), 30)
-        ax.hist(untrimmed, bins=bins, color="0.6", label=f"untrimmed, sigma {np.std(untrimmed, ddof=1):.0f} e")
-        ax.hist(trimmed, bins=bins, color="tab:blue", alpha=0.8, label=f"trimmed, sigma {np.std(trimmed, ddof=1):.0f} e")
-        ax.set_title(f"{corner}, {len(rows)} samples", fontsize=9)
+        # one scale for every corner; a sample beyond it is counted in the title, never dropped from sigma
+        bins = np.linspace(OFF_SCALE_E[0], OFF_SCALE_E[1], 37)
+        off = int(np.sum((untrimmed < bins[0]) | (untrimmed > bins[-1]) | (trimmed < bins[0]) | (trimmed > bins[-1])))
+        ax.hist(np.clip(untrimmed, bins[0], bins[-1]), bins=bins, color="0.6",
+                label=f"untrimmed, sigma {np.std(untrimmed, ddof=1):.0f} e")
+        ax.hist(np.clip(trimmed, bins[0], bins[-1]), bins=bins, color="tab:blue", alpha=0.8,
+                label=f"trimmed, sigma {np.std(trimmed, ddof=1):.0f} e")
+        title = f"{corner}, {len(rows)} samples"
+        if off:
+            title += f" ({off} beyond the scale, at its end)"
+        ax.set_title(title, fontsize=8)
         ax.set_xlabel("threshold (electrons)", fontsize=8)
         ax.legend(fontsize=6)
         ax.tick_params(labelsize=7)
