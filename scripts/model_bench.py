@@ -557,8 +557,11 @@ def fit_blr(r, lv):
                 - ib_all) / scale
 
     p0 = np.concatenate([np.log([g0, i_pos0, i_neg0, 0.5]), [1.0, np.log(0.05), 1.0, np.log(0.05), v_bos]])
+    # vk no lower than 10 mV: the sweeps (fb >= V_fb0 - 0.2 V) cannot tell a smaller one from 10 mV, and one at
+    # 1 mV kept the sinking mirror's full current at fb = 0, where its drain has no voltage, which gave the model
+    # of the planted blr fault a false operating point (fb at 0, sh_out saturated) at slow_hot
     lo = np.concatenate([np.log([g0 / 3, i_pos0 / 2, i_neg0 / 2, 1e-3]),
-                         [0.0, np.log(1e-3), 0.0, np.log(1e-3), v_bos - 0.05]])
+                         [0.0, np.log(1e-2), 0.0, np.log(1e-2), v_bos - 0.05]])
     hi = np.concatenate([np.log([g0 * 3, i_pos0 * 10, i_neg0 * 10, 20]),
                          [10.0, np.log(10.0), 10.0, np.log(10.0), v_bos + 0.05]])
     sol = least_squares(resid, p0, bounds=(lo, hi))
