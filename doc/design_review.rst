@@ -29,7 +29,9 @@ in use or at a corner not run), *process* (how the design is built or checked).
      - serious
      - the blr's recovery current is limited by its tail (bias), reached at V_on below the saturated swing
      - bench blr, rows blr_von (own, <= 160 mV) and blr_flat (own, <= 1.1), every corner; tot at five corners;
-       planted fault tests/faults/blr_no_recovery_limit.patch fails blr_flat at every corner
+       planted faults tests/faults/blr_tail_shorted.patch (a strap across the tail stack) fails blr_von, and
+       tests/faults/blr_no_recovery_limit.patch (the clamp option's pair and tail without the clamp) fails
+       model_inl at every corner (8.9 % at typ, 3.3-10.3 % at the others; design notes, channel model)
    * - DR-2
      - the trim could only raise the threshold (dispersion at typ)
      - serious

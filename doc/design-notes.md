@@ -447,5 +447,47 @@ the same run folders.
   on a scratch clone, `signoff sim ... model`: inl 4.33 % at typ, 6.61 % at fast_hot, 2.38 % at slow_cold).
   Cause: the slip raises the tail five-fold (I_rec 19.6 nA, g_b 98 nS at typ), so the limit is still reached
   below the saturated swing and ToT stays straight (1.5 % of its span at typ) with a slope of ~0.28 us/fC; the
-  code span falls to 17-24 counts and one count is 4-6 % of it. A slip that takes the limit out entirely
-  (ToT logarithmic in charge) is not written yet.
+  code span falls to 17-24 counts and one count is 4-6 % of it. Fix: the [[fault]] on model_inl is now
+  tests/faults/blr_no_recovery_limit.patch (next notes); blr_tail_shorted stays the fault on blr_von.
+- **No one-rectangle slip of the drawn blr takes its limit out at about its g_b** (dc sweeps of schematic variants
+  of the blr with the bias cell at typ, -0.3 to +0.6 V, fb at its level). With the pair as drawn, every way to
+  raise the limit raises g_b several-fold with it: six of Mt's seven devices strapped, g_b
+  97 nS, 19 nA reached at +0.3 V; the pair's sources on vdd, 298 nS and a 107 nA offset; Mt and Mib from vbn (the
+  vbp and vbn port labels swapped), 195 nS, the current still rising at +0.6 V (67 nA), but tau_d falls six-fold
+  and 3 fC no longer fires (sh_out 130 mV above its baseline against 163 mV; channel transient with the variant).
+  Cause: the pair is not degenerated, so its knee is set by its inversion level (I_rec/g_b), and the level
+  follower's bias Mib (~40 nA) caps the sourcing mirror at about half of it. A limit past the saturated swing at
+  a g_b near 35 nS needs a quarter of the pair's W/L and several times its tail together (0.5u/10.4u and one tail
+  device: 50 nS, still rising at +0.6 V). Fix: the planted fault is the cell drawn to DR-1's other option, the
+  sense clamp, without the clamp: the pair's four fingers wired as two series stacks (the script's own trick for
+  Mt; 0.25u/5.2u a side) and one tail device, vcl left unconnected as the tail-limit option leaves it. A design
+  slip of two edits and an omission, not a typo.
+- **The blr without its limit: ToT bends, and model_inl fails at every corner** (tests/faults/
+  blr_no_recovery_limit.patch on a scratch clone, `signoff sim signoff/javlo.toml model --corner C`, with the
+  fit's vk bound below): inl 8.88 % at typ, 3.34 % slow_cold, 4.00 % slow_hot, 5.43 % fast_cold, 10.34 %
+  fast_hot (code spans 21, 44, 33, 17, 14); model_agreement 6.65, 9.08, 3.58, 2.33, 4.71 %. The blr bench at typ
+  (same clone): g_b 54.9 nS, 15.7 nA at +0.35 V, flat_ratio 1.48, offset -1.07 nA. Transistor ToT at typ (tot
+  bench, same clone): 1.75 fC 1.048 us, 2 fC 1.274, 2.5 fC 1.488, 3 fC 1.624, 4 fC 1.827, 5 fC 2.010, 6 fC 2.211,
+  8 fC 2.673, 10 fC 3.161, 12 fC 3.665, 16 fC 4.724, 20 fC 5.875 us (tot_slope 0.23 us/fC, against 0.5); the
+  model's 1.496, 1.758, 1.932, 2.116, 2.495, 2.969, 3.448, 4.473, 5.588 us at 3, 4, 5, 6, 8, 10, 12, 16, 20 fC.
+  Below ~5 fC, where the shaper is not saturated, ToT is logarithmic in charge; above, the current follows the
+  saturated level, and ToT is linear at a slope set by the headroom, a fifth of the design's (DR-1's failing
+  case). The model's continuous ToT is 3.7 % of its span from a straight line over 3-20 fC at typ, and the code,
+  one count of 21 coarser, 8.9 %. At slow_cold the sourcing still flattens near +0.45 V (8.6 nA, Mib's half at
+  the lowest bias current), so ToT is straighter and the row fails by 3.3 %. The fit follows the faulty blr: rms
+  0.5-2.4 % of the sweep's largest current over the corners, I_rec above the sweep's largest current (23.4 against
+  18.7 nA at typ), no bound reached but V_bos's +-50 mV window (every corner but fast_cold), lam_p's 0 (the
+  model's own range, an output conductance) and at slow_hot vk_n's (below). With V_bos free to +-0.3 V the fits'
+  rms falls (2.38 to 1.45 % at slow_cold, 1.44 to 1.40 % at typ) and the INL moves to 8.40 % at typ, 3.63 %
+  slow_cold, 4.26 % slow_hot, 10.14 % fast_hot (the fitted cards rerun in the model's deck): the window hides no
+  part of the fault, so it stays. It is narrow only where I_rec and I_recn differ (by 15-60 % here), since the
+  model's zero then lies off V_bos; the unpatched fits' V_bos is -1.3 to -2.6 mV.
+- **The model of the faulty blr had a false operating point at slow_hot** ("model: no complete discriminator pulse
+  at 3 fC": the model's .op with fb near 0 and sh_out at V_sat, a .nodeset on sh_out did not move it). Cause: the
+  fit put the sinking mirror's vk_n at its lower bound, 1 mV; the dc sweeps (fb >= V_fb0 - 0.2 V) cannot tell
+  that from 10 mV, and with it the model's sinking mirror kept its full current at fb = 0, where the transistors'
+  M5 has no drain voltage, so a state with the blr's current balanced at fb near 0 held the model saturated.
+  Fix: vk's lower bound 10 mV in scripts/model_bench.py (the fit's rms unchanged, 2.05 %): the model then sits at
+  sh_out 0.173 V (transistors 0.167 V) and model_inl reads 4.00 %. The unpatched bench gives the README's figures
+  at the five corners (inl 1.1622, 0.64131, 0.62604, 1.3426, 1.2355 %; agreement 1.2281, 0.72614, 1.2107, 0.85637,
+  1.0491 %; command logs at typ identical but for CPU times); no unpatched fit has a vk under 15 mV.
