@@ -76,6 +76,25 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   to the sink-off side; all 64 samples then give a threshold (samples 2, 41, 59, 63: codes 21, 0, 12, 0),
   csa_stability 79.8-80.1 deg and csa_level 0.96-7.27 mV at typ and fast_hot (signoff sim).
 
+- **A dead channel at slow_cold: the integrator's mismatch exceeded its output range** (threshold bench, `signoff sim
+  signoff/javlo.toml threshold --corner slow_cold --samples 16 -j 3`, run thr_sc16_nodeset: sample 2 gave 65238 e at
+  code 16 and 48501 e at code 0, gain 11 mV/fC; its .op, converged, had csa_out 225 mV above vrefc, `in` 0.431 V,
+  vint 0.660 V). Not a latch: the sample's .op from the level budget's nodesets and from 12 other starts (vint 0.3-1.0 V
+  with csa_out 0.5-1.05 V), and its power-up from zero (powerup.sp with the sample's header, seed 2, 60 ms) all end in
+  the same state (224.7-225.0 mV, `in` 0.4312 V). The range end is the integrator's: with the loop cut (csa_out and
+  vint held by sources, a .dc of csa_out from 0.55 to 1.08 V) its pull exceeded its push at every csa_out, by 0.10 nA
+  even with the pair fully steered (push MB4 1.93 nA, pull MB8 2.04 nA of a 3.4 nA tail). Only MCH, at V_SG =
+  csa_out - vbp = 0.33 V, makes up the 0.10 nA, and that is where csa_out rests: the reset pair is at its end (all of
+  its 10.3 nA in MA1, 132 pA into `in`), the sink is mid-range (0.58 nA), MCL is off, M2 is near triode (38 mV).
+  Cause: the 7:5 pair gives push:pull 1.37:1 at full input at slow_cold (ln 0.31), and the pair and its three
+  weak-inversion 1:1 mirrors (MB3/MB4, MB5/MB6, MB7/MB8) mismatch by a sigma of about 16 % of that ratio at -20 C
+  (ln push/pull at csa_out = vrefc + 0.15 V over the 16 samples: mean 0.25, sigma 0.16, so ~6 % of channels below
+  1). Sample 2 drew MB1B -5.2 mV (3 sigma), MB5/MB6 4.0 mV apart and MB7 +3.3 mV: pair 1.15 (1.37 nominal), MB6/MB5
+  1.17, MB8/MB7 1.10, push/pull 0.95. Neither headroom nor vrefc: the bias's -67 mV on vrefc and the 1.08 V supply
+  play no part (the pair is saturated near vrefc; pull wins at every csa_out); with MB1B's draw set to zero (alter)
+  the same sample rests at vrefc + 38 mV. Seed 2 was also one of MCH's four latched samples at typ; weak-inversion
+  ratios go as exp(dV/(n U_T)), so the same draw is worse cold.
+
 ## bias
 
 - **vrefc spread too far over corners.** Cause: a purely PTAT vrefc (I*R) moved against the VDD-referenced
