@@ -88,7 +88,7 @@ XMA2 vdd vrefc ta vss sg13_lv_nmos w=4u l=2u ng=1 m=1
 XMAT ta nt vss vss sg13_lv_nmos w=4u l=16u ng=1 m=1
 XMA3 pa pa vdd vdd sg13_lv_pmos w=20u l=2u ng=1 m=1
 XMA4 in pa vdd vdd sg13_lv_pmos w=1u l=16u ng=1 m=1
-XMA5 nq pa vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
+XMA5 nq pa vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
 XMBQ nq nq qx vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
 XMBQ2 qx nq qy vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
 XMBQ3 qy nq vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
@@ -96,10 +96,10 @@ XMBT tb nq tx vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
 XMBT2 tx nq ty vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
 XMBT3 ty nq vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
 XMBF tb nt vss vss sg13_lv_nmos w=0.3u l=800u ng=1 m=1
-XMB1A pb1 outdc tb vss sg13_lv_nmos w=3.5u l=2u ng=7 m=1
-XMB1B pb2 outdc tb vss sg13_lv_nmos w=2.5u l=2u ng=5 m=1
-XMB2A pb2 vrefc tb vss sg13_lv_nmos w=3.5u l=2u ng=7 m=1
-XMB2B pb1 vrefc tb vss sg13_lv_nmos w=2.5u l=2u ng=5 m=1
+XMB1A pb1 outdc tb vss sg13_lv_nmos w=4u l=2u ng=8 m=1
+XMB1B pb2 outdc tb vss sg13_lv_nmos w=2u l=2u ng=4 m=1
+XMB2A pb2 vrefc tb vss sg13_lv_nmos w=4u l=2u ng=8 m=1
+XMB2B pb1 vrefc tb vss sg13_lv_nmos w=2u l=2u ng=4 m=1
 XMTD nt nt vss vss sg13_lv_nmos w=40u l=4u ng=1 m=1
 XMTP nt vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 XMB3 pb1 pb1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1

@@ -94,6 +94,24 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   play no part (the pair is saturated near vrefc; pull wins at every csa_out); with MB1B's draw set to zero (alter)
   the same sample rests at vrefc + 38 mV. Seed 2 was also one of MCH's four latched samples at typ; weak-inversion
   ratios go as exp(dV/(n U_T)), so the same draw is worse cold.
+  Fix: the pair 8:4 (MB1A, MB2A 8 units of 0.5u/2u; MB1B, MB2B 4) with the tail at MA1/10 (MA5 2u/2u): gm_i =
+  4/12 of half the tail, as 7:5 gave, the same full-scale current, push:pull 2:1 (ln 0.69), and half the mirrors'
+  offset current at balance. Runs on this csa (signoff sim; stability's csa copy updated): csa_stability 79.1, 80.8,
+  81.1, 79.4, 78.4 deg (typ, slow_cold, slow_hot, fast_cold, fast_hot; 7:5: 79.9-81.7), blr_stability unchanged
+  (47.9-54.7); threshold at slow_cold, 16 samples: every sample gives a threshold, no transient fallback, trimmed
+  8946-10339 e (sigma 351), 4 pinned (2 at code 31; 5, 6, 14 at code 0, as with 7:5); at typ and slow_cold enc
+  1144 and 974 e, gain 102.0 and 98.2 mV/fC, peaking 1.09 and 1.39 us, power 92.3 and 66.0 uW (unchanged), csa_level
+  0.78 and 0.17 mV (7:5: 0.96, 0.33), at slow_hot, fast_cold, fast_hot 0.84, 0.61 and 7.86 mV (7:5 at fast_hot: 7.27);
+  make powerup: csa_out within 20 mV 20.7 ms after the ramp (7:5: 36.9), sh_out 5.0 ms, a monotonic approach. The
+  floor (MBF) and MCS drive the integrator through 4/12, not 2/12: power-up is faster, and 100 fC (saturation, typ,
+  slow_cold, fast_hot) settles within 20 mV in 1107, 1802, 919 us with 12.8, 5.9, 30.9 mV of overshoot (7:5 in the
+  same runs: 1151, 1875, 936 us; 9.0, 3.1, 26.2 mV), still one damped overshoot; a 2-stack floor would take it back.
+  The kit drew new mismatch for the four pair devices when their finger counts changed parity (every other device
+  kept its draw), so the threshold run's sample 2 is a new pair draw (threshold 8946 e at code 31; gain 133 mV/fC and
+  sh_out 25 mV over vref, as in the dead run: a shaper or blr draw, not the csa). With the 7:5 run's pair draws
+  rescaled to the 8:4 areas (alter): sample 2 rests at vrefc + 31 mV, push/pull 1.30 at vrefc + 0.15 V (0.95 with
+  7:5), and from zero it powers up to that level (within 2 mV 16.3 ms after the ramp); over the 16 samples so
+  rescaled ln push/pull has mean 0.60 and sigma 0.16, 3.8 sigma from dead (1.6 with 7:5).
 
 ## bias
 
