@@ -107,11 +107,13 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   slow_cold, fast_hot) settles within 20 mV in 1107, 1802, 919 us with 12.8, 5.9, 30.9 mV of overshoot (7:5 in the
   same runs: 1151, 1875, 936 us; 9.0, 3.1, 26.2 mV), still one damped overshoot; a 2-stack floor would take it back.
   The kit drew new mismatch for the four pair devices when their finger counts changed parity (every other device
-  kept its draw), so the threshold run's sample 2 is a new pair draw (threshold 8946 e at code 31; gain 133 mV/fC and
-  sh_out 25 mV over vref, as in the dead run: a shaper or blr draw, not the csa). With the 7:5 run's pair draws
+  kept its draw), so the threshold run's sample 2 is a new pair draw (threshold 8946 e at code 31: its sh_out rests
+  25 mV over vref, as in the dead run, a shaper or blr draw, not the csa). With the 7:5 run's pair draws
   rescaled to the 8:4 areas (alter): sample 2 rests at vrefc + 31 mV, push/pull 1.30 at vrefc + 0.15 V (0.95 with
   7:5), and from zero it powers up to that level (within 2 mV 16.3 ms after the ramp); over the 16 samples so
-  rescaled ln push/pull has mean 0.60 and sigma 0.16, 3.8 sigma from dead (1.6 with 7:5).
+  rescaled ln push/pull has mean 0.60 and sigma 0.16, 3.8 sigma from dead (1.6 with 7:5). Threshold at typ, 64
+  samples (new pair draws): every sample gives a threshold, no transient fallback, sigma 77 e after trim, 1153 e
+  untrimmed, 1 of 64 pinned (sample 41 at code 0).
 
 ## bias
 
