@@ -76,6 +76,45 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   to the sink-off side; all 64 samples then give a threshold (samples 2, 41, 59, 63: codes 21, 0, 12, 0),
   csa_stability 79.8-80.1 deg and csa_level 0.96-7.27 mV at typ and fast_hot (signoff sim).
 
+- **A dead channel at slow_cold: the integrator's mismatch exceeded its output range** (threshold bench, `signoff sim
+  signoff/javlo.toml threshold --corner slow_cold --samples 16 -j 3`, run thr_sc16_nodeset: sample 2 gave 65238 e at
+  code 16 and 48501 e at code 0, gain 11 mV/fC; its .op, converged, had csa_out 225 mV above vrefc, `in` 0.431 V,
+  vint 0.660 V). Not a latch: the sample's .op from the level budget's nodesets and from 12 other starts (vint 0.3-1.0 V
+  with csa_out 0.5-1.05 V), and its power-up from zero (powerup.sp with the sample's header, seed 2, 60 ms) all end in
+  the same state (224.7-225.0 mV, `in` 0.4312 V). The range end is the integrator's: with the loop cut (csa_out and
+  vint held by sources, a .dc of csa_out from 0.55 to 1.08 V) its pull exceeded its push at every csa_out, by 0.10 nA
+  even with the pair fully steered (push MB4 1.93 nA, pull MB8 2.04 nA of a 3.4 nA tail). Only MCH, at V_SG =
+  csa_out - vbp = 0.33 V, makes up the 0.10 nA, and that is where csa_out rests: the reset pair is at its end (all of
+  its 10.3 nA in MA1, 132 pA into `in`), the sink is mid-range (0.58 nA), MCL is off, M2 is near triode (38 mV).
+  Cause: the 7:5 pair gives push:pull 1.37:1 at full input at slow_cold (ln 0.31), and the pair and its three
+  weak-inversion 1:1 mirrors (MB3/MB4, MB5/MB6, MB7/MB8) mismatch by a sigma of about 16 % of that ratio at -20 C
+  (ln push/pull at csa_out = vrefc + 0.15 V over the 16 samples: mean 0.25, sigma 0.16, so ~6 % of channels below
+  1). Sample 2 drew MB1B -5.2 mV (3 sigma), MB5/MB6 4.0 mV apart and MB7 +3.3 mV: pair 1.15 (1.37 nominal), MB6/MB5
+  1.17, MB8/MB7 1.10, push/pull 0.95. Neither headroom nor vrefc: the bias's -67 mV on vrefc and the 1.08 V supply
+  play no part (the pair is saturated near vrefc; pull wins at every csa_out); with MB1B's draw set to zero (alter)
+  the same sample rests at vrefc + 38 mV. Seed 2 was also one of MCH's four latched samples at typ; weak-inversion
+  ratios go as exp(dV/(n U_T)), so the same draw is worse cold.
+  Fix: the pair 8:4 (MB1A, MB2A 8 units of 0.5u/2u; MB1B, MB2B 4) with the tail at MA1/10 (MA5 2u/2u): gm_i =
+  4/12 of half the tail, as 7:5 gave, the same full-scale current, push:pull 2:1 (ln 0.69), and half the mirrors'
+  offset current at balance. Runs on this csa (signoff sim; stability's csa copy updated): csa_stability 79.1, 80.8,
+  81.1, 79.4, 78.4 deg (typ, slow_cold, slow_hot, fast_cold, fast_hot; 7:5: 79.9-81.7), blr_stability unchanged
+  (47.9-54.7); threshold at slow_cold, 16 samples: every sample gives a threshold, no transient fallback, trimmed
+  8946-10339 e (sigma 351), 4 pinned (2 at code 31; 5, 6, 14 at code 0, as with 7:5); at typ and slow_cold enc
+  1144 and 974 e, gain 102.0 and 98.2 mV/fC, peaking 1.09 and 1.39 us, power 92.3 and 66.0 uW (unchanged), csa_level
+  0.78 and 0.17 mV (7:5: 0.96, 0.33), at slow_hot, fast_cold, fast_hot 0.84, 0.61 and 7.86 mV (7:5 at fast_hot: 7.27);
+  make powerup: csa_out within 20 mV 20.7 ms after the ramp (7:5: 36.9), sh_out 5.0 ms, a monotonic approach. The
+  floor (MBF) and MCS drive the integrator through 4/12, not 2/12: power-up is faster, and 100 fC (saturation, typ,
+  slow_cold, fast_hot) settles within 20 mV in 1107, 1802, 919 us with 12.8, 5.9, 30.9 mV of overshoot (7:5 in the
+  same runs: 1151, 1875, 936 us; 9.0, 3.1, 26.2 mV), still one damped overshoot; a 2-stack floor would take it back.
+  The kit drew new mismatch for the four pair devices when their finger counts changed parity (every other device
+  kept its draw), so the threshold run's sample 2 is a new pair draw (threshold 8946 e at code 31: its sh_out rests
+  25 mV over vref, as in the dead run, a shaper or blr draw, not the csa). With the 7:5 run's pair draws
+  rescaled to the 8:4 areas (alter): sample 2 rests at vrefc + 31 mV, push/pull 1.30 at vrefc + 0.15 V (0.95 with
+  7:5), and from zero it powers up to that level (within 2 mV 16.3 ms after the ramp); over the 16 samples so
+  rescaled ln push/pull has mean 0.60 and sigma 0.16, 3.8 sigma from dead (1.6 with 7:5). Threshold at typ, 64
+  samples (new pair draws): every sample gives a threshold, no transient fallback, sigma 77 e after trim, 1153 e
+  untrimmed, 1 of 64 pinned (sample 41 at code 0).
+
 ## bias
 
 - **vrefc spread too far over corners.** Cause: a purely PTAT vrefc (I*R) moved against the VDD-referenced
