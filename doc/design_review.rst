@@ -149,11 +149,14 @@ in use or at a corner not run), *process* (how the design is built or checked).
    * - R4
      - the csa's DC loop wound up after a saturating hit and had 29-69 deg of margin
      - serious
-     - the integrator a degenerated 7:5 cross-coupled pair whose tail follows the reset pair's current and
+     - the integrator a degenerated cross-coupled pair (7:5, now 8:4) whose tail follows the reset pair's current and
        vanishes below vrefc (anti-windup); a cascoded pull mirror; the V-I degenerated 1.9 MOhm; a clamp that
        conducts only near ground at power-up. The clean-clone CI run then found a latched state (csa_out railed
        high, the integrator blind, the sink at its maximum: 4 of 64 threshold samples); MCH from csa_out to vint
-       removes it (design notes, csa)
+       removes it (design notes, csa). The datasheet's slow_cold mismatch run (16 samples) then found a dead
+       channel (csa_out 225 mV above vrefc, its only operating point): the 7:5 pair's 1.37:1 push:pull at full
+       input was undone by the mirrors' mismatch in the cold; the pair is 8:4 with its tail at MA1/10 (the same
+       gain, push:pull 2:1): all 16 slow_cold and 64 typ samples work
      - row csa_stability, every corner (bench stability); saturation states settle_us_100fc and
        overshoot_mv_100fc at every corner; row channel_sequence at typ
    * - R5
