@@ -36,10 +36,10 @@ OFFSET_SEED = 6464          # the offsets' draw
 NOISE_SEED = 7000           # the noise realisations: NOISE_SEED + 10 x channel + scan
 TARGET_FC = 1.5
 COARSE_Q = np.round(np.arange(0.6, 2.6 + 1e-9, 0.1), 4)
-COARSE_N = 5
+COARSE_N = 4
 FINE_HALF_FC = 0.3
 FINE_STEP_FC = 0.05
-FINE_N = 10
+FINE_N = 8
 JOBS = 2                    # channels calibrated at once (one ngspice thread each)
 
 
@@ -55,6 +55,7 @@ def scan(r, card, p, noise, charges, n_each, seed, vthoff, code, tag):
 def calibrate(args):
     """One channel's calibration (run in a worker): coarse scan at code 16, fine scans at two codes."""
     k, v_os, ctx = args
+    t0 = os.times()
     r = mb.Runner(ctx["run_dir"])
     p = dict(ctx["p"])
     p["V_tos"] = ctx["p"]["V_tos"] + v_os
@@ -78,8 +79,10 @@ def calibrate(args):
     # the noiseless threshold at the chosen code (bisection, for the record; the calibration does not see it)
     q_true, _ = mr.threshold_fc(r, card, p, vthoff, code=best["code"], lo=0.2, hi=4.0, tol=0.002,
                                tag=f"thr_{name}")
+    t1 = os.times()
+    cpu = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
     return dict(channel=k, v_os=v_os, scans=scans, code=best["code"], q50=best["q50"], q_true=q_true,
-                pulses=sum(s["pulses"] for s in scans), cpu_s=sum(r.cpu.values()))
+                pulses=sum(s["pulses"] for s in scans), cpu_s=cpu)
 
 
 def main():
