@@ -16,6 +16,9 @@
 #   make cosim           tot_counter with the channel bench's reader for d_cosim: build/cosim/tot_counter_cosim.so
 #   make model           the channel's Verilog-A model (OpenVAF): build/model/javlo_channel.osdi
 #   make model-params    the model bench at typ, its fit written to model/javlo_typ.inc and doc/model_typ.png (committed)
+#   make model-records   the model's records outside CI (build/records/): model-transfer (ToT and code, threshold to
+#                        20 fC, five corners; doc/ds_model_transfer.png), model-scurve (S-curve and noise hits with
+#                        seeded noise, five corners; doc/ds_scurve.png), model-trimscan (a 64-channel row's trim scan, typ)
 #   make clean
 
 SHELL       := /bin/bash
@@ -210,3 +213,33 @@ flow:
 flow-png:
 	$(KLAYOUT_PY) scripts/layout_png.py --width 700 --gds build/flow/results/ihp-sg13g2/$(FLOW_DESIGN)/base/6_final.gds \
 	  --png doc/flow_$(FLOW_DESIGN).png $(FLOW_DESIGN)
+
+# ---- the model's records outside CI (scripts/model_records.py; each run is recorded in doc/design-notes.md,
+# "Model records", failures too). Each fits the model at its corner from block simulations, as the model bench.
+.PHONY: model-records model-transfer model-scurve model-trimscan
+RECORDS := build/records
+RECORD_CORNERS := typ,slow_cold,slow_hot,fast_cold,fast_hot
+model-records: model-transfer model-scurve model-trimscan
+
+# ToT and tot_counter's code, threshold to 20 fC in 0.1 fC steps, five corners: INL, DNL, the clock phase's spread
+model-transfer: netlists layout model
+	@mkdir -p $(RECORDS)
+	{ signoff sim $(CONFIG) model_transfer --corner $(RECORD_CORNERS) -j 2 --out $(RECORDS)/transfer \
+	  || echo "(model_transfer: a run failed; see above)"; } 2>&1 | tee $(RECORDS)/transfer.txt
+	$(PYTHON) scripts/model_records_report.py transfer $(RECORDS)/transfer/spec/model_transfer doc/ds_model_transfer.png \
+	  | tee -a $(RECORDS)/transfer.txt
+
+# the threshold's S-curve, double counts and the noise-hit rate with seeded noise sized from .noise, five corners
+model-scurve: netlists layout model
+	@mkdir -p $(RECORDS)
+	{ signoff sim $(CONFIG) model_scurve --corner $(RECORD_CORNERS) -j 2 --out $(RECORDS)/scurve \
+	  || echo "(model_scurve: a run failed; see above)"; } 2>&1 | tee $(RECORDS)/scurve.txt
+	$(PYTHON) scripts/model_records_report.py scurve $(RECORDS)/scurve/spec/model_scurve doc/ds_scurve.png \
+	  | tee -a $(RECORDS)/scurve.txt
+
+# a 64-channel row's trim calibration by threshold scans at typ (two channels at once)
+model-trimscan: netlists layout model
+	@mkdir -p $(RECORDS)
+	{ signoff sim $(CONFIG) model_trimscan --corner typ --out $(RECORDS)/trimscan \
+	  || echo "(model_trimscan: a run failed; see above)"; } 2>&1 | tee $(RECORDS)/trimscan.txt
+	$(PYTHON) scripts/model_records_report.py trimscan $(RECORDS)/trimscan/spec/model_trimscan | tee -a $(RECORDS)/trimscan.txt
