@@ -79,13 +79,13 @@ def transfer(folder, png):
 def scurve(folder, png):
     runs = load(folder, "scurve.json")
     print("| corner | sh_out noise, .noise mV | model transient mV | 50 % point fC | S-curve sigma e | ENC e (.noise / "
-          "model gain) | hysteresis / sigma | double counts | noise hits at 1.5 fC | Rice at 1.5 fC Hz |")
+          "model gain) | hysteresis / sigma (V_hys; seen on a 3 fC pulse) | double counts | noise hits at 1.5 fC | Rice at 1.5 fC Hz |")
     print("|---|---|---|---|---|---|---|---|---|---|")
     for c, d in runs.items():
         t = d["rate"]["thr"]
         print(f"| {c} | {d['vnoise_tr_v'] * 1e3:.2f} | {d['sigma_v_model'] * 1e3:.2f} | {d['q50_fc']:.3f} +- "
               f"{d['q50_err_fc']:.3f} | {d['sigma_fc'] * E_PER_FC:.0f} +- {d['sigma_err_fc'] * E_PER_FC:.0f} | "
-              f"{d['enc_e']:.0f} | {d['hysteresis_v'] / d['sigma_v_model']:.2f} | {int(np.sum(d['scurve_doubles']))} "
+              f"{d['enc_e']:.0f} | {d['hysteresis_v'] / d['sigma_v_model']:.2f} (seen {d['hysteresis_seen_v'] / d['sigma_v_model']:.2f}) | {int(np.sum(d['scurve_doubles']))} "
               f"of {int(np.sum(d['scurve_n']))} | {t['hits']} in {t['windows']} x {t['window_s'] * 1e6:g} us "
               f"(< {t['upper95_hz']:.0f} Hz at 95 %) | {t['rice_hz']:.2g} |")
     print()

@@ -67,6 +67,13 @@ def main():
     # the static level of the pin
     a_static = p["V_ref"] + vthoff + p["V_tos"] + p["V_trr"] - base
     d_level = a_thr - a_static
+    # the hysteresis the model shows: sh_out at disc's rise and at its fall for a noiseless 3 fC pulse
+    control = ("op\ntran 5n 14u 0 20n\nmeas tran base find v(sh_out) at=0.9u\n"
+               "meas tran v_up find v(sh_out) when v(disc)={vdd/2} rise=1\n"
+               "meas tran v_dn find v(sh_out) when v(disc)={vdd/2} fall=1\nlet hys_seen = v_up - v_dn\n"
+               + mb.echo(["hys_seen"]))
+    hys_seen = mb.values(r.run("hysteresis", mr.model_deck(card, p, control, vthoff, q_fc=3.0),
+                               with_cells=False))["hys_seen"]
 
     # the S-curve
     sig_q = sigma_v / g_v_fc
@@ -100,7 +107,7 @@ def main():
                sigma_v_model=sigma_v, share_synth=noise.share_synth, mean_sh_model=chk["mean"], nu0_model_hz=chk["nu0"],
                nu0_rice_tr_hz=noise.rice_nu0(), nu0_rice_tr_10mhz_hz=noise.rice_nu0(10e6),
                gain_v_fc=g_v_fc, baseline_v=base, vthoff_v=vthoff, vthoff_fixture_v=vth_fix,
-               q_th_fixture_fc=q_fix, q_th_fc=q_th, level_thr_v=a_thr, level_static_v=a_static, hysteresis_v=p["V_hys"],
+               q_th_fixture_fc=q_fix, q_th_fc=q_th, level_thr_v=a_thr, level_static_v=a_static, hysteresis_v=p["V_hys"], hysteresis_seen_v=hys_seen,
                enc_e=enc_tr_model_gain, scurve_q_fc=grid, scurve_hits=hits, scurve_n=n, scurve_doubles=doubles,
                scurve_neg_half_rises=int(neg.sum()), q50_fc=q50, q50_err_fc=q50_err, sigma_fc=sig,
                sigma_err_fc=sig_err, rate=rate, f=noise.f, s_out=noise.s_out, h2=noise.h2,
@@ -124,7 +131,9 @@ def main():
     print(f"  erf fit: 50 % at {q50:.4f} +- {q50_err:.4f} fC, sigma {sig:.4f} +- {sig_err:.4f} fC = "
           f"{sig * mr.E_PER_FC:.0f} +- {sig_err * mr.E_PER_FC:.0f} e (ENC from .noise over the model's gain "
           f"{enc_tr_model_gain:.0f} e)")
-    print(f"  hysteresis {p['V_hys'] * 1e3:.1f} mV = {p['V_hys'] / sigma_v:.2f} sigma of sh_out's noise")
+    print(f"  hysteresis: the model's V_hys {p['V_hys'] * 1e3:.1f} mV = {p['V_hys'] / sigma_v:.2f} sigma of sh_out's "
+          f"noise; seen on a 3 fC pulse (sh_out at disc's rise less at its fall) {hys_seen * 1e3:.1f} mV = "
+          f"{hys_seen / sigma_v:.2f} sigma")
     for name, v in rate.items():
         print(f"  noise hits at {name} (level {v['level_v'] * 1e3:.1f} mV = {v['level_sigma']:.2f} sigma): "
               f"{v['hits']} in {v['windows']} windows of {WINDOW_S * 1e6:g} us = {v['rate_hz']:.4g} Hz"
@@ -145,6 +154,7 @@ def main():
         "noise_windows_thr": WINDOWS_AT_THR,
         "noise_rate_rice_thr_hz": rate["thr"]["rice_hz"],
         "hysteresis_sigma": p["V_hys"] / sigma_v,
+        "hysteresis_seen_sigma": hys_seen / sigma_v,
     }
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
