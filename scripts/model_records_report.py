@@ -54,13 +54,14 @@ def transfer(folder, png):
         if c == "typ":
             ax1.fill_between(q, d["code_min"], d["code_max"], color="0.7", lw=0, label="typ, over the clock phase")
         use = q >= 3.0 - 1e-9
-        a, b = np.polyfit(q[use], code[use], 1)
-        ax2.plot(q[use], code[use] - (a * q[use] + b), color=COLORS[c], lw=0.8,
-                 label=f"{c}: INL {d['inl_pct']:.2f} %")
+        m = np.array(d["code_mean"])[use]
+        am, bm = np.polyfit(q[use], m, 1)
+        ax2.plot(q[use], m - (am * q[use] + bm), color=COLORS[c], lw=1.0,
+                 label=f"{c}: {d['inl_pct']:.2f} % fixed, {d['code_mean_inl_pct']:.2f} % mean")
         if c == "typ":
-            m = np.array(d["code_mean"])[use]
-            am, bm = np.polyfit(q[use], m, 1)
-            ax2.plot(q[use], m - (am * q[use] + bm), color="0.6", lw=1.2, label="typ, mean over the phase")
+            a, b = np.polyfit(q[use], code[use], 1)
+            ax2.plot(q[use], code[use] - (a * q[use] + b), color="0.6", lw=0.6, zorder=0,
+                     label="typ at the fixed phase")
     ax1.set_xlabel("charge (fC)")
     ax1.set_ylabel("code (5 MHz counts)")
     ax1.set_title("model: tot_counter's code, threshold to 20 fC, 0.1 fC steps", fontsize=9)
@@ -68,7 +69,7 @@ def transfer(folder, png):
     ax1.grid(alpha=0.3)
     ax2.set_xlabel("charge (fC)")
     ax2.set_ylabel("code - least-squares line (counts)")
-    ax2.set_title("INL over 3-20 fC (fixed clock phase)", fontsize=9)
+    ax2.set_title("code - line, 3-20 fC: mean over the clock phase (grey: typ, fixed phase)", fontsize=8)
     ax2.legend(fontsize=6, ncol=2)
     ax2.grid(alpha=0.3)
     fig.tight_layout()
