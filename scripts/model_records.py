@@ -126,6 +126,9 @@ def fires(r, card, p, q_fc, vthoff, code=16, tag="thr"):
                f"from=1u to=10u\nlet apk = vpk - base\n{mb.echo(['apk'])}\nwrdata {tag} v(disc)")
     log = r.run(tag, model_deck(card, p, control, vthoff, code=code, q_fc=q_fc), with_cells=False, outputs=[tag])
     time, (disc,) = jm.read_wrdata(os.path.join(r.run_dir, tag))
+    if np.max(disc[time < 0.9e-6]) > jm.supply() / 2:
+        raise SystemExit(f"{tag}: disc is high before the charge (vthoff {vthoff * 1e3:.1f} mV, code {code}): the "
+                         f"pin lies within the hysteresis above the baseline")
     rises, _ = jm.crossings(time, disc, jm.supply() / 2)
     return rises.size > 0, mb.values(log)["apk"]
 

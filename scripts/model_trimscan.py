@@ -5,14 +5,17 @@ At the corner of the run: the model fitted as the model bench fits it, and the n
 .noise (scripts/model_records.py). The row: 64 channels on one common threshold pin (the fixture's 163 mV above
 vref), each with its own threshold offset, drawn in charge from a normal spread of sigma 1218 e (the transistor
 channel's untrimmed threshold dispersion at typ: the threshold bench's 64 fixed-seed mismatch samples in the CI
-run of commit b212c2a, README "Mismatch") with numpy's default_rng(OFFSET_SEED), and put into the model's
-comparator offset V_tos through the model's threshold slope dQ/dV (bisections of the noiseless threshold at the
-pin -10 and +10 mV). Each channel is then calibrated as a row would calibrate it, from counts alone:
-  coarse  a charge scan at code 16, 0.6 to 2.6 fC in 0.1 fC steps, COARSE_N calibration pulses a charge; the
+run of commit b212c2a, README "Mismatch") with numpy's default_rng(OFFSET_SEED). Each channel's offset is a
+comparator offset V_tos chosen so that its noiseless threshold at code 16 is the nominal one plus its drawn charge
+(from a table of the threshold against the offset, OS_GRID_V, by bisection: the threshold is not linear in it).
+Each channel is then calibrated as a row would calibrate it, from counts alone:
+  coarse  a charge scan at code 16, 0.6 to 2.6 fC in 0.2 fC steps, COARSE_N calibration pulses a charge; the
           S-curve's 50 % point (error-function fit) and the trim DAC's nominal step in charge give a first code;
   fine    a charge scan at that code, +-0.3 fC around its expected 50 % point in 0.05 fC steps, FINE_N pulses a
-          charge, then the same at the neighbouring code towards 1.5 fC; the code whose 50 % point lies nearest
-          1.5 fC is chosen.
+          charge, then the same at the neighbouring code towards 1.5 fC; the fine scans fitted as one S-curve
+          (each code's charges moved by its nominal steps) give the 50 % point at the first code, and the code
+          whose 50 % point lies nearest 1.5 fC is chosen; when that code was not scanned, it is scanned too and
+          the fit made again (twice at most).
 A calibration pulse is cal's step of Q / Cinj up and back 10 us later (20 us a pulse), with the noise throughout.
 Printed: the offsets and the dispersion before trim (drawn, and the 50 % points measured at code 16), each
 channel's codes and 50 % points, the chosen codes, the dispersion after trim (measured 50 % points, and the
@@ -35,12 +38,15 @@ SIGMA_E = 1218.0            # untrimmed threshold sigma at typ (threshold bench,
 OFFSET_SEED = 6464          # the offsets' draw
 NOISE_SEED = 7000           # the noise realisations: NOISE_SEED + 10 x channel + scan
 TARGET_FC = 1.5
-COARSE_Q = np.round(np.arange(0.6, 2.6 + 1e-9, 0.1), 4)
-COARSE_N = 4
+COARSE_Q = np.round(np.arange(0.6, 2.6 + 1e-9, 0.2), 4)
+COARSE_N = 3
 FINE_HALF_FC = 0.3
 FINE_STEP_FC = 0.05
-FINE_N = 8
+FINE_N = 10
 JOBS = 2                    # channels calibrated at once (one ngspice thread each)
+# comparator offsets tabulated against the threshold: from -75 mV (the pin stays more than the hysteresis, ~72 mV,
+# above the baseline, or disc may rest high at the .op) to +105 mV
+OS_GRID_V = np.round(np.arange(-0.075, 0.105 + 1e-9, 0.015), 4)
 
 
 def scan(r, card, p, noise, charges, n_each, seed, vthoff, code, tag):
@@ -75,13 +81,28 @@ def calibrate(args):
         s2 = scan(r, card, p, noise, np.round(s1["q50"] + (c2 - c1) * lsb + fine, 4), FINE_N,
                   NOISE_SEED + 10 * k + 2, vthoff, c2, name)
         scans.append(s2)
-    best = min(scans[1:], key=lambda s: abs(s["q50"] - TARGET_FC))
+    # the fine scans together: one S-curve in the charge referred to code c1 (each other code's charges moved by
+    # its codes' nominal steps), so that the 50 % point comes from all their pulses; the code is then the one whose
+    # 50 % point lies nearest 1.5 fC, scanned as well when it is not yet (at most two more scans)
+    for extra in range(3):
+        q_all = np.concatenate([s["charges"] - (s["code"] - c1) * lsb for s in scans[1:]])
+        h_all = np.concatenate([s["hits"] for s in scans[1:]])
+        n_all = np.concatenate([np.full(s["charges"].size, s["n"]) for s in scans[1:]])
+        order = np.argsort(q_all)
+        q0, sig0, q0_err, _ = mr.erf_fit(q_all[order], h_all[order], n_all[order])
+        code = int(np.clip(c1 + round((TARGET_FC - q0) / lsb), 0, 31))
+        if code in [s["code"] for s in scans[1:]] or extra == 2:
+            break
+        scans.append(scan(r, card, p, noise, np.round(q0 + (code - c1) * lsb + fine, 4), FINE_N,
+                          NOISE_SEED + 10 * k + 3 + extra, vthoff, code, name))
+    best = dict(code=code, q50=q0 + (code - c1) * lsb)
     # the noiseless threshold at the chosen code (bisection, for the record; the calibration does not see it)
     q_true, _ = mr.threshold_fc(r, card, p, vthoff, code=best["code"], lo=0.2, hi=4.0, tol=0.002,
                                tag=f"thr_{name}")
     t1 = os.times()
     cpu = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
     return dict(channel=k, v_os=v_os, scans=scans, code=best["code"], q50=best["q50"], q_true=q_true,
+                joint=dict(q50_c1=q0, sigma=sig0, q50_err=q0_err, c1=c1),
                 pulses=sum(s["pulses"] for s in scans), cpu_s=cpu)
 
 
@@ -92,14 +113,19 @@ def main():
     lv, p, card = mr.fit_model(r)
     noise = mr.NoiseSource(r, card, p)
     vthoff = mb.vthoff_of_fixture()
-    # the model's threshold against its comparator offset (the pin moved by +-10 mV): dQ/dV
-    q_lo, _ = mr.threshold_fc(r, card, p, vthoff - 0.01, lo=0.2, hi=4.0, tol=0.001)
-    q_hi, _ = mr.threshold_fc(r, card, p, vthoff + 0.01, lo=0.2, hi=4.0, tol=0.001)
+    # the model's noiseless threshold at code 16 against its comparator offset, tabulated; each channel's offset
+    # is the one that puts its threshold at the nominal one plus its drawn charge (the threshold is not linear in
+    # the offset: the shaper's gain falls towards small signals)
     q16, _ = mr.threshold_fc(r, card, p, vthoff, lo=0.2, hi=4.0, tol=0.001)
-    dq_dv = (q_hi - q_lo) / 0.02
-    lsb_fc = p["I_lsb"] * p["R_t"] * dq_dv
+    q_grid = np.array([mr.threshold_fc(r, card, p, vthoff + v, lo=0.2, hi=4.0, tol=0.001)[0] for v in OS_GRID_V])
     offsets_e = np.random.default_rng(OFFSET_SEED).normal(0.0, SIGMA_E, CHANNELS)
-    v_os = offsets_e / mr.E_PER_FC / dq_dv
+    q_want = q16 + offsets_e / mr.E_PER_FC
+    if np.any(q_want < q_grid[0]) or np.any(q_want > q_grid[-1]):
+        raise SystemExit(f"trimscan: a drawn threshold lies outside the table ({q_grid[0]:.3f}-{q_grid[-1]:.3f} fC)")
+    v_os = np.interp(q_want, q_grid, OS_GRID_V)
+    # the trim DAC's step in charge near 1.5 fC (the table's slope there)
+    dq_dv = float(np.interp(TARGET_FC, q_grid[1:] / 2 + q_grid[:-1] / 2, np.diff(q_grid) / np.diff(OS_GRID_V)))
+    lsb_fc = p["I_lsb"] * p["R_t"] * dq_dv
 
     ctx = dict(run_dir=run_dir, p=p, noise=noise, vthoff=vthoff, lsb_fc=lsb_fc)
     with multiprocessing.Pool(JOBS) as pool:
@@ -113,7 +139,8 @@ def main():
     pinned = [c["channel"] for c in res if c["code"] in (0, 31) and abs(c["q50"] - TARGET_FC) > lsb_fc]
     e = mr.E_PER_FC
     out = dict(corner=corner, sigma_e_drawn=SIGMA_E, offset_seed=OFFSET_SEED, noise_seed=NOISE_SEED,
-               offsets_e=offsets_e, dq_dv_fc_per_v=dq_dv, lsb_fc=lsb_fc, q_th16_nominal_fc=q16, vthoff_v=vthoff,
+               offsets_e=offsets_e, os_grid_v=OS_GRID_V, q_grid_fc=q_grid, dq_dv_fc_per_v=dq_dv, lsb_fc=lsb_fc,
+               q_th16_nominal_fc=q16, vthoff_v=vthoff,
                vnoise_tr_v=noise.vnoise, channels=res, pulses=pulses, pinned=pinned,
                cpu_s=dict(r.cpu, channels=sum(c["cpu_s"] for c in res)))
     mr.write_json(r, "trimscan.json", out)
@@ -124,15 +151,17 @@ def main():
     print(f"  model: noiseless threshold {q16:.3f} fC at code 16 (pin {vthoff * 1e3:.0f} mV), dQ/dV "
           f"{dq_dv / 1e3:.3f} fC/mV, trim step {lsb_fc * 1e3:.1f} aC = {lsb_fc * e:.0f} e; sh_out noise "
           f"{noise.vnoise * 1e3:.2f} mV rms (transistors' .noise)")
-    print("  channel: offset e | code 16: 50 % fC | codes tried: 50 % fC | chosen code, 50 % fC, noiseless fC")
+    print("  channel: offset e | code 16: 50 % fC | codes scanned: 50 % fC (each alone) | both scans together: "
+          "50 % fC at the first code | chosen code, its 50 % fC, its noiseless threshold fC")
     for c in res:
         tried = ", ".join(f"{s['code']}: {s['q50']:.3f}" for s in c["scans"][1:])
         print(f"    {c['channel']:2d}: {offsets_e[c['channel']]:+6.0f} | {c['scans'][0]['q50']:.3f} | {tried} | "
-              f"{c['code']:2d}, {c['q50']:.3f}, {c['q_true']:.3f}")
+              f"{c['joint']['q50_c1']:.3f} +- {c['joint']['q50_err']:.3f} | {c['code']:2d}, {c['q50']:.3f}, "
+              f"{c['q_true']:.3f}")
     hist = {int(k): int(v) for k, v in zip(*np.unique(codes, return_counts=True))}
     print("  chosen codes (code: count): " + ", ".join(f"{k}:{v}" for k, v in hist.items()))
     print(f"  before trim: sigma {np.std(q50_16, ddof=1) * e:.0f} e (50 % points at code 16, measured), "
-          f"mean {np.mean(q50_16):.3f} fC")
+          f"mean {np.mean(q50_16):.3f} fC; noiseless: sigma {np.std(q_want, ddof=1) * e:.0f} e (as drawn)")
     print(f"  after trim: sigma {np.std(q50, ddof=1) * e:.0f} e (50 % points at the chosen codes, measured), mean "
           f"{np.mean(q50):.3f} fC; noiseless thresholds there: sigma {np.std(q_true, ddof=1) * e:.0f} e, mean "
           f"{np.mean(q_true):.3f} fC")
