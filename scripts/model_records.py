@@ -219,20 +219,20 @@ class NoiseSource:
         f, s = self.f[use], self.s_out[use]
         return math.sqrt(np.trapezoid(f ** 2 * s, f) / np.trapezoid(s, f))
 
-    def realisation(self, seed, duration, path):
-        """A noise current of the spectrum S_i (A) sampled every NOISE_DT from 0 to duration, from numpy's
+    def realisation(self, seed, duration, path, dt=NOISE_DT):
+        """A noise current of the spectrum S_i (A) sampled every dt from 0 to duration, from numpy's
         default_rng(seed): white Gaussian samples filtered in frequency; written as 'time value' lines."""
-        n = int(math.ceil(duration / NOISE_DT)) + 2
+        n = int(math.ceil(duration / dt)) + 2
         nfft = 1 << int(math.ceil(math.log2(n)))
         rng = np.random.default_rng(seed)
         w = rng.standard_normal(nfft)
-        fk = np.fft.rfftfreq(nfft, NOISE_DT)
+        fk = np.fft.rfftfreq(nfft, dt)
         s = np.zeros_like(fk)
         band = (fk >= SYNTH_F_LO) & (fk <= SYNTH_F_HI)
         s[band] = np.exp(np.interp(np.log(fk[band]), np.log(self.f), np.log(self.s_in)))
-        # white samples of unit variance have the one-sided density 2 NOISE_DT
-        x = np.fft.irfft(np.fft.rfft(w) * np.sqrt(s / (2 * NOISE_DT)), nfft)[:n]
-        t = np.arange(n) * NOISE_DT
+        # white samples of unit variance have the one-sided density 2 dt
+        x = np.fft.irfft(np.fft.rfft(w) * np.sqrt(s / (2 * dt)), nfft)[:n]
+        t = np.arange(n) * dt
         x *= np.clip(t / NOISE_RAMP_S, 0, 1)
         with open(path, "w") as fh:
             fh.write("\n".join(f"{a:.8e} {b:.6e}" for a, b in zip(t, x)))
@@ -261,15 +261,17 @@ def cal_pwl(volts):
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
-def trials(r, card, p, noise, charges_fc, seed, vthoff, code=16, tag="trials", model="javlo_fit", keep=False):
-    """One transient of calibration trials (charges_fc, one a trial) with a noise realisation of this seed.
+def trials(r, card, p, noise, charges_fc, seed, vthoff, code=16, tag="trials", model="javlo_fit", keep=False,
+           dt=NOISE_DT):
+    """One transient of calibration trials (charges_fc, one a trial) with a noise realisation of this seed, sampled
+    every dt (the transient's largest step as well).
     Returns per trial the rising edges of disc in the positive half (hits) and in the negative half."""
     n = len(charges_fc)
     tstop = TRIAL_T0_S + n * TRIAL_S
     nfile = f"noise_{tag}.txt"
-    noise.realisation(seed, tstop, os.path.join(r.run_dir, nfile))
+    noise.realisation(seed, tstop, os.path.join(r.run_dir, nfile), dt)
     volts = [q * 1e-15 / p["Cinj"] for q in charges_fc]
-    control = f"save v(disc)\nop\ntran 5n {tstop:.9e} 0 {NOISE_DT:.0e}\nwrdata {tag} v(disc)\nrusage cputime"
+    control = f"save v(disc)\nop\ntran 5n {tstop:.9e} 0 {dt:.0e}\nwrdata {tag} v(disc)\nrusage cputime"
     r.run(tag, model_deck(card, p, control, vthoff, code=code, cal=cal_pwl(volts), noise_file=nfile, model=model),
           with_cells=False, outputs=[tag])
     time, (disc,) = jm.read_wrdata(os.path.join(r.run_dir, tag))

@@ -44,6 +44,9 @@ FINE_HALF_FC = 0.3
 FINE_STEP_FC = 0.05
 FINE_N = 10
 JOBS = 2                    # channels calibrated at once (one ngspice thread each)
+# the noise sampled every 40 ns, the transient's largest step as well (the S-curve bench: 20 ns): half the steps,
+# for the ~10 CPU-minute budget; the realisation's band ends at 5 MHz, under a quarter of the sample rate
+TRIM_DT = 40e-9
 # comparator offsets tabulated against the threshold: from -75 mV (the pin stays more than the hysteresis, ~72 mV,
 # above the baseline, or disc may rest high at the .op) to +105 mV
 OS_GRID_V = np.round(np.arange(-0.075, 0.105 + 1e-9, 0.015), 4)
@@ -51,7 +54,7 @@ OS_GRID_V = np.round(np.arange(-0.075, 0.105 + 1e-9, 0.015), 4)
 
 def scan(r, card, p, noise, charges, n_each, seed, vthoff, code, tag):
     seq = np.tile(charges, n_each)
-    pos, _ = mr.trials(r, card, p, noise, seq, seed, vthoff, code=code, tag=tag)
+    pos, _ = mr.trials(r, card, p, noise, seq, seed, vthoff, code=code, tag=tag, dt=TRIM_DT)
     hits = np.array([np.count_nonzero(pos[seq == q] > 0) for q in charges])
     q50, sig, q50_err, _ = mr.erf_fit(charges, hits, np.full(charges.size, n_each))
     return dict(code=code, charges=charges, hits=hits, n=n_each, q50=q50, sigma=sig, q50_err=q50_err,
