@@ -9,13 +9,13 @@ run of commit b212c2a, README "Mismatch") with numpy's default_rng(OFFSET_SEED).
 comparator offset V_tos chosen so that its noiseless threshold at code 16 is the nominal one plus its drawn charge
 (from a table of the threshold against the offset, OS_GRID_V, by bisection: the threshold is not linear in it).
 Each channel is then calibrated as a row would calibrate it, from counts alone:
-  coarse  a charge scan at code 16, 0.6 to 2.6 fC in 0.2 fC steps, COARSE_N calibration pulses a charge; the
+  coarse  a charge scan at code 16, 0.6 to 2.6 fC in 0.1 fC steps, COARSE_N calibration pulses a charge; the
           S-curve's 50 % point (error-function fit) and the trim DAC's nominal step in charge give a first code;
   fine    a charge scan at that code, +-0.3 fC around its expected 50 % point in 0.05 fC steps, FINE_N pulses a
-          charge, then the same at the neighbouring code towards 1.5 fC; the fine scans fitted as one S-curve
-          (each code's charges moved by its nominal steps) give the 50 % point at the first code, and the code
-          whose 50 % point lies nearest 1.5 fC is chosen; when that code was not scanned, it is scanned too and
-          the fit made again (twice at most).
+          charge, then the same at the code that its 50 % point points to (its neighbour towards 1.5 fC when
+          that is the same code); the fine scans fitted as one S-curve (each code's charges moved by its nominal
+          steps) give the 50 % point at the first code, and the code whose 50 % point lies nearest 1.5 fC is
+          chosen; when that code was not scanned, it is scanned too and the fit made again (once at most).
 A calibration pulse is cal's step of Q / Cinj up and back 10 us later (20 us a pulse), with the noise throughout.
 Printed: the offsets and the dispersion before trim (drawn, and the 50 % points measured at code 16), each
 channel's codes and 50 % points, the chosen codes, the dispersion after trim (measured 50 % points, and the
@@ -38,7 +38,7 @@ SIGMA_E = 1218.0            # untrimmed threshold sigma at typ (threshold bench,
 OFFSET_SEED = 6464          # the offsets' draw
 NOISE_SEED = 7000           # the noise realisations: NOISE_SEED + 10 x channel + scan
 TARGET_FC = 1.5
-COARSE_Q = np.round(np.arange(0.6, 2.6 + 1e-9, 0.2), 4)
+COARSE_Q = np.round(np.arange(0.6, 2.6 + 1e-9, 0.1), 4)
 COARSE_N = 3
 FINE_HALF_FC = 0.3
 FINE_STEP_FC = 0.05
@@ -79,22 +79,25 @@ def calibrate(args):
     s1 = scan(r, card, p, noise, np.round(q16 + (c1 - 16) * lsb + fine, 4), FINE_N, NOISE_SEED + 10 * k + 1,
               vthoff, c1, name)
     scans.append(s1)
-    c2 = c1 + 1 if s1["q50"] < TARGET_FC else c1 - 1
+    # the second code: the one the first fine scan points to, or its neighbour towards 1.5 fC when that is c1
+    c2 = int(np.clip(c1 + round((TARGET_FC - s1["q50"]) / lsb), 0, 31))
+    if c2 == c1:
+        c2 = c1 + 1 if s1["q50"] < TARGET_FC else c1 - 1
     if 0 <= c2 <= 31:
         s2 = scan(r, card, p, noise, np.round(s1["q50"] + (c2 - c1) * lsb + fine, 4), FINE_N,
                   NOISE_SEED + 10 * k + 2, vthoff, c2, name)
         scans.append(s2)
     # the fine scans together: one S-curve in the charge referred to code c1 (each other code's charges moved by
     # its codes' nominal steps), so that the 50 % point comes from all their pulses; the code is then the one whose
-    # 50 % point lies nearest 1.5 fC, scanned as well when it is not yet (at most two more scans)
-    for extra in range(3):
+    # 50 % point lies nearest 1.5 fC, scanned as well when it is not yet (one more scan at most)
+    for extra in range(2):
         q_all = np.concatenate([s["charges"] - (s["code"] - c1) * lsb for s in scans[1:]])
         h_all = np.concatenate([s["hits"] for s in scans[1:]])
         n_all = np.concatenate([np.full(s["charges"].size, s["n"]) for s in scans[1:]])
         order = np.argsort(q_all)
         q0, sig0, q0_err, _ = mr.erf_fit(q_all[order], h_all[order], n_all[order])
         code = int(np.clip(c1 + round((TARGET_FC - q0) / lsb), 0, 31))
-        if code in [s["code"] for s in scans[1:]] or extra == 2:
+        if code in [s["code"] for s in scans[1:]] or extra == 1:
             break
         scans.append(scan(r, card, p, noise, np.round(q0 + (code - c1) * lsb + fine, 4), FINE_N,
                           NOISE_SEED + 10 * k + 3 + extra, vthoff, code, name))

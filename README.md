@@ -184,6 +184,9 @@ area 4008 um², 56 % of the core. About 3.3 CPU-minutes (2 min 56 s wall).
                           # javlo_digital with the counter bench's reader (build/cosim_digital/)
     make model            # the channel's Verilog-A model (OpenVAF): build/model/javlo_channel.osdi (every bench loads it)
     make model-params     # the model bench at typ: model/javlo_typ.inc (the typical card) and doc/model_typ.png
+    make model-records    # the model's records outside CI (build/records/; design notes, "Model records"): the ToT
+                          # transfer curve in 0.1 fC steps, the S-curve and noise hits with seeded noise (five
+                          # corners), a 64-channel row's trim scan (typ); doc/ds_model_transfer.png, doc/ds_scurve.png
     make layout           # the drawn cells' Magic Tcl scripts -> build/layout/CELL.gds, and their LVS references
     make layout-png       # doc/layout_CELL.png from the GDS (KLayout's Python module)
     make crossings        # each block's shortest bench at the crossings of the specification's ranges (outside CI)

@@ -449,3 +449,71 @@ the same run folders.
   below the saturated swing and ToT stays straight (1.5 % of its span at typ) with a slope of ~0.28 us/fC; the
   code span falls to 17-24 counts and one count is 4-6 % of it. A slip that takes the limit out entirely
   (ToT logarithmic in charge) is not written yet.
+
+## Model records (outside CI: make model-transfer, model-scurve, model-trimscan)
+
+The records too long for CI, on the channel's Verilog-A model (scripts/model_transfer.py, model_scurve.py,
+model_trimscan.py, their shared steps in scripts/model_records.py; benches model_transfer, model_scurve and
+model_trimscan in signoff/javlo.toml, no row). Each run fits the model at its corner from the blocks as the model
+bench fits it (the drawn core's extraction, the csa and bias schematics; the model bench's three transistor ToT
+transients left out), then runs the model alone. Results in build/records/ (not committed); plots
+doc/ds_model_transfer.png and doc/ds_scurve.png.
+
+**Transfer curve.** `make model-transfer` at 46eac36 (2026-12-22; five corners, `-j 2`, 2.3 CPU-min): code 16,
+the fixture's threshold pin, one noiseless transient a charge from the first 0.1 fC step above the threshold to
+20 fC; tot_counter's code at the model bench's fixed clock phase and over 50 phases; INL against the least-squares
+line; DNL from the code's transitions on disc's edges interpolated between the 0.1 fC points.
+
+| corner | threshold | code at 20 fC | ToT slope | INL 3-20 fC | INL threshold-20 fC | INL, ToT / code over the phase | DNL (LSB) | missing | phase spread |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 1.485 fC | 137 | 1.377 us/fC | 1.41 % (1.66 counts) | 1.63 % | 0.66 / 0.67 % | +0.18 / -0.99 | 0 | 1 count |
+| slow_cold | 1.542 fC | 197 | 2.015 us/fC | 0.67 % (1.15) | 1.16 % | 0.60 / 0.61 % | +0.17 / -0.72 | 0 | 1 |
+| slow_hot | 1.658 fC | 144 | 1.451 us/fC | 0.82 % (1.01) | 2.30 % | 0.52 / 0.53 % | +0.16 / -0.88 | 0 | 1 |
+| fast_cold | 1.333 fC | 135 | 1.366 us/fC | 1.49 % (1.74) | 1.23 % | 0.83 / 0.83 % | +0.17 / -0.73 | 0 | 1 |
+| fast_hot | 1.432 fC | 108 | 1.076 us/fC | 1.41 % (1.30) | 1.29 % | 0.47 / 0.46 % | +0.13 / -0.64 | 0 | 1 |
+
+- The code's INL over 3-20 fC in 0.1 fC steps is 0.67-1.49 % (the model bench's 0.5 fC steps: 0.63-1.34 %); the
+  ToT itself, and the code averaged over the clock's phase, are straighter (0.46-0.83 %). The rest is the fixed
+  phase: disc's rise comes ~0.5 us earlier at 20 fC than at 3 fC, and the code gains a count each time the rise
+  passes a clock edge (typ: the step near 17.5 fC in doc/ds_model_transfer.png).
+- DNL at the fixed phase reaches -0.99 LSB (typ): where disc's rise and its fall pass clock edges at nearly the
+  same charge, a count is almost skipped; no count is missing on the 0.0005 fC grid, the code never steps back,
+  and over the clock's phase it spreads by one count at most.
+
+**S-curve and noise hits.** `make model-scurve` at 46eac36 (2026-12-22; five corners, `-j 2`, 8.9 CPU-min).
+Noise: the transistor channel's .noise of sh_out (as benches/noise.sp) over the model's .ac transfer from in to
+sh_out gives an equivalent input current; a realisation is numpy's default_rng(2027 + 100 x corner index + run)
+filtered to that spectrum from 1 kHz to 5 MHz (99.84-99.89 % of the transistors' noise power), sampled every
+20 ns, read by an XSPICE filesource into in (a seeded PWL; no trnoise). Every transient noise figure here is an
+estimate from .noise. The threshold pin is set for a noiseless threshold of 1.5 fC (bisection). S-curve: 21
+charges over +-3.5 sigma around 1.5 fC, 80 calibration pulses each through cal (+Q, then -Q 10 us later, 20 us a
+pulse), erf fit by maximum likelihood; noise hits: no charge, rising edges of disc in 1000 windows of 10 us at the
+1.5 fC pin, and in 400 windows at levels of 2.5, 3 and 3.5 sigma against Rice's rate nu0 exp(-a^2/2 sigma^2)
+(sigma and nu0 from the model's own noise run).
+
+| corner | sh_out noise: .noise / model transient | 50 % point (noiseless 1.50 fC) | S-curve sigma | ENC (.noise / model gain) | V_hys / sigma (seen on 3 fC) | double counts | noise hits at 1.5 fC | Rice there |
+|---|---|---|---|---|---|---|---|---|
+| typ | 18.69 / 18.27 mV | 1.449 +- 0.009 fC | 1120 +- 50 e | 1132 e | 3.94 (3.90) | 0 of 1680 | 0 of 1000 windows | 6e-12 Hz (8.8 sigma) |
+| slow_cold | 15.32 / 15.08 mV | 1.457 +- 0.007 fC | 911 +- 42 e | 974 e | 3.96 (4.02) | 0 of 1680 | 0 of 1000 | 5e-18 Hz (10.3 sigma) |
+| slow_hot | 17.82 / 17.63 mV | 1.449 +- 0.009 fC | 1105 +- 52 e | 1206 e | 4.42 (4.34) | 0 of 1680 | 0 of 1000 | 3e-9 Hz (8.1 sigma) |
+| fast_cold | 18.88 / 19.06 mV | 1.452 +- 0.008 fC | 936 +- 44 e | 1023 e | 3.27 (3.46) | 0 of 1680 | 0 of 1000 | 3e-15 Hz (9.7 sigma) |
+| fast_hot | 21.01 / 20.62 mV | 1.444 +- 0.009 fC | 1130 +- 52 e | 1217 e | 3.95 (3.74) | 0 of 1680 | 0 of 1000 | 2e-9 Hz (8.1 sigma) |
+
+- Noise hits at the 1.5 fC threshold: none at any corner in 10 ms of windows, which bounds the rate only to
+  < 300 Hz (95 %); the figure is Rice's estimate above, 2e-9 Hz at most (slow_hot, fast_hot). The estimate is
+  checked where hits are counted: at 2.5, 3 and 3.5 sigma the counts (69-88, 23-25, 2-6 in 400 windows) agree
+  with Rice within their statistics at four corners; at fast_cold they fall 30-45 % under it (73 against 106 at
+  2.5 sigma, 15 against 27 at 3 sigma), where the noise is fastest (nu0 604 kHz) and the comparator's delay lets
+  the shortest excursions pass: there Rice is an upper estimate.
+- DR-8: V_hys is 3.3-4.4 sigma of sh_out's noise (the least, 3.27, at fast_cold), above the 2 sigma that DR-8
+  asks; no double count in 1680 pulses around threshold at any corner.
+- The S-curve's sigma (911-1130 e) is 1-9 % under the ENC that .noise gives through the model's gain at 1 fC
+  (974-1217 e; the noise bench's ENC, through the transistors' gain: 974-1257 e): near threshold the shaper's
+  gain is higher than at 1 fC. Its 50 % point sits 0.04-0.06 fC
+  under the noiseless threshold (the noise rides on the pulse's peak).
+
+**Trim scan of a 64-channel row.** `make model-trimscan` (typ). The offsets: normal, sigma 1218 e (the threshold
+bench's untrimmed sigma at typ, 64 fixed-seed mismatch samples, CI run of b212c2a, README "Mismatch"),
+default_rng(6464): sample sigma 1273 e; the common pin 163 mV above vref; the model's trim step 149-150 e near
+1.5 fC. Each channel: a coarse charge scan at code 16, fine scans at the guessed code and its neighbour towards
+1.5 fC, the code nearest 1.5 fC chosen; 20 us a calibration pulse with the noise throughout.
