@@ -42,7 +42,7 @@ COARSE_Q = np.round(np.arange(0.6, 2.6 + 1e-9, 0.1), 4)
 COARSE_N = 3
 FINE_HALF_FC = 0.3
 FINE_STEP_FC = 0.05
-FINE_N = 10
+FINE_N = 8
 JOBS = 2                    # channels calibrated at once (one ngspice thread each)
 # the noise sampled every 40 ns, the transient's largest step as well (the S-curve bench: 20 ns): half the steps,
 # for the ~10 CPU-minute budget; the realisation's band ends at 5 MHz, under a quarter of the sample rate
@@ -153,7 +153,7 @@ def main():
 
     print(f"model trim scan of a {CHANNELS}-channel row at {corner}")
     print(f"  offsets: normal, sigma {SIGMA_E:.0f} e (threshold bench, CI run of b212c2a), default_rng({OFFSET_SEED});"
-          f" drawn sigma {np.std(offsets_e):.0f} e, mean {np.mean(offsets_e):+.0f} e")
+          f" drawn sigma {np.std(offsets_e, ddof=1):.0f} e, mean {np.mean(offsets_e):+.0f} e")
     print(f"  model: noiseless threshold {q16:.3f} fC at code 16 (pin {vthoff * 1e3:.0f} mV), dQ/dV "
           f"{dq_dv / 1e3:.3f} fC/mV, trim step {lsb_fc * 1e3:.1f} aC = {lsb_fc * e:.0f} e; sh_out noise "
           f"{noise.vnoise * 1e3:.2f} mV rms (transistors' .noise)")
