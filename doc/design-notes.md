@@ -514,6 +514,67 @@ pulse), erf fit by maximum likelihood; noise hits: no charge, rising edges of di
 
 **Trim scan of a 64-channel row.** `make model-trimscan` (typ). The offsets: normal, sigma 1218 e (the threshold
 bench's untrimmed sigma at typ, 64 fixed-seed mismatch samples, CI run of b212c2a, README "Mismatch"),
-default_rng(6464): sample sigma 1273 e; the common pin 163 mV above vref; the model's trim step 149-150 e near
-1.5 fC. Each channel: a coarse charge scan at code 16, fine scans at the guessed code and its neighbour towards
-1.5 fC, the code nearest 1.5 fC chosen; 20 us a calibration pulse with the noise throughout.
+default_rng(6464): sample sigma 1273 e, each placed as the model's comparator offset that moves its noiseless
+code-16 threshold by that charge; the common pin 163 mV above vref (threshold 1.485 fC at code 16); the model's
+trim step 149-150 e near 1.5 fC; the noise as in model_scurve, default_rng(7000 + 10 x channel + scan). Each
+channel from counts alone: a coarse charge scan at code 16 (0.6-2.6 fC), fine scans (+-0.3 fC in 0.05 fC steps)
+at the code it points to and the next one, fitted as one S-curve, the code whose 50 % point lies nearest 1.5 fC
+chosen (and scanned if it was not); 20 us a calibration pulse with the noise throughout. Five runs, the last the
+record:
+
+| run (commit) | scan | pulses | before trim: measured (noiseless) | after trim: noiseless thresholds (estimated 50 % points) | pinned | CPU |
+|---|---|---|---|---|---|---|
+| 28494b2 | coarse 21 x 4; two fine scans 13 x 8, each fitted alone, the better code kept; offsets through a linear dQ/dV | 18376 | 1445 e (1273 e drawn) | 242 e (241 e) | 2 | 8.7 min |
+| 10ba772 | coarse 11 x 3; two fine 13 x 10 fitted as one S-curve; the chosen code scanned (2 more at most); offsets exact in charge | 25382 | 1434 e (1273 e) | 140 e (125 e) | 2 | 14.3 min |
+| 8280503 | as 10ba772, noise and largest step at 40 ns | 26162 | 1524 e | 128 e (106 e) | 1 | 13.6 min |
+| 672b3b3 | coarse 21 x 3; the second fine scan at the code the first points to; 1 more at most; fine 13 x 10 | 23532 | 1326 e | 135 e (91 e) | 1 | 11.9 min |
+| a2f3b08 (the record) | as 672b3b3, fine 13 x 8 | 20568 (321 a channel) | 1326 e | **145 e** (88 e), mean 1.531 fC | 1 | 9.2 min |
+
+(the 28494b2 run was `signoff sim signoff/javlo.toml model_trimscan --corner typ --out build/records/trimscan`,
+the make target's command, before the target was written; the others `make model-trimscan`. CPU is user and
+system time of the whole run, two channels at once; 2026-12-22.)
+
+- The record (a2f3b08): 145 e rms after trim for the noiseless thresholds at the chosen codes (the row's limit is
+  400 e, the stretch 250 e; the transistor threshold bench, trimmed by noiseless bisection, 167 e); the estimated
+  50 % points spread less (88 e) because each code was chosen to bring its own estimate nearest 1.5 fC: the
+  estimate's error (+-0.014-0.019 fC a channel, 10th-90th percentile) is what the noiseless spread shows beyond the step's 43 e of
+  quantisation. The noiseless mean, 1.531 fC, sits 0.03 fC above the 50 % points' (1.497 fC): noise on the
+  pulse's peak fires it early. Codes: 0:1, 2:1, 3:2, 4:1, 5:1, 6:1, 7:3, 8:2, 9:2, 10:3, 11:2, 12:2, 13:2, 15:2,
+  16:3, 17:5, 18:1, 20:2, 21:3, 22:2, 23:3, 24:3, 25:5, 26:3, 27:2, 28:2, 29:1, 30:1, 31:3. One channel pinned
+  (56: -2898 e, 2.4 sigma, beyond the trim's reach upwards of 15 x 149 = 2240 e; at code 31 its noiseless
+  threshold is 1.407 fC).
+- The calibration is limited by its counts: ~320 pulses a channel leave +-0.015-0.02 fC on the 50 % point; on
+  silicon a row scans its 64 channels at once, so more pulses cost little time (20 ms a thousand pulses), while
+  on the model they cost CPU (~25 ms a pulse at 40 ns steps).
+
+Failures met while building the records (cause and fix):
+- **The first S-curve run stopped at its noise check** ('Transient op', singular matrix at node in; in at
+  -6.5 V). Cause: the filesource's first value (-65 nA) was a DC current at the .op, and the input-referred
+  current was synthesised up to 100 MHz, where the model's transfer falls far faster than the transistors'
+  noise at sh_out (their follower's own noise), so it grew without bound. Fix: the realisation rises from zero
+  over its first microsecond, and its band is 1 kHz to 5 MHz (99.84-99.89 % of the noise power, printed).
+- **Counted noise hits were 1.7-2.4 times Rice's rate** (first typ run: 144, 52, 5 against 86, 22, 4 at 2.5, 3
+  and 3.5 sigma). Cause: the levels were taken as the pin + V_tos + V_trr above the baseline, but the model's
+  comparator trips 5 mV below that (161.1 against 166.2 mV at typ for a pulse at threshold; 4.8-5.2 mV at every
+  corner). Fix: the level is sh_out's peak at the noiseless threshold; counts and Rice then agree (table above).
+- **A trim-scan table bisection was not bracketed** (offset -105 mV: the pin 58 mV above vref). Cause: with the
+  pin within the hysteresis (~72 mV) above the baseline the model's disc can rest high at the .op, so no charge
+  gives a rising edge. Fix: the table from -75 mV; the threshold search stops with a message when disc is high
+  before the charge. (The same holds for the transistor channel: a threshold under ~0.7 fC lies inside the
+  hysteresis above the baseline, DR-10's legal vth range.)
+- **The first trim scan left 242 e after trim**, and the next two ran over the CPU budget (table). Causes: two
+  fine scans of 104 pulses fitted alone, the better code taken from two noisy estimates; offsets mapped through
+  one slope (the threshold is not linear in the offset); then a coarse guess +-0.1 fC (4 codes) sent nearly
+  every channel to a third scan, and 40 ns steps saved less than on an idle machine (1.84 against 3.15 s for
+  104 pulses there). Fix: offsets placed exactly in charge from a table, the fine scans fitted as one S-curve,
+  the second scan at the code the first points to, 8 pulses a charge.
+
+Findings for other files (not changed here):
+- **The model's comparator trips 5 mV early** (model/javlo_channel.va). Its state's softness V_w = 2 mV against
+  the positive feedback V_hys/2 removes the low state at sh_out - vth_ch = V_trr + (V_w/2)(ln(V_w/(2 V_hys)) - 1)
+  = V_trr - 5.3 mV (typ), as the records see (4.8-5.2 mV at every corner), so the model's threshold sits
+  ~0.05 fC (~300 e) below what the fitted V_trr says. A smaller V_w, or V_trr offset by that amount, would mend it.
+- **The trim step in the channel is 10 % smaller than the trimdac bench's**: with the bias cell's vbp (the model
+  bench's trimdac block, typ) codes 0 and 31 give -48.0 and +44.1 mV (2.97 mV a code), against -53.6 and
+  +49.5 mV on benches/trimdac.sp with its ideal 1 uA stand-in (README, CI run). The own rows trimdac_code0/31
+  (40 mV) still hold at typ with the bias cell; the other corners were not looked at.
