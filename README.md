@@ -151,6 +151,17 @@ corner; ToT error at 3 fC (DR-9, stated) 10.1, 8.6, 9.7, 10.4 and 14.2 %, at 20 
 
 ![model against transistors at typ, and the model's code](doc/model_typ.png)
 
+**Model records** (outside CI, `make model-records`; runs, commits and every figure in the design notes, "Model
+records"). On the model fitted at each corner: the code's INL over 3-20 fC in 0.1 fC steps 0.67-1.49 % at the
+fixed clock phase (0.46-0.83 % averaged over the phase), no missing code; with seeded noise sized from the
+transistors' .noise, the S-curve's sigma 911-1130 e, no double count in 1680 pulses a corner around threshold,
+the hysteresis 3.3-4.4 sigma of sh_out's noise, and no noise hit at 1.5 fC in 10 ms a corner (Rice's estimate
+from .noise: 2e-9 Hz at most); a 64-channel row's trim scan at typ from counts alone, 1218 e drawn (sample
+1273 e) to 145 e after trim (noiseless thresholds at the chosen codes), one channel pinned, 20568 pulses.
+
+![model: code against charge at five corners, and its INL](doc/ds_model_transfer.png)
+![model with seeded noise: S-curves and noise-hit rate](doc/ds_scurve.png)
+
 ![shaper output and discriminator at typ](doc/channel_typ.png)
 ![ToT against charge at typ](doc/tot_typ.png)
 
