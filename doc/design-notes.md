@@ -530,3 +530,135 @@ the same run folders.
   sh_out 0.173 V (transistors 0.167 V) and model_inl reads 4.00 %. The unpatched bench gives the README's figures
   at the five corners (inl 1.1622, 0.64131, 0.62604, 1.3426, 1.2355 %; agreement 1.2281, 0.72614, 1.2107, 0.85637,
   1.0491 %; command logs at typ identical but for CPU times); no unpatched fit has a vk under 15 mV.
+
+  code span falls to 17-24 counts and one count is 4-6 % of it. A slip that takes the limit out entirely
+  (ToT logarithmic in charge) is not written yet.
+
+## Model records (outside CI: make model-transfer, model-scurve, model-trimscan)
+
+The records too long for CI, on the channel's Verilog-A model (scripts/model_transfer.py, model_scurve.py,
+model_trimscan.py, their shared steps in scripts/model_records.py; benches model_transfer, model_scurve and
+model_trimscan in signoff/javlo.toml, no row). Each run fits the model at its corner from the blocks as the model
+bench fits it (the drawn core's extraction, the csa and bias schematics; the model bench's three transistor ToT
+transients left out), then runs the model alone. Results in build/records/ (not committed); plots
+doc/ds_model_transfer.png and doc/ds_scurve.png.
+
+**Transfer curve.** `make model-transfer` at 46eac36 (2026-12-22; five corners, `-j 2`, 2.3 CPU-min): code 16,
+the fixture's threshold pin, one noiseless transient a charge from the first 0.1 fC step above the threshold to
+20 fC; tot_counter's code at the model bench's fixed clock phase and over 50 phases; INL against the least-squares
+line; DNL from the code's transitions on disc's edges interpolated between the 0.1 fC points.
+
+| corner | threshold | code at 20 fC | ToT slope | INL 3-20 fC | INL threshold-20 fC | INL, ToT / code over the phase | DNL (LSB) | missing | phase spread |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 1.485 fC | 137 | 1.377 us/fC | 1.41 % (1.66 counts) | 1.63 % | 0.66 / 0.67 % | +0.18 / -0.99 | 0 | 1 count |
+| slow_cold | 1.542 fC | 197 | 2.015 us/fC | 0.67 % (1.15) | 1.16 % | 0.60 / 0.61 % | +0.17 / -0.72 | 0 | 1 |
+| slow_hot | 1.658 fC | 144 | 1.451 us/fC | 0.82 % (1.01) | 2.30 % | 0.52 / 0.53 % | +0.16 / -0.88 | 0 | 1 |
+| fast_cold | 1.333 fC | 135 | 1.366 us/fC | 1.49 % (1.74) | 1.23 % | 0.83 / 0.83 % | +0.17 / -0.73 | 0 | 1 |
+| fast_hot | 1.432 fC | 108 | 1.076 us/fC | 1.41 % (1.30) | 1.29 % | 0.47 / 0.46 % | +0.13 / -0.64 | 0 | 1 |
+
+- The code's INL over 3-20 fC in 0.1 fC steps is 0.67-1.49 % (the model bench's 0.5 fC steps: 0.63-1.34 %); the
+  ToT itself, and the code averaged over the clock's phase, are straighter (0.46-0.83 %). The rest is the fixed
+  phase: disc's rise comes ~0.5 us earlier at 20 fC than at 3 fC, and the code gains a count each time the rise
+  passes a clock edge (typ: the step near 17.5 fC in doc/ds_model_transfer.png).
+- DNL at the fixed phase reaches -0.99 LSB (typ): where disc's rise and its fall pass clock edges at nearly the
+  same charge, a count is almost skipped; no count is missing on the 0.0005 fC grid, the code never steps back,
+  and over the clock's phase it spreads by one count at most.
+
+**S-curve and noise hits.** `make model-scurve` at 46eac36 (2026-12-22; five corners, `-j 2`, 8.9 CPU-min).
+Noise: the transistor channel's .noise of sh_out (as benches/noise.sp) over the model's .ac transfer from in to
+sh_out gives an equivalent input current; a realisation is numpy's default_rng(2027 + 100 x corner index + run)
+filtered to that spectrum from 1 kHz to 5 MHz (99.84-99.89 % of the transistors' noise power), sampled every
+20 ns, read by an XSPICE filesource into in (a seeded PWL; no trnoise). Every transient noise figure here is an
+estimate from .noise. The threshold pin is set for a noiseless threshold of 1.5 fC (bisection). S-curve: 21
+charges over +-3.5 sigma around 1.5 fC, 80 calibration pulses each through cal (+Q, then -Q 10 us later, 20 us a
+pulse), erf fit by maximum likelihood; noise hits: no charge, rising edges of disc in 1000 windows of 10 us at the
+1.5 fC pin, and in 400 windows at levels of 2.5, 3 and 3.5 sigma against Rice's rate nu0 exp(-a^2/2 sigma^2)
+(sigma and nu0 from the model's own noise run).
+
+| corner | sh_out noise: .noise / model transient | 50 % point (noiseless 1.50 fC) | S-curve sigma | ENC (.noise / model gain) | V_hys / sigma (seen on 3 fC) | double counts | noise hits at 1.5 fC | Rice there |
+|---|---|---|---|---|---|---|---|---|
+| typ | 18.69 / 18.27 mV | 1.449 +- 0.009 fC | 1120 +- 50 e | 1132 e | 3.94 (3.90) | 0 of 1680 | 0 of 1000 windows | 6e-12 Hz (8.8 sigma) |
+| slow_cold | 15.32 / 15.08 mV | 1.457 +- 0.007 fC | 911 +- 42 e | 974 e | 3.96 (4.02) | 0 of 1680 | 0 of 1000 | 5e-18 Hz (10.3 sigma) |
+| slow_hot | 17.82 / 17.63 mV | 1.449 +- 0.009 fC | 1105 +- 52 e | 1206 e | 4.42 (4.34) | 0 of 1680 | 0 of 1000 | 3e-9 Hz (8.1 sigma) |
+| fast_cold | 18.88 / 19.06 mV | 1.452 +- 0.008 fC | 936 +- 44 e | 1023 e | 3.27 (3.46) | 0 of 1680 | 0 of 1000 | 3e-15 Hz (9.7 sigma) |
+| fast_hot | 21.01 / 20.62 mV | 1.444 +- 0.009 fC | 1130 +- 52 e | 1217 e | 3.95 (3.74) | 0 of 1680 | 0 of 1000 | 2e-9 Hz (8.1 sigma) |
+
+- Noise hits at the 1.5 fC threshold: none at any corner in 10 ms of windows, which bounds the rate only to
+  < 300 Hz (95 %); the figure is Rice's estimate above, 2e-9 Hz at most (slow_hot, fast_hot). The estimate is
+  checked where hits are counted: at 2.5, 3 and 3.5 sigma the counts (69-88, 23-25, 2-6 in 400 windows) agree
+  with Rice within their statistics at four corners; at fast_cold they fall 30-45 % under it (73 against 106 at
+  2.5 sigma, 15 against 27 at 3 sigma), where the noise is fastest (nu0 604 kHz) and the comparator's delay lets
+  the shortest excursions pass: there Rice is an upper estimate.
+- DR-8: V_hys is 3.3-4.4 sigma of sh_out's noise (the least, 3.27, at fast_cold), above the 2 sigma that DR-8
+  asks; no double count in 1680 pulses around threshold at any corner.
+- The S-curve's sigma (911-1130 e) is 1-9 % under the ENC that .noise gives through the model's gain at 1 fC
+  (974-1217 e; the noise bench's ENC, through the transistors' gain: 974-1257 e): near threshold the shaper's
+  gain is higher than at 1 fC. Its 50 % point sits 0.04-0.06 fC
+  under the noiseless threshold (the noise rides on the pulse's peak).
+
+**Trim scan of a 64-channel row.** `make model-trimscan` (typ). The offsets: normal, sigma 1218 e (the threshold
+bench's untrimmed sigma at typ, 64 fixed-seed mismatch samples, CI run of b212c2a, README "Mismatch"),
+default_rng(6464): sample sigma 1273 e, each placed as the model's comparator offset that moves its noiseless
+code-16 threshold by that charge; the common pin 163 mV above vref (threshold 1.485 fC at code 16); the model's
+trim step 149-150 e near 1.5 fC; the noise as in model_scurve, default_rng(7000 + 10 x channel + scan). Each
+channel from counts alone: a coarse charge scan at code 16 (0.6-2.6 fC), fine scans (+-0.3 fC in 0.05 fC steps)
+at the code it points to and the next one, fitted as one S-curve, the code whose 50 % point lies nearest 1.5 fC
+chosen (and scanned if it was not); 20 us a calibration pulse with the noise throughout. Five runs, the last the
+record:
+
+| run (commit) | scan | pulses | before trim: measured (noiseless) | after trim: noiseless thresholds (estimated 50 % points) | pinned | CPU |
+|---|---|---|---|---|---|---|
+| 28494b2 | coarse 21 x 4; two fine scans 13 x 8, each fitted alone, the better code kept; offsets through a linear dQ/dV | 18376 | 1445 e (1273 e drawn) | 242 e (241 e) | 2 | 8.7 min |
+| 10ba772 | coarse 11 x 3; two fine 13 x 10 fitted as one S-curve; the chosen code scanned (2 more at most); offsets exact in charge | 25382 | 1434 e (1273 e) | 140 e (125 e) | 2 | 14.3 min |
+| 8280503 | as 10ba772, noise and largest step at 40 ns | 26162 | 1524 e | 128 e (106 e) | 1 | 13.6 min |
+| 672b3b3 | coarse 21 x 3; the second fine scan at the code the first points to; 1 more at most; fine 13 x 10 | 23532 | 1326 e | 135 e (91 e) | 1 | 11.9 min |
+| a2f3b08 (the record) | as 672b3b3, fine 13 x 8 | 20568 (321 a channel) | 1326 e | **145 e** (88 e), mean 1.531 fC | 1 | 9.2 min |
+
+(the 28494b2 run was `signoff sim signoff/javlo.toml model_trimscan --corner typ --out build/records/trimscan`,
+the make target's command, before the target was written; the others `make model-trimscan`. CPU is user and
+system time of the whole run, two channels at once; 2026-12-22.)
+
+- The record (a2f3b08): 145 e rms after trim for the noiseless thresholds at the chosen codes (the row's limit is
+  400 e, the stretch 250 e; the transistor threshold bench, trimmed by noiseless bisection, 167 e); the estimated
+  50 % points spread less (88 e) because each code was chosen to bring its own estimate nearest 1.5 fC: the
+  estimate's error (+-0.014-0.019 fC a channel, 10th-90th percentile) is what the noiseless spread shows beyond the step's 43 e of
+  quantisation. The noiseless mean, 1.531 fC, sits 0.03 fC above the 50 % points' (1.497 fC): noise on the
+  pulse's peak fires it early. Codes: 0:1, 2:1, 3:2, 4:1, 5:1, 6:1, 7:3, 8:2, 9:2, 10:3, 11:2, 12:2, 13:2, 15:2,
+  16:3, 17:5, 18:1, 20:2, 21:3, 22:2, 23:3, 24:3, 25:5, 26:3, 27:2, 28:2, 29:1, 30:1, 31:3. One channel pinned
+  (56: -2898 e, 2.4 sigma, beyond the trim's reach upwards of 15 x 149 = 2240 e; at code 31 its noiseless
+  threshold is 1.407 fC).
+- The calibration is limited by its counts: ~320 pulses a channel leave +-0.015-0.02 fC on the 50 % point; on
+  silicon a row scans its 64 channels at once, so more pulses cost little time (20 ms a thousand pulses), while
+  on the model they cost CPU (~25 ms a pulse at 40 ns steps).
+
+Failures met while building the records (cause and fix):
+- **The first S-curve run stopped at its noise check** ('Transient op', singular matrix at node in; in at
+  -6.5 V). Cause: the filesource's first value (-65 nA) was a DC current at the .op, and the input-referred
+  current was synthesised up to 100 MHz, where the model's transfer falls far faster than the transistors'
+  noise at sh_out (their follower's own noise), so it grew without bound. Fix: the realisation rises from zero
+  over its first microsecond, and its band is 1 kHz to 5 MHz (99.84-99.89 % of the noise power, printed).
+- **Counted noise hits were 1.7-2.4 times Rice's rate** (first typ run: 144, 52, 5 against 86, 22, 4 at 2.5, 3
+  and 3.5 sigma). Cause: the levels were taken as the pin + V_tos + V_trr above the baseline, but the model's
+  comparator trips 5 mV below that (161.1 against 166.2 mV at typ for a pulse at threshold; 4.8-5.2 mV at every
+  corner). Fix: the level is sh_out's peak at the noiseless threshold; counts and Rice then agree (table above).
+- **A trim-scan table bisection was not bracketed** (offset -105 mV: the pin 58 mV above vref). Cause: with the
+  pin within the hysteresis (~72 mV) above the baseline the model's disc can rest high at the .op, so no charge
+  gives a rising edge. Fix: the table from -75 mV; the threshold search stops with a message when disc is high
+  before the charge. (The same holds for the transistor channel: a threshold under ~0.7 fC lies inside the
+  hysteresis above the baseline, DR-10's legal vth range.)
+- **The first trim scan left 242 e after trim**, and the next two ran over the CPU budget (table). Causes: two
+  fine scans of 104 pulses fitted alone, the better code taken from two noisy estimates; offsets mapped through
+  one slope (the threshold is not linear in the offset); then a coarse guess +-0.1 fC (4 codes) sent nearly
+  every channel to a third scan, and 40 ns steps saved less than on an idle machine (1.84 against 3.15 s for
+  104 pulses there). Fix: offsets placed exactly in charge from a table, the fine scans fitted as one S-curve,
+  the second scan at the code the first points to, 8 pulses a charge.
+
+Findings for other files (not changed here):
+- **The model's comparator trips 5 mV early** (model/javlo_channel.va). Its state's softness V_w = 2 mV against
+  the positive feedback V_hys/2 removes the low state at sh_out - vth_ch = V_trr + (V_w/2)(ln(V_w/(2 V_hys)) - 1)
+  = V_trr - 5.3 mV (typ), as the records see (4.8-5.2 mV at every corner), so the model's threshold sits
+  ~0.05 fC (~300 e) below what the fitted V_trr says. A smaller V_w, or V_trr offset by that amount, would mend it.
+- **The trim step in the channel is 10 % smaller than the trimdac bench's**: with the bias cell's vbp (the model
+  bench's trimdac block, typ) codes 0 and 31 give -48.0 and +44.1 mV (2.97 mV a code), against -53.6 and
+  +49.5 mV on benches/trimdac.sp with its ideal 1 uA stand-in (README, CI run). The own rows trimdac_code0/31
+  (40 mV) still hold at typ with the bias cell; the other corners were not looked at.
