@@ -221,25 +221,23 @@ RECORDS := build/records
 RECORD_CORNERS := typ,slow_cold,slow_hot,fast_cold,fast_hot
 model-records: model-transfer model-scurve model-trimscan
 
+# One record: $(1) the bench and report name, $(2) its corners and cores, $(3) the PNG (or none). A failed run is
+# printed and the report still reads what the others left.
+define model_record
+	@mkdir -p $(RECORDS)
+	{ signoff sim $(CONFIG) model_$(1) --corner $(2) --out $(RECORDS)/$(1) \
+	  || echo "(model_$(1): a run failed; see above)"; } 2>&1 | tee $(RECORDS)/$(1).txt
+	$(PYTHON) scripts/model_records_report.py $(1) $(RECORDS)/$(1)/spec/model_$(1) $(3) | tee -a $(RECORDS)/$(1).txt
+endef
+
 # ToT and tot_counter's code, threshold to 20 fC in 0.1 fC steps, five corners: INL, DNL, the clock phase's spread
 model-transfer: netlists layout model
-	@mkdir -p $(RECORDS)
-	{ signoff sim $(CONFIG) model_transfer --corner $(RECORD_CORNERS) -j 2 --out $(RECORDS)/transfer \
-	  || echo "(model_transfer: a run failed; see above)"; } 2>&1 | tee $(RECORDS)/transfer.txt
-	$(PYTHON) scripts/model_records_report.py transfer $(RECORDS)/transfer/spec/model_transfer doc/ds_model_transfer.png \
-	  | tee -a $(RECORDS)/transfer.txt
+	$(call model_record,transfer,$(RECORD_CORNERS) -j 2,doc/ds_model_transfer.png)
 
 # the threshold's S-curve, double counts and the noise-hit rate with seeded noise sized from .noise, five corners
 model-scurve: netlists layout model
-	@mkdir -p $(RECORDS)
-	{ signoff sim $(CONFIG) model_scurve --corner $(RECORD_CORNERS) -j 2 --out $(RECORDS)/scurve \
-	  || echo "(model_scurve: a run failed; see above)"; } 2>&1 | tee $(RECORDS)/scurve.txt
-	$(PYTHON) scripts/model_records_report.py scurve $(RECORDS)/scurve/spec/model_scurve doc/ds_scurve.png \
-	  | tee -a $(RECORDS)/scurve.txt
+	$(call model_record,scurve,$(RECORD_CORNERS) -j 2,doc/ds_scurve.png)
 
 # a 64-channel row's trim calibration by threshold scans at typ (two channels at once)
 model-trimscan: netlists layout model
-	@mkdir -p $(RECORDS)
-	{ signoff sim $(CONFIG) model_trimscan --corner typ --out $(RECORDS)/trimscan \
-	  || echo "(model_trimscan: a run failed; see above)"; } 2>&1 | tee $(RECORDS)/trimscan.txt
-	$(PYTHON) scripts/model_records_report.py trimscan $(RECORDS)/trimscan/spec/model_trimscan | tee -a $(RECORDS)/trimscan.txt
+	$(call model_record,trimscan,typ,)

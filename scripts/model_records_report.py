@@ -34,6 +34,21 @@ def load(folder, name):
     return out
 
 
+def label(ax, xlabel, ylabel, title, title_size, ncol=1):
+    """Axis labels, title, legend and grid of one panel."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=title_size)
+    ax.legend(fontsize=6, ncol=ncol)
+    ax.grid(alpha=0.3)
+
+
+def save(fig, png):
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+    print(f"wrote {png}")
+
+
 def transfer(folder, png):
     runs = load(folder, "transfer.json")
     print("| corner | threshold fC | code at 20 fC | INL 3-20 fC % (counts) | INL threshold-20 fC % | ToT INL % | "
@@ -62,19 +77,10 @@ def transfer(folder, png):
             a, b = np.polyfit(q[use], code[use], 1)
             ax2.plot(q[use], code[use] - (a * q[use] + b), color="0.6", lw=0.6, zorder=0,
                      label="typ at the fixed phase")
-    ax1.set_xlabel("charge (fC)")
-    ax1.set_ylabel("code (5 MHz counts)")
-    ax1.set_title("model: tot_counter's code, threshold to 20 fC, 0.1 fC steps", fontsize=9)
-    ax1.legend(fontsize=6)
-    ax1.grid(alpha=0.3)
-    ax2.set_xlabel("charge (fC)")
-    ax2.set_ylabel("code - least-squares line (counts)")
-    ax2.set_title("code - line, 3-20 fC: mean over the clock phase (grey: typ, fixed phase)", fontsize=8)
-    ax2.legend(fontsize=6, ncol=2)
-    ax2.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(png, dpi=80)
-    print(f"wrote {png}")
+    label(ax1, "charge (fC)", "code (5 MHz counts)", "model: tot_counter's code, threshold to 20 fC, 0.1 fC steps", 9)
+    label(ax2, "charge (fC)", "code - least-squares line (counts)",
+          "code - line, 3-20 fC: mean over the clock phase (grey: typ, fixed phase)", 8, ncol=2)
+    save(fig, png)
 
 
 def scurve(folder, png):
@@ -114,20 +120,11 @@ def scurve(folder, png):
         t = d["rate"]["thr"]
         ax2.semilogy([t["level_sigma"]], [t["upper95_hz"] if t["hits"] == 0 else t["rate_hz"]], "v", ms=4,
                      color=COLORS[c])
-    ax1.set_xlabel("calibration charge (fC)")
-    ax1.set_ylabel("efficiency")
-    ax1.set_title("model with seeded noise (from .noise): S-curve, erf fit", fontsize=9)
-    ax1.legend(fontsize=6)
-    ax1.grid(alpha=0.3)
-    ax2.set_xlabel("level above the baseline (sigma of sh_out's noise)")
-    ax2.set_ylabel("noise hits (Hz)")
-    ax2.set_title("noise hits: counted (o), Rice (line), none at 1.5 fC (95 % bound)", fontsize=8)
+    label(ax1, "calibration charge (fC)", "efficiency", "model with seeded noise (from .noise): S-curve, erf fit", 9)
+    label(ax2, "level above the baseline (sigma of sh_out's noise)", "noise hits (Hz)",
+          "noise hits: counted (o), Rice (line), none at 1.5 fC (95 % bound)", 8)
     ax2.set_ylim(1e-14, 1e6)
-    ax2.legend(fontsize=6)
-    ax2.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(png, dpi=80)
-    print(f"wrote {png}")
+    save(fig, png)
 
 
 def trimscan(folder, png):
