@@ -79,42 +79,42 @@ build/lvs/%.spice: $(NETDIR)/%.spice
 
 # A Python with KLayout's module: the tools' own ($PYTHON_EXE) where it is set.
 KLAYOUT_PY  ?= $(or $(PYTHON_EXE),$(PYTHON))
-layout-png: layout
+layout-png: setup layout
 	$(KLAYOUT_PY) scripts/layout_png.py $(DRAWN)
 
 # ---- the channel at one corner: table and plot ----
-channel: check-corner netlists layout
+channel: check-corner setup netlists layout
 	{ signoff sim $(CONFIG) pulse --corner $(CORNER) || echo "(pulse: a row missed or a run failed; see above)"; } | tee build/pulse_$(CORNER).txt
 	{ signoff sim $(CONFIG) tot --corner $(CORNER) || echo "(tot: a row missed or a run failed; see above)"; } | tee build/tot_$(CORNER).txt
 	{ signoff sim $(CONFIG) idle --corner $(CORNER) || echo "(idle: a row missed or a run failed; see above)"; } | tee build/idle_$(CORNER).txt
 	$(PYTHON) scripts/channel_report.py --corner $(CORNER) --out build/channel_$(CORNER).png \
 	  --tot-out build/tot_$(CORNER).png
 
-sim: check-corner netlists layout cosim model
+sim: check-corner setup netlists layout cosim model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The crossings (outside CI): every bench of signoff/crossings.toml at each of its corners; a missed figure or a
 # failed run is printed, never hidden. The table "Javlo at the crossings" (doc/) is read from build/crossings.txt.
 CROSSINGS := ff_lowv_hot,ss_bcs_cold,ff_wcs_hot,ss_highv_cold
-crossings: netlists layout cosim
+crossings: setup netlists layout cosim
 	@mkdir -p build
 	signoff sim signoff/crossings.toml idle pulse blr trimdac startup channel --corner $(CROSSINGS) \
 	  -j $$(nproc) --out build/signoff/crossings 2>&1 | tee build/crossings.txt
 
 # R9: the channel's own power-up at slow_cold (benches/powerup.sp, tens of ms of simulated time; not in CI)
-powerup: netlists layout
+powerup: setup netlists layout
 	signoff sim $(CONFIG) powerup --corner slow_cold
 
 # ---- the datasheet's runs outside CI (doc/datasheet.md names each) ----
 # Threshold dispersion before and after trim at slow_cold and fast_hot: 16 fixed-seed mismatch samples each.
-dispersion-corners: netlists layout
+dispersion-corners: setup netlists layout
 	@mkdir -p build/datasheet
 	signoff sim $(CONFIG) threshold --corner slow_cold,fast_hot --samples 16 -j 2 \
 	  --out build/datasheet/dispersion 2>&1 | tee build/datasheet/dispersion.txt
 
 # ENC against the detector capacitance and against the input device's length (scripts/enc_sweep.py), at typ,
 # slow_cold and fast_hot.
-noise-sweeps: netlists layout
+noise-sweeps: setup netlists layout
 	@mkdir -p build/datasheet
 	signoff sim $(CONFIG) enc_sweep --corner typ,slow_cold,fast_hot -j 3 --out build/datasheet/enc_sweep 2>&1 | tee build/datasheet/enc_sweep.txt
 
@@ -171,7 +171,7 @@ $(MODEL_OSDI): model/javlo_channel.va
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 # The typical card that the counter bench instantiates: the model bench's own fit at typ.
-model-params: netlists layout model
+model-params: setup netlists layout model
 	rm -rf build/model/params
 	signoff sim $(CONFIG) model --corner typ --out build/model/params
 	$(PYTHON) scripts/model_params.py build/model/params/spec/model/typ model/javlo_typ.inc
@@ -231,13 +231,13 @@ define model_record
 endef
 
 # ToT and tot_counter's code, threshold to 20 fC in 0.1 fC steps, five corners: INL, DNL, the clock phase's spread
-model-transfer: netlists layout model
+model-transfer: setup netlists layout model
 	$(call model_record,transfer,$(RECORD_CORNERS) -j 2,doc/ds_model_transfer.png)
 
 # the threshold's S-curve, double counts and the noise-hit rate with seeded noise sized from .noise, five corners
-model-scurve: netlists layout model
+model-scurve: setup netlists layout model
 	$(call model_record,scurve,$(RECORD_CORNERS) -j 2,doc/ds_scurve.png)
 
 # a 64-channel row's trim calibration by threshold scans at typ (two channels at once)
-model-trimscan: netlists layout model
+model-trimscan: setup netlists layout model
 	$(call model_record,trimscan,typ,)

@@ -1,12 +1,16 @@
 """The datasheet's sign-off tables, from the files a whole sign-off run leaves (doc/datasheet.md, section 10).
 
     python3 scripts/results_table.py ROOT
+    python3 scripts/results_table.py ROOT --summary "RUN"
+
 
 ROOT is the project's root after `make test` (or `.ci/run`): build/signoff/javlo/spec/values.csv (every row at
 every corner it was measured), signoff/javlo.limits.toml and signoff/javlo.toml (the limits, the own rows),
 signoff/pending (what is open), and build/signoff/CELL/ for each drawn cell. Prints two Markdown tables: the rows
 (value at each corner, the worst margin, the netlist the figure came from, its status) and the drawn cells.
 A row with no value and no pending entry is printed as 'not measured'; nothing is filled in.
+With --summary, one table of the specification's (locked) rows for the README: each row's worst figure, its
+limit, the worst margin and its corner, the figure's source, and RUN (the run's name, as the README gives it).
 """
 import csv
 import json
@@ -44,9 +48,8 @@ def limit_text(r):
     return f"{t} {u}".strip()
 
 
-def margin(r, values):
-    if not values or not ("min" in r or "max" in r) or r.get("min", None) == r.get("max", 0.5):
-        return ""
+def worst(r, values):
+    """(margin as a fraction, corner, value) of the corner with the least margin, or None."""
     found = []
     for where, x in values.items():
         m = []
@@ -55,15 +58,42 @@ def margin(r, values):
         if "max" in r and r["max"] != 0:
             m.append((r["max"] - x) / abs(r["max"]))
         if m:
-            found.append((min(m), where))
-    if not found:
+            found.append((min(m), where, x))
+    return min(found) if found else None
+
+
+def summary(rows, values, pending, run):
+    print("| row | worst figure | limit | worst margin | corner | source | run |")
+    print("|---|---|---|---|---|---|---|")
+    for r in rows:
+        if r["own"]:
+            continue
+        name = r["name"]
+        v = values.get(name, {})
+        source = SOURCE.get(r["figure"].split(".")[0], "ext")
+        key = f"javlo:spec:{name}"
+        w = worst(r, v) if ("min" in r or "max" in r) and r.get("min") != r.get("max") else None
+        if key in pending:
+            shown, m, where = "pending", pending[key].split(None, 1)[1].strip(), ""
+        elif w is not None:
+            shown, m, where = f"{fmt(w[2])} {r.get('unit', '')}".strip(), f"{w[0] * 100:.0f} %", w[1]
+        elif v:
+            where, x = next(iter(v.items()))
+            shown, m = f"{fmt(x)} {r.get('unit', '')}".strip(), ""
+        else:
+            shown, m, where = "not measured", "", ""
+        print(f"| {name} | {shown} | {limit_text(r)} | {m} | {where} | {source} | {run} |")
+
+
+def margin(r, values):
+    if not values or not ("min" in r or "max" in r) or r.get("min", None) == r.get("max", 0.5):
         return ""
-    m, where = min(found)
-    return f"{m * 100:.0f} % ({where})"
+    w = worst(r, values)
+    return "" if w is None else f"{w[0] * 100:.0f} % ({w[1]})"
 
 
 def main():
-    root = sys.argv[1] if len(sys.argv) > 1 else "."
+    root = sys.argv[1] if len(sys.argv) > 1 and not sys.argv[1].startswith("--") else "."
     limits = tomllib.load(open(os.path.join(root, "signoff/javlo.limits.toml"), "rb"))
     config = tomllib.load(open(os.path.join(root, "signoff/javlo.toml"), "rb"))
     rows = [dict(r, own=False) for r in limits.get("spec", [])] + [dict(r, own=True) for r in config.get("spec", [])]
@@ -72,6 +102,9 @@ def main():
         values.setdefault(r["row"], {})[r["where"]] = float(r["value"])
     pending = {line.split()[0]: line for line in open(os.path.join(root, "signoff/pending"))
                if line.strip() and not line.startswith("#")}
+    if "--summary" in sys.argv:
+        summary(rows, values, pending, sys.argv[sys.argv.index("--summary") + 1])
+        return 0
     print("| row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | worst margin | source | status |")
     print("|---|---|---|---|---|---|---|---|---|---|")
     for r in rows:

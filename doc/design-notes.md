@@ -361,6 +361,54 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   node in, 0.13 us after the charge). Cause: as in tot, a step history that gear could not continue at the
   20 ns maximum step with 10 ns first step. Fix: 10 ns first step, 40 ns maximum (also 2 ns/10 ns passed).
 
+- **tot ran at 92-100 % of its 15-minute time-out** (R11: a clean clone of 64bd083 on a second machine, tot 827-899 s
+  a corner, SIGNOFF FAIL at fast_hot). Cause: every one of the 22 charges ran 75 us at a 20 ns maximum step,
+  eight of them charges that never fire, the rest 2-50 times longer than their ToT. Fix ("tot's cost (R11)"):
+  each transient ends once disc is low and sh_out is back within 20 mV of its .op level; a charge runs 4 us
+  after the pulse until one has fired (a charge that does not fire needs only its peak), then to its ToT
+  extrapolated from the last two that fired, x 1.2, plus 4 us, and is run again 5 us plus a quarter longer if
+  it ends early. The steps stay 5 ns / 20 ns. Tried and not kept: a 100 ns or 50 ns maximum step (table) moved
+  each ToT near threshold by up to 0.09 or 0.05 us (the crossing of a flat-topped sh_out is sensitive to the
+  integration error), the slope by 0.6 or 0.25 %, and 50 ns stopped at slow_cold with 'timestep too small'
+  (20 fC, node in, 0.17 us after the pulse), which voids a run: signoff fails any run whose log holds an
+  ngspice error, so a deck cannot recover by running the transient again with a finer step. A x 1.05 margin
+  on the extrapolation made 3-4 runs a corner miss their end and run again, and cost more than it saved.
+  A 10 mV settling test waits out the csa's reset: after 12-20 fC, sh_out sits 10-11 mV under its .op level
+  for ~10 us per fC (Cf1 discharged at ~100 pA), hence 20 mV (past the undershoot, 4 us after disc falls).
+
+**tot's cost (R11).** Old: the 75 us deck of 64bd083; new: benches/tot.sp as committed. Both with `signoff sim
+signoff/javlo.toml tot` on this machine (8 cores, three helpers and a model-records run beside it, load 3-6).
+ToT in us; slope (4-12 fC) in us/fC; counts of 20 fC at 5 MHz. The new deck at 20 ns gives every ToT of the old
+to the last printed digit, at every corner:
+
+| charge (fC) | typ old | typ new | typ new, 50 ns | typ new, 100 ns | fast_hot old | fast_hot new | fast_hot new, 50 ns | fast_hot new, 100 ns |
+|---|---|---|---|---|---|---|---|---|
+| 1.5 | no hit | no hit | no hit | no hit | 1.668 | 1.668 | 1.652 | 1.725 |
+| 1.75 | 2.287 | 2.287 | 2.290 | 2.373 | 2.214 | 2.214 | 2.247 | 2.200 |
+| 2 | 2.763 | 2.763 | 2.802 | 2.811 | 2.551 | 2.551 | 2.579 | 2.529 |
+| 2.25 | 3.172 | 3.172 | 3.190 | 3.248 | 2.852 | 2.852 | 2.864 | 2.882 |
+| 2.5 | 3.550 | 3.550 | 3.555 | 3.507 | 3.134 | 3.134 | 3.153 | 3.127 |
+| 2.75 | 3.909 | 3.909 | 3.954 | 4.008 | 3.405 | 3.405 | 3.376 | 3.456 |
+| 3 | 4.256 | 4.256 | 4.256 | 4.331 | 3.668 | 3.668 | 3.668 | 3.625 |
+| 4 | 5.575 | 5.575 | 5.578 | 5.598 | 4.675 | 4.675 | 4.671 | 4.592 |
+| 5 | 6.853 | 6.853 | 6.891 | 6.854 | 5.652 | 5.652 | 5.650 | 5.694 |
+| 6 | 8.135 | 8.135 | 8.137 | 8.125 | 6.622 | 6.622 | 6.623 | 6.541 |
+| 8 | 10.678 | 10.678 | 10.677 | 10.677 | 8.563 | 8.563 | 8.582 | 8.501 |
+| 10 | 13.277 | 13.277 | 13.275 | 13.275 | 10.530 | 10.530 | 10.507 | 10.459 |
+| 12 | 15.934 | 15.934 | 15.933 | 15.933 | 12.538 | 12.538 | 12.518 | 12.455 |
+| 14 | 18.654 | 18.654 | 18.652 | 18.552 | 14.593 | 14.593 | 14.599 | 14.518 |
+| 16 | 21.434 | 21.434 | 21.396 | 21.352 | 16.694 | 16.694 | 16.701 | 16.602 |
+| 18 | 24.274 | 24.274 | 24.248 | 24.271 | 18.845 | 18.845 | 18.852 | 18.776 |
+| 20 | 27.171 | 27.171 | 27.131 | 27.148 | 21.051 | 21.051 | 21.059 | 21.037 |
+| slope | 1.2923 | 1.2923 | 1.2898 | 1.2907 | 0.9811 | 0.9811 | 0.9786 | 0.9753 |
+| counts at 20 fC | 136 | 136 | 136 | 136 | 106 | 106 | 106 | 106 |
+| reversals | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The five corners with the new deck (`--corner slow_cold,slow_hot,fast_cold,typ,fast_hot -j 5`, load ~4.5):
+slopes 1.9167, 1.3756, 1.2743, 1.2923, 0.9811 us/fC and counts 199, 145, 134, 136, 106, as in run D; 1-3 runs a
+corner made longer; 173-260 s a corner (wall, from the run folder's files), 16.4 CPU-minutes for the five,
+against 7.5 CPU-minutes a corner for the old deck in the same conditions (15.0 for typ and fast_hot).
+
 ## Logic: tot_counter
 
 - **A reset in the middle of a hit converted the rest of the hit** (counter bench, case reset_mid, first run).
