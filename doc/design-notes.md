@@ -591,6 +591,18 @@ bench fits it (the drawn core's extraction, the csa and bias schematics; the mod
 transients left out), then runs the model alone. Results in build/records/ (not committed); plots
 doc/ds_model_transfer.png and doc/ds_scurve.png.
 
+**R15: the merged recipe run.** `make model-records` at 64bd083 (the commit that merged the three recipes into one
+`model_record` and was checked only with `make -n`), in a worktree of that commit on 2026-12-22, 8 cores shared
+with other runs: the first try failed at once, `ModuleNotFoundError: No module named 'scipy'` in every
+model_transfer run, then 'matplotlib' in the report script. Cause: a new machine without the Python packages,
+and the records' targets (like sim, crossings and the datasheet's sweeps) did not depend on make's `setup`, which
+installs them; .ci/run installs them for CI only. Fix: every outside-CI target that runs a Python script depends
+on `setup` (c6aec80). Second try, after `make setup`: exit 0, 14.3 min wall, 24.0 CPU-min (user 21.9, sys 2.1);
+the three records' figures as in the sections below to within the changes made after 46eac36: transfer curve
+INL 3-20 fC 0.64-1.50 % (code at 20 fC 108-197, no missing code, phase spread one count), S-curve sigma
+911-1133 e with no double count, trim scan at typ 1273 e drawn to 94.7 e after trim (142.7 e noiseless), one
+channel pinned. The plots it wrote were not committed (same tree as the committed ones).
+
 **Transfer curve.** `make model-transfer` at 46eac36 (2026-12-22; five corners, `-j 2`, 2.3 CPU-min): code 16,
 the fixture's threshold pin, one noiseless transient a charge from the first 0.1 fC step above the threshold to
 20 fC; tot_counter's code at the model bench's fixed clock phase and over 50 phases; INL against the least-squares
