@@ -1,24 +1,26 @@
 trimdac: vth_ch - vth over all 32 codes, vth at 0.29 V
-* The corner header (models, .temp, .param vdd) and the trimdac cell are prepended by the sign-off tool.
-* Bias stand-in per the bias interface: 1 uA out of a PMOS reference W=4u L=2u gives vbp
-* (i_dac_ua excludes that 1 uA).
+* The corner header (models, .temp, .param vdd) and the cells (the drawn ones' extraction) are prepended by the
+* sign-off tool.
+* vbp from the channel's own bias cell (R13: an ideal 1 uA reference overstated the range by ~10 %, since the
+* beta multiplier's I_u follows T/R over the corners); i_dac_ua is the trimdac's own supply current.
 * The code is a parameter decoded into the five bits t4..t0 (0 or vdd); one operating point per code.
 
 .param vthv=0.29
 vdd   vdd 0 {vdd}
 vvth  vth 0 {vthv}
-xpref vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-iref  vbp 0 1u
+xbias vbp vbn vcasp vcasn vref vrefc vcl vdd 0 bias
+vidac vdd vdd_dac 0
 .param code=16
 vt4 t4 0 {vdd*(floor(code/16+0.01) - 2*floor(code/32+0.01))}
 vt3 t3 0 {vdd*(floor(code/8+0.01)  - 2*floor(code/16+0.01))}
 vt2 t2 0 {vdd*(floor(code/4+0.01)  - 2*floor(code/8+0.01))}
 vt1 t1 0 {vdd*(floor(code/2+0.01)  - 2*floor(code/4+0.01))}
 vt0 t0 0 {vdd*(floor(code+0.01)    - 2*floor(code/2+0.01))}
-xdac vth out t4 t3 t2 t1 t0 vbp vdd 0 trimdac
+xdac vth out t4 t3 t2 t1 t0 vbp vdd_dac 0 trimdac
 
 * nodesets: a steered-in bit node sits at out, a dumped one ~0.5 V (|Vtp| of its dump switch)
-.nodeset v(out)=0.29 v(vbp)={vdd-0.45} v(xdac.nd)=0.28
+.nodeset v(out)=0.29 v(xdac.nd)=0.28
+.nodeset v(vbp)={vdd-0.428} v(vbn)=0.278 v(vcasn)=0.531 v(vcasp)={vdd-0.601} v(vref)=0.130 v(vrefc)={vdd-0.408} v(vcl)=0.330
 .nodeset v(xdac.s4)={0.55-0.26*floor(code/16+0.01)+0.52*floor(code/32+0.01)}
 .nodeset v(xdac.s3)={0.55-0.26*floor(code/8+0.01)+0.52*floor(code/16+0.01)}
 .nodeset v(xdac.s2)={0.52-0.23*floor(code/4+0.01)+0.46*floor(code/8+0.01)}
@@ -28,7 +30,7 @@ xdac vth out t4 t3 t2 t1 t0 vbp vdd 0 trimdac
 
 .control
 op
-let idac = -i(vdd)*1e6 - 1
+let idac = i(vidac)*1e6
 echo "vbp_v = $&v(vbp)"
 echo "nd_v = $&v(xdac.nd)"
 echo "out_code16_v = $&v(out)"
