@@ -137,8 +137,10 @@ T {RCL: 222k:
 vcl = vref + ~0.2 V} 200 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 120 530 0 0 {name=RREF w=0.5e-6 l=281.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RREF: 145k: vref ~0.13 V} 20 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 560 0 0 {name=CRF model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
-T {CRF: 2 pF decoupling} 280 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 260 560 0 0 {name=CRF model=cap_cmim w=25.82e-6 l=25.82e-6 m=2 spiceprefix=X}
+T {CRF: 2 pF decoupling (2 units of
+25.82 um: the kit's cmim generator
+draws 30 um at most)} 280 620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 120 0 1 {name=MPA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPA: I_u into
 the vcasn string} 600 50 0 0 0.15 0.15 {}
@@ -149,14 +151,17 @@ C {devices/lab_wire.sym} 520 620 0 0 {name=l3 lab=nd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 760 0 1 {name=MND l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MND: diode = the vbn
 reference: V_GS(vbn)} 530 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 660 560 0 0 {name=CCN model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
-T {CCN: 2 pF decoupling} 680 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 660 560 0 0 {name=CCN model=cap_cmim w=25.82e-6 l=25.82e-6 m=2 spiceprefix=X}
+T {CCN: 2 pF decoupling (2 units,
+as CRF)} 680 620 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 840 160 2 0 {name=RFP w=0.5e-6 l=972.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RFP: 500k filter: the loads' gate
 current (<100 pA) x R < 50 uV} 760 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 940 60 0 0 {name=CFP model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 60 0 0 {name=CFP model=cap_cmim w=25.82e-6 l=25.82e-6 m=10 spiceprefix=X}
 T {CFP: 10 pF to vdd:
-~30 kHz corner} 990 150 0 0 0.15 0.15 {}
+~30 kHz corner (10 units of
+25.82 um: one MIM may hold
+5625 um2 at most, MIM.g)} 990 150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 120 0 1 {name=MP1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MP1: core diode = the vbp
 reference 4u/2u at I_u} 1140 235 0 0 0.15 0.15 {}
@@ -187,17 +192,17 @@ T {MS2: pulls su low once ng is
 up (sinks >> MS1 at every corner)} 1640 820 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1760 720 0 0 {name=RFN w=0.5e-6 l=972.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RFN: 500k filter, as RFP} 1690 625 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1860 850 0 0 {name=CFN model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1860 850 0 0 {name=CFN model=cap_cmim w=25.82e-6 l=25.82e-6 m=10 spiceprefix=X}
 T {CFN: 10 pF:
-~30 kHz corner} 1880 900 0 0 0.15 0.15 {}
+~30 kHz corner (10 units, as CFP)} 1880 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2060 60 0 0 {name=RX w=0.5e-6 l=690.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RX: 355k: vrefc = VDD - I_u RX, PTAT below
 VDD like the csa's PMOS side needs (I_u RCP
 + M2's V_SD): 0.40 V at slow_hot (vrefc 0.68),
 0.31 V at slow_cold (0.77), 0.41 V at typ} 2030 20 0 1 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2160 140 0 0 {name=CRC model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2160 140 0 0 {name=CRC model=cap_cmim w=25.82e-6 l=25.82e-6 m=2 spiceprefix=X}
 T {CRC: 2 pF decoupling to vdd
-(vrefc is VDD-referenced)} 2080 240 0 0 0.15 0.15 {}
+(vrefc is VDD-referenced; 2 units, as CRF)} 2080 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 760 0 0 {name=MNR l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MNR: I_u sink of the vrefc branch
 (V_DS = vrefc >= 0.7 V)} 2120 820 0 0 0.15 0.15 {}
@@ -211,7 +216,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2340 220 0 0 {name=MPR l=2u w=8u ng=1 m=1 model=s
 T {MPR: replica of the csa cascode
 256u/2u at ~35 uA (8u/2u at I_u: same
 density and L), so n1 = VDD - I_u RCP} 2540 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2480 140 0 0 {name=CCP model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
-T {CCP: 2 pF decoupling to vdd} 2500 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2480 140 0 0 {name=CCP model=cap_cmim w=25.82e-6 l=25.82e-6 m=2 spiceprefix=X}
+T {CCP: 2 pF decoupling to vdd (2 units, as CRF)} 2500 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2340 760 0 0 {name=MNCP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MNCP: I_u sink} 2420 820 0 0 0.15 0.15 {}

@@ -1,0 +1,496 @@
+# bias: the layout of Javlo's bias leaf (xschem/bias.sch), IHP SG13G2, drawn by hand in Magic.
+# Run from the project's root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bias.tcl
+# writes build/layout/bias.gds. Coordinates in um, origin at the cell's lower left.
+#
+# Area: 203.0 um x 116.0 um (23,548 um2), set by the capacitor array, which lies over everything else.
+#
+# Floorplan, bottom to top, under the array:
+#   vss substrate-tap bar; the NMOS row: [dummy] MN1 (4 fingers) MN2 MN1 (4 fingers) [dummy], then MND, MNR,
+#   MNCP and the start-up's MS2, MS3; a channel of metal3 tracks (ng, vcasp); the PMOS row in the vdd n-well:
+#   MPV, [dummy] MP1 MP2 MP2 MP1 [dummy], MPA, MPR; the vdd tap bar; the start-up's MS1 (0.15u/150u, one piece,
+#   lying along the row, with the core beside it); a channel of metal3 tracks; field A, the level-setting
+#   resistors; a channel; field B, the two 500k filter resistors.
+# Columns: vss, pg and ng on metal2 up the left edge; under the array's two right columns, metal2 risers of
+#   vref, vcasn, vrefc, vcasp and vdd up to their capacitors.
+# The capacitor array: 7 x 4 units of one 25.82 um cap_cmim at a 29 um pitch (the kit's generator draws 30 um
+#   at most, and one MIM may hold 5625 um2). Rows 0-1: bottom plates (Metal5) on vss, top plates (TopMetal1)
+#   vbn (CFN, columns 0-4), vref (CRF, column 5), vcasn (CCN, column 6). Rows 2-3: top plates on vdd, bottom
+#   plates vbp (CFP, columns 0-4), vcasp (CCP, column 5), vrefc (CRC, column 6). Netgen adds the parallel
+#   units' areas and perimeters: the schematic gives each capacitor the same units (m=10 and m=2).
+#
+# Matching:
+#   MN1:MN2 (8:1): MN2 alone in its island between two islands of four MN1 fingers, each ending in a dummy
+#     island (gate, source and drain on vss), so MN1's centroid is MN2's.
+#   MP1:MP2: each 4u as two 2u fingers, MP1 MP2 MP2 MP1 on shared diffusion (strips pg vdd ng vdd pg), a dummy
+#     island on each side (all on vdd); MPV and MPA (the vref and vcasn mirrors) the same 2u fingers.
+#   Resistors: every rppd is a meander of straight 0.5 um bars of one orientation and (within 6 %) one length,
+#     each resistor's bars of equal length L/n (netgen adds series lengths, so each matches its schematic l
+#     exactly). Field A holds the resistors whose ratio to RS sets a level (RX: vrefc, RCP: vcasp, RREF and RCL:
+#     vref and vcl, RB: vcasn) as two mirror halves about the field's centre, RS in the middle:
+#       D D RX RB RCL RCP RREF RS | RS RREF RCP RCL RB RX D D
+#     so each resistor's centroid is RS's (a linear gradient in x cancels in every ratio; all bars span the
+#     same y). The halves of each resistor are joined by a metal3 track. Two dummy bars (on vss) end the field.
+#   Field B: RFP and RFN (filters, no ratio), 40 bars each, dummy bars at the ends.
+
+set out_dir build/layout
+file mkdir $out_dir
+drc off
+load bias -silent
+
+# ---------------- helpers ----------------
+proc R {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+proc SQ {layer x y s} {
+    set h [expr {$s/2.0}]
+    R $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+# via1 with 0.3 um pads; via2, via3, via4 with 0.4 um pads (minimum area)
+proc V1 {x y} { SQ m1 $x $y 0.3; SQ m2 $x $y 0.3; SQ via1 $x $y 0.2 }
+proc V2 {x y} { SQ m2 $x $y 0.4; SQ m3 $x $y 0.4; SQ via2 $x $y 0.2 }
+proc V3 {x y} { SQ m3 $x $y 0.4; SQ m4 $x $y 0.4; SQ via3 $x $y 0.2 }
+proc V4 {x y} { SQ m4 $x $y 0.4; SQ m5 $x $y 0.4; SQ via4 $x $y 0.2 }
+# TopVia1 (Metal5 to TopMetal1) as in the shaper
+proc V5 {x y} { SQ m5 $x $y 0.62; SQ m6 $x $y 1.64; SQ via5 $x $y 0.62 }
+proc STACK {x y} { V1 $x $y; V2 $x $y }
+# horizontal wire on LAYER from x1 to x2 at y (width w), vertical from y1 to y2 at x
+proc HW {layer x1 x2 y {w 0.2}} {
+    set h [expr {$w/2.0}]
+    R $layer [expr {min($x1,$x2)-$h}] [expr {$y-$h}] [expr {max($x1,$x2)+$h}] [expr {$y+$h}]
+}
+proc VW {layer x y1 y2 {w 0.2}} {
+    set h [expr {$w/2.0}]
+    R $layer [expr {$x-$h}] [expr {min($y1,$y2)-$h}] [expr {$x+$h}] [expr {max($y1,$y2)+$h}]
+}
+# a kit device from Magic's generator, its centre at (x, y)
+proc GEN {name gen x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    box values 0 0 0 0
+    getcell $def child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+proc MOS {name type x y args} {
+    GEN $name $type $x $y {*}$args guard 0 viasrc 0 viadrn 0 viagate 0 doports 0
+}
+proc BAR {name x y l} {
+    GEN $name rppd $x $y w 0.5 l $l nx 1 bar 0 guard 0 vias 0 doports 0
+}
+proc CAPDEF {name w} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $w doports 0
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    select clear
+    return $def
+}
+proc PLACE {def name x y} {
+    box values 0 0 0 0
+    getcell $def child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+proc PORT {name layer x1 y1 x2 y2 idx class use} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $idx
+    port class $class
+    port use $use
+}
+proc NAME {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# ---------------- resistor fields ----------------
+set P 1.4                       ;# bar pitch (SalBlock space 0.42 um between bars)
+set X0 9.0                      ;# x of bar position 0 in both fields
+proc BX {n} { global P X0; return [expr {$X0 + $P*$n}] }
+# head contact centre above (+1) or below (-1) a bar of length l centred at yc
+proc HY {yc l side} { return [expr {$yc + $side*($l/2.0 + 0.28)}] }
+# M1 link between the heads of two bars (same length) on one side
+proc LINK {x1 x2 yh} { R m1 [expr {$x1-0.23}] [expr {$yh-0.1}] [expr {$x2+0.23}] [expr {$yh+0.1}] }
+# a terminal: the head's metal1 carried 0.6 um out, via1 there, metal2 on to a metal3 track at yt (via2)
+proc TERM {x yh side yt} {
+    set yv [expr {$yh + $side*0.45}]
+    R m1 [expr {$x-0.15}] [expr {min($yh,$yv)-0.15}] [expr {$x+0.15}] [expr {max($yh,$yv)+0.15}]
+    V1 $x $yv
+    VW m2 $x $yv $yt
+    V2 $x $yt
+}
+# a meander of bars at the positions in plist (outer to inner), length l, centred at yc: the first bar's
+# free end at the bottom, links alternately top and bottom. Returns the side (-1/+1) of the last bar's free end.
+proc MEANDER {tag plist l yc} {
+    set k 0
+    foreach n $plist {
+        BAR $tag$n [BX $n] $yc $l
+        incr k
+    }
+    for {set i 0} {$i < [llength $plist] - 1} {incr i} {
+        set a [BX [lindex $plist $i]]
+        set b [BX [lindex $plist [expr {$i+1}]]]
+        set side [expr {($i % 2 == 0) ? 1 : -1}]
+        LINK [expr {min($a,$b)}] [expr {max($a,$b)}] [HY $yc $l $side]
+    }
+    return [expr {([llength $plist] % 2 == 0) ? -1 : 1}]
+}
+proc RANGE {a b} {
+    set r {}
+    if {$a <= $b} { for {set i $a} {$i <= $b} {incr i} { lappend r $i } } else { for {set i $a} {$i >= $b} {incr i -1} { lappend r $i } }
+    return $r
+}
+
+# channel tracks (metal3): mid channel between MS1 and field A, high channel between the fields
+array set T {
+    su 17.3 vss 17.9 vdd 18.5 lRX 19.1 lRCP 19.7 lREF 20.3 vcl 20.9 vcasn 21.5 vref 22.1 vrefc 22.7
+    xcp 23.3 ns 23.9 nd 24.5
+    lRB 52.4 lRCL 53.0 pg 53.6 ng 54.2 vbp 54.8 vbn 55.4 hvss 56.0
+}
+
+# ---- field A: level-setting resistors, centre y 38.5 ----
+set yA 38.5
+# name, bars a half, bar length (L/n), left terminal's track, right terminal's track, link track
+set fieldA {
+    RX   14 24.665 vdd   vrefc lRX
+    RB   11 25.2   vcasn nd    lRB
+    RCL   9 23.99  vcl   vref  lRCL
+    RCP   6 25.925 vdd   xcp   lRCP
+    RREF  6 23.49  vref  vss   lREF
+    RS    4 24.29  ns    vss   -
+}
+set pos 2
+foreach {name n l tl tr tlink} $fieldA {
+    set left  [RANGE $pos [expr {$pos+$n-1}]]
+    set right [RANGE [expr {103-$pos}] [expr {103-$pos-$n+1}]]
+    set sideL [MEANDER ${name}_ $left $l $yA]
+    set sideR [MEANDER ${name}_ $right $l $yA]
+    # terminals: the outer bars' bottom heads
+    TERM [BX [lindex $left 0]]  [HY $yA $l -1] -1 $T($tl)
+    TERM [BX [lindex $right 0]] [HY $yA $l -1] -1 $T($tr)
+    # the halves joined at their inner bars
+    set xi [BX [lindex $left end]]
+    set xj [BX [lindex $right end]]
+    if {$tlink eq "-"} {
+        LINK $xi $xj [HY $yA $l $sideL]
+    } else {
+        TERM $xi [HY $yA $l $sideL] $sideL $T($tlink)
+        TERM $xj [HY $yA $l $sideR] $sideR $T($tlink)
+        HW m3 $xi $xj $T($tlink)
+    }
+    set pos [expr {$pos+$n}]
+}
+# dummy bars: 0, 1 and 102, 103, both heads of each pair joined, on vss
+foreach {a b} {0 1 102 103} {
+    BAR DA$a [BX $a] $yA 24.3
+    BAR DA$b [BX $b] $yA 24.3
+    LINK [BX $a] [BX $b] [HY $yA 24.3 1]
+    LINK [BX $a] [BX $b] [HY $yA 24.3 -1]
+}
+TERM [BX 0]   [HY $yA 24.3 -1] -1 $T(vss)
+TERM [BX 103] [HY $yA 24.3 -1] -1 $T(vss)
+
+# ---- field B: RFP (pg to vbp) and RFN (ng to vbn), 40 bars each, centre y 69.0 ----
+set yB 69.0
+set lF 24.32
+MEANDER RFP_ [RANGE 2 41] $lF $yB
+MEANDER RFN_ [RANGE 42 81] $lF $yB
+TERM [BX 2]  [HY $yB $lF -1] -1 $T(pg)
+TERM [BX 41] [HY $yB $lF -1] -1 $T(vbp)
+TERM [BX 42] [HY $yB $lF -1] -1 $T(ng)
+TERM [BX 81] [HY $yB $lF -1] -1 $T(vbn)
+foreach {a b} {0 1 82 83} {
+    BAR DB$a [BX $a] $yB $lF
+    BAR DB$b [BX $b] $yB $lF
+    LINK [BX $a] [BX $b] [HY $yB $lF 1]
+    LINK [BX $a] [BX $b] [HY $yB $lF -1]
+}
+TERM [BX 0]  [HY $yB $lF -1] -1 $T(hvss)
+TERM [BX 83] [HY $yB $lF -1] -1 $T(hvss)
+
+# ---------------- NMOS row (centre y 3.2, gates contacted on top) ----------------
+set yN 3.2
+# vss substrate-tap bar
+R psd  9.8  0.3 69.0 0.9
+R psc  9.95 0.45 68.85 0.75
+R m1   0.0  0.4 176.0 0.8
+MOS DNL  sg13_lv_nmos 11.34 $yN w 2 l 2 nf 1 topc 1 botc 0
+MOS MN1A sg13_lv_nmos 18.79 $yN w 2 l 2 nf 4 topc 1 botc 0
+MOS MN2  sg13_lv_nmos 26.24 $yN w 2 l 2 nf 1 topc 1 botc 0
+MOS MN1B sg13_lv_nmos 33.69 $yN w 2 l 2 nf 4 topc 1 botc 0
+MOS DNR  sg13_lv_nmos 41.14 $yN w 2 l 2 nf 1 topc 1 botc 0
+MOS MND  sg13_lv_nmos 52.0  $yN w 2 l 2 nf 1 topc 1 botc 0
+MOS MNR  sg13_lv_nmos 56.0  $yN w 2 l 2 nf 1 topc 1 botc 0
+MOS MNCP sg13_lv_nmos 60.0  $yN w 2 l 2 nf 1 topc 1 botc 0
+MOS MS2  sg13_lv_nmos 64.0  $yN w 2 l 1 nf 1 topc 1 botc 0
+MOS MS3  sg13_lv_nmos 67.5  $yN w 1 l 1 nf 1 topc 1 botc 0
+# strips: vss down to the bar
+foreach x {10.15 12.53 25.05 39.95 42.33 50.81 54.81 58.81 63.31} {
+    R m1 [expr {$x-0.13}] 0.8 [expr {$x+0.13}] 2.3
+}
+# dummies: gate to their outer strip (vss)
+R m1 10.02 3.9 10.45 4.405
+R m1 41.9  3.9 42.46 4.405
+# ns: MN1's source strips on metal2 (y 2.5) to the ns riser at x 74
+foreach x {14.03 18.79 23.55 28.93 33.69 38.45} { V1 $x 2.5 }
+HW m2 14.03 74.0 2.5
+NAME ns m2 44.0 2.4 45.0 2.6
+# pg: MN1's drains and MS3's drain on metal2 (y 3.3), out to the pg column at x 2.0
+foreach x {16.41 21.17 31.31 36.07 66.81} { V1 $x 3.3 }
+HW m2 2.0 66.81 3.3
+NAME pg m2 44.0 3.2 45.0 3.4
+# ng: gate bar of MN1, MN2, MN1 (MN2's drain up onto it); gate bar of MNR, MNCP, MS2
+R m1 14.24 4.245 38.24 4.405
+R m1 27.3  3.9   27.56 4.405
+R m1 55.02 4.245 64.48 4.405
+# ng on metal3 (y 4.7): the bars, MP2's drain column (x 25.81), MS3's source, the ng column (x 3.2)
+foreach x {37.26 56.0} {
+    R m1 [expr {$x-0.15}] 4.245 [expr {$x+0.15}] 4.85
+    STACK $x 4.7
+}
+V1 68.19 3.1
+VW m2 68.19 3.1 4.7
+V2 68.19 4.7
+HW m3 3.2 68.19 4.7
+V2 3.2 4.7
+NAME ng m3 44.0 4.6 45.0 4.8
+# MND: diode (drain 53.19 up to its gate pad)
+R m1 52.9 3.9 53.32 4.405
+# risers from the NMOS drains: nd, vrefc, vcasp, su
+foreach x {53.19 57.19 61.19 64.69} { V1 $x 3.85 }
+VW m2 53.19 3.85 $T(nd)
+V2 53.19 $T(nd)
+VW m2 57.19 3.85 $T(vrefc)
+V2 57.19 $T(vrefc)
+VW m2 61.19 3.85 6.5
+V2 61.19 6.5
+VW m2 64.69 3.85 $T(su)
+V2 64.69 $T(su)
+# su: MS3's gate up to metal2, over to MS2's drain riser
+R m1 67.35 3.745 67.65 5.05
+V1 67.5 4.9
+HW m2 64.69 67.5 4.9
+NAME su m2 65.5 4.8 66.5 5.0
+NAME nd m2 53.09 6.0 53.29 7.0
+# ns riser (x 74) up to its track
+VW m2 74.0 2.5 $T(ns)
+V2 74.0 $T(ns)
+
+# ---------------- PMOS row (vdd n-well; w 2 at y 11.0, MPR w 4 at y 12.0; gates contacted below) ----------------
+R nwell 9.5 9.4 164.6 17.0
+MOS MPV  sg13_lv_pmos 12.91 11.0 w 2 l 2 nf 2 topc 0 botc 1
+MOS DPL  sg13_lv_pmos 18.36 11.0 w 2 l 2 nf 1 topc 0 botc 1
+MOS MP12 sg13_lv_pmos 25.81 11.0 w 2 l 2 nf 4 topc 0 botc 1
+MOS DPR  sg13_lv_pmos 33.26 11.0 w 2 l 2 nf 1 topc 0 botc 1
+MOS MPA  sg13_lv_pmos 38.71 11.0 w 2 l 2 nf 2 topc 0 botc 1
+MOS MPR  sg13_lv_pmos 45.91 12.0 w 4 l 2 nf 2 topc 0 botc 1
+# vdd tap bar; metal1 out to the vdd riser at x 181
+R nsd  9.8  14.8 49.8 15.4
+R nsc  9.95 14.95 49.65 15.25
+R m1   9.8  14.9 181.15 15.3
+foreach x {10.53 15.29 17.17 19.55 23.43 28.19 32.07 34.45 36.33 41.09} {
+    R m1 [expr {$x-0.13}] 11.9 [expr {$x+0.13}] 14.9
+}
+# dummies: gate to a vdd strip
+R m1 17.04 9.795 17.5 10.3
+R m1 31.94 9.795 32.4 10.3
+# pg: gate bars of MPV, MP12, MPA (extended down), joined on metal2 (y 9.55); MP1's drains (21.05, 30.57)
+R m1 10.74 9.4 15.08 9.955
+R m1 21.26 9.4 30.36 9.955
+R m1 36.54 9.4 40.88 9.955
+foreach x {12.0 24.0 39.0} { V1 $x 9.55 }
+HW m2 11.2 39.0 9.55
+V2 11.2 9.55
+HW m3 2.0 11.2 9.55
+V2 2.0 9.55
+V1 21.05 11.0
+V1 30.57 11.0
+HW m2 21.05 30.57 11.0
+VW m2 21.05 9.55 11.0
+# ng: MP2's drain (25.81) down a metal3 column to the ng track (y 4.7)
+STACK 25.81 11.7
+VW m3 25.81 4.7 11.7
+# vcl, vcasn: MPV's and MPA's drains up to their tracks
+V1 12.91 11.5
+VW m2 12.91 11.5 $T(vcl)
+V2 12.91 $T(vcl)
+V1 38.71 11.5
+VW m2 38.71 11.5 $T(vcasn)
+V2 38.71 $T(vcasn)
+# MPR: gate bar, diode (45.91 down onto it), vcasp down to its track (y 6.5); xcp strips joined, up to xcp
+R m1 43.74 9.4 48.08 9.955
+R m1 45.78 9.8 46.04 10.3
+V1 45.91 9.55
+VW m2 45.91 6.5 9.55
+V2 45.91 6.5
+HW m3 45.91 180.0 6.5
+NAME vcasp m3 70.0 6.4 71.0 6.6
+V1 43.53 13.5
+V1 48.29 13.5
+HW m2 43.53 48.29 13.5
+VW m2 48.29 13.5 $T(xcp)
+V2 48.29 $T(xcp)
+NAME xcp m2 44.0 13.4 45.0 13.6
+
+# ---------------- MS1: 0.15u/150u PMOS in one piece along the row (source vdd left, drain su right) -------------
+set xs1 88.0
+set ys1 16.3
+MOS MS1 sg13_lv_pmos $xs1 $ys1 w 0.15 l 150 nf 1 topc 1 botc 0
+# source (left contact) down to the vdd bar
+R m1 [expr {$xs1-75.35}] 15.2 [expr {$xs1-75.09}] [expr {$ys1-0.02}]
+# gate (vss): the contact bar on top, up to the vss track
+V1 100.0 [expr {$ys1+0.205}]
+VW m2 100.0 [expr {$ys1+0.205}] $T(vss)
+V2 100.0 $T(vss)
+# drain (su): up to the su track
+R m1 [expr {$xs1+75.09}] [expr {$ys1-0.18}] [expr {$xs1+75.9}] [expr {$ys1-0.02}]
+set xd1 [expr {$xs1+75.75}]
+R m1 [expr {$xd1-0.15}] [expr {$ys1-0.18}] [expr {$xd1+0.15}] [expr {$ys1+0.6}]
+V1 $xd1 [expr {$ys1+0.45}]
+VW m2 $xd1 [expr {$ys1+0.45}] $T(su) 0.4
+V2 $xd1 $T(su)
+
+# ---------------- tracks ----------------
+HW m3 64.69 $xd1 $T(su)
+HW m3 1.0 [BX 103] $T(vss)
+HW m3 [BX 2] 71.0 $T(vdd)
+HW m3 12.91 [BX 27] $T(vcl)
+HW m3 [BX 16] 178.0 $T(vcasn)
+HW m3 [BX 42] 177.0 $T(vref)
+HW m3 57.19 179.0 $T(vrefc)
+HW m3 48.29 [BX 67] $T(xcp)
+HW m3 74.0 [BX 48] $T(ns)
+HW m3 53.19 [BX 87] $T(nd)
+HW m3 2.0 [BX 2] $T(pg)
+HW m3 3.2 [BX 42] $T(ng)
+HW m3 [BX 41] 146.5 $T(vbp)
+HW m3 [BX 81] 145.0 $T(vbn)
+HW m3 1.0 [BX 83] $T(hvss)
+# vdd: the track down to the vdd bar at x 71
+STACK 71.0 15.1
+VW m2 71.0 15.1 $T(vdd)
+V2 71.0 $T(vdd)
+# left columns (metal2): vss (x 1.0), pg (x 2.0), ng (x 3.2)
+V1 1.0 0.6
+VW m2 1.0 0.6 $T(hvss)
+V2 1.0 $T(vss)
+V2 1.0 $T(hvss)
+VW m2 2.0 3.3 $T(pg)
+V2 2.0 $T(pg)
+VW m2 3.2 4.7 $T(ng)
+V2 3.2 $T(ng)
+
+# ---------------- capacitor array: 7 x 4 units of 25.82 um, pitch 29 ----------------
+set unit [CAPDEF cunit 25.82]
+proc CX {i} { return [expr {14.5 + 29.0*$i}] }
+proc CY {j} { return [expr {14.5 + 29.0*$j}] }
+for {set i 0} {$i < 7} {incr i} {
+    for {set j 0} {$j < 4} {incr j} {
+        PLACE $unit C$i.$j [CX $i] [CY $j]
+    }
+}
+# bottom plates (Metal5 tabs 0.5 um across the corridors): vss in rows 0-1 (all columns), vbp in rows 2-3
+# (columns 0-4), vcasp (column 5) and vrefc (column 6) in rows 2-3. The tabs across the horizontal corridors
+# run 6 um right of the columns' centres, clear of the top plates' TopVia1 islands there.
+foreach j {0 1} { HW m5 [CX 0] [CX 6] [CY $j] 0.5 }
+for {set i 0} {$i < 7} {incr i} { VW m5 [expr {[CX $i]+6.0}] [CY 0] [CY 1] 0.5 }
+foreach j {2 3} { HW m5 [CX 0] [CX 4] [CY $j] 0.5 }
+for {set i 0} {$i < 7} {incr i} { VW m5 [expr {[CX $i]+6.0}] [CY 2] [CY 3] 0.5 }
+# top plates (TopMetal1 straps 1.64 um): vdd in rows 2-3, vbn in rows 0-1 columns 0-4, vref (column 5) and
+# vcasn (column 6) in rows 0-1
+foreach j {2 3} { HW m6 [CX 0] [CX 6] [CY $j] 1.64 }
+for {set i 0} {$i < 7} {incr i} { VW m6 [CX $i] [CY 2] [CY 3] 1.64 }
+foreach j {0 1} { HW m6 [CX 0] [CX 4] [CY $j] 1.64 }
+for {set i 0} {$i < 7} {incr i} { VW m6 [CX $i] [CY 0] [CY 1] 1.64 }
+# A top plate leaves through a TopVia1 under its own vertical strap, where it crosses a horizontal corridor
+# (there the nearest other TopMetal1 is 1.64 um or more away), onto a Metal5 island, down to metal4.
+proc TOPDOWN {x y} { V5 $x $y; V4 $x $y }
+# vbn: under column 4's strap (y 29), metal4 up to its track (y 55.4)
+TOPDOWN [CX 4] 29.0
+VW m4 [CX 4] 29.0 $T(vbn)
+V3 [CX 4] $T(vbn)
+# vbp: riser at x 146.5 to y 70, Metal5 tab from unit (4,2) into the corridor (x 145)
+V2 146.5 $T(vbp)
+VW m2 146.5 $T(vbp) 70.0
+V2 146.5 70.0
+HW m3 145.0 146.5 70.0
+V3 145.0 70.0
+V4 145.0 70.0
+HW m5 143.5 145.0 70.0 0.5
+# vss: from the tap bar's metal1 at x 174 up to a Metal5 tab from unit (6,0)
+VW m1 174.0 0.6 3.0 0.3
+STACK 174.0 3.0
+V3 174.0 3.0
+V4 174.0 3.0
+HW m5 174.0 175.5 3.0 0.5
+# vref: under column 5's strap (y 29), metal4 to its riser (x 177), the riser down to the vref track
+TOPDOWN [CX 5] 29.0
+HW m4 [CX 5] 177.0 29.0
+V3 177.0 29.0
+V2 177.0 29.0
+V2 177.0 $T(vref)
+VW m2 177.0 $T(vref) 29.0
+# vcasn: under column 6's strap (y 29), metal4 to its riser (x 178)
+TOPDOWN [CX 6] 29.0
+HW m4 178.0 [CX 6] 29.0
+V3 178.0 29.0
+V2 178.0 29.0
+V2 178.0 $T(vcasn)
+VW m2 178.0 $T(vcasn) 29.0
+# vrefc: riser x 179 up to y 85, Metal5 tab from unit (6,2)
+V2 179.0 $T(vrefc)
+VW m2 179.0 $T(vrefc) 85.0
+V2 179.0 85.0
+HW m3 174.0 179.0 85.0
+V3 174.0 85.0
+V4 174.0 85.0
+HW m5 174.0 175.5 85.0 0.5
+# vcasp: riser x 180 from its track (y 6.5) up to y 75, Metal5 tab from unit (5,2)
+V2 180.0 6.5
+VW m2 180.0 6.5 75.0
+V2 180.0 75.0
+HW m3 174.0 180.0 75.0
+V3 174.0 75.0
+V4 174.0 75.0
+HW m5 172.5 174.0 75.0 0.5
+# vdd: riser x 181 from the vdd bar up to y 87, metal4 to column 6's strap, TopVia1 there
+V1 181.0 15.1
+VW m2 181.0 15.1 87.0
+V2 181.0 87.0
+V3 181.0 87.0
+HW m4 181.0 [CX 6] 87.0
+TOPDOWN [CX 6] 87.0
+
+# ---------------- ports ----------------
+PORT vbp   m3 140.0 [expr {$T(vbp)-0.1}] 141.0 [expr {$T(vbp)+0.1}] 1 output signal
+PORT vbn   m3 140.0 [expr {$T(vbn)-0.1}] 141.0 [expr {$T(vbn)+0.1}] 2 output signal
+PORT vcasp m2 179.9 30.0 180.1 31.0 3 output signal
+PORT vcasn m2 177.9 25.0 178.1 26.0 4 output signal
+PORT vref  m3 170.0 [expr {$T(vref)-0.1}] 171.0 [expr {$T(vref)+0.1}] 5 output signal
+PORT vrefc m2 178.9 50.0 179.1 51.0 6 output signal
+PORT vcl   m3 20.0 [expr {$T(vcl)-0.1}] 21.0 [expr {$T(vcl)+0.1}] 7 output signal
+PORT vdd   m1 175.0 14.9 176.0 15.3 8 inout power
+PORT vss   m1 170.0 0.4 171.0 0.8 9 inout ground
+
+# Magic's own rules first (the sign-off's DRC is the kit's KLayout deck, on the GDS)
+select top cell
+drc on
+drc check
+drc catchup
+set errs [drc listall why]
+puts "bias: Magic DRC: [expr {[llength $errs] / 2}] rules violated"
+foreach {why boxes} $errs {
+    puts "bias:   $why ([llength $boxes] places)"
+    foreach b [lrange $boxes 0 3] { puts "bias:     $b" }
+}
+select top cell
+puts "bias: size [box width] x [box height] (internal units)"
+gds write $out_dir/bias.gds
+puts "bias: wrote $out_dir/bias.gds"
+quit -noprompt
