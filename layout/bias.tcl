@@ -3,7 +3,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bias.tcl
 # writes build/layout/bias.gds. Coordinates in um, origin at the cell's lower left.
 #
-# Area: 203.0 um x 116.0 um (23,548 um2), set by the capacitor array, which lies over everything else.
+# Area: 202.0 um x 114.7 um (23,180 um2), set by the capacitor array, which lies over everything else.
 #
 # Floorplan, bottom to top, under the array:
 #   vss substrate-tap bar; the NMOS row: [dummy] MN1 (4 fingers) MN2 MN1 (4 fingers) [dummy], then MND, MNR,
@@ -291,8 +291,9 @@ MOS DPR  sg13_lv_pmos 33.26 11.0 w 2 l 2 nf 1 topc 0 botc 1
 MOS MPA  sg13_lv_pmos 38.71 11.0 w 2 l 2 nf 2 topc 0 botc 1
 MOS MPR  sg13_lv_pmos 45.91 12.0 w 4 l 2 nf 2 topc 0 botc 1
 # vdd tap bar; metal1 out to the vdd riser at x 181
-R nsd  9.8  14.8 49.8 15.4
-R nsc  9.95 14.95 49.65 15.25
+# (the tap runs the well's whole length: no P+ in the well may lie more than 20 um from it, LU.a)
+R nsd  9.8  14.8 164.3 15.4
+R nsc  9.95 14.95 164.15 15.25
 R m1   9.8  14.9 181.15 15.3
 foreach x {10.53 15.29 17.17 19.55 23.43 28.19 32.07 34.45 36.33 41.09} {
     R m1 [expr {$x-0.13}] 11.9 [expr {$x+0.13}] 14.9
