@@ -269,6 +269,64 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   and the array is MIM, Metal5 and TopMetal1-2. Open: the script needs those layers (outside the drawing
   change).
 
+### bias (layout/bias.tcl)
+
+- **Floorplan.** 202.0 um x 114.7 um (23,180 um2, signoff's bias.area_um2 23179), set by the capacitor array,
+  which lies over the rest (nothing in the kit's deck keeps devices or wiring from under a MIM): 7 x 4 units of
+  one 25.82 um cap_cmim at a 29 um pitch; rows 0-1 have their Metal5 plates on vss (tops vbn: CFN, vref: CRF,
+  vcasn: CCN), rows 2-3 their TopMetal1 plates on vdd (bottoms vbp: CFP, vcasp: CCP, vrefc: CRC). Under it, from
+  the bottom: the vss tap bar, the NMOS row, a metal3 channel, the PMOS row in the vdd well, its tap, MS1 lying
+  along the row, a channel, field A (the level-setting resistors), a channel, field B (RFP, RFN). Horizontal
+  runs are metal3 tracks, vertical ones metal2; vss, pg and ng go up the left edge, and the capacitor nets rise
+  under the array's right columns to TopVia1 and Metal5 tabs in the corridors.
+- **Matching.** MN1:MN2: MN2 alone between two islands of four MN1 fingers, dummy islands (all on vss) at both
+  ends, so MN1's centroid is MN2's. MP1:MP2: each as two 2u fingers, MP1 MP2 MP2 MP1 on shared diffusion
+  (strips pg vdd ng vdd pg), dummy islands on vdd; MPV and MPA in the same 2u fingers. Resistors: every rppd a
+  meander of straight 0.5 um bars of one orientation, each resistor's bars of one length L/n (23.49 to 25.93
+  um, so the heads are the same share of every resistor within 0.1 %), joined in series by metal1; netgen adds
+  the lengths, so each matches its schematic l. Field A holds RX, RB, RCL, RCP, RREF and RS in two mirror
+  halves about the field's centre (D D RX RB RCL RCP RREF RS | RS RREF RCP RCL RB RX D D, a metal3 track joining
+  each resistor's halves), so every level-setting resistor has RS's centroid and a linear gradient in x cancels
+  in each ratio (vrefc: RX/RS, vcasp: RCP/RS, vref and vcl: RREF/RS and RCL/RS, vcasn: RB/RS). MS1 (0.15u/150u)
+  is drawn in one piece by the generator (Magic and the kit's deck pass it), so the schematic keeps it.
+- **The 81.65 um and 36.51 um cmims cannot be drawn as one device.** Cause: one MIM may hold 5625 um2 (MIM.g)
+  and the kit's cmim generator draws 30 um at most. Fix: every capacitor as units of 25.82 um, CFP and CFN
+  m=10, CRF, CCN, CRC and CCP m=2 in xschem/bias.sch (the same area; netgen compares the units' summed area
+  and perimeter, so the schematic had to change with the drawing).
+- **A TopMetal1 landing pad between two units failed TM1.b** (Magic DRC, first drawing: 37 places). Cause: the
+  corridor between two units' top plates is 3.58 um, and a 1.64 um pad needs 1.64 um to each plate of another
+  net. Fix: each top plate leaves through a TopVia1 under its own vertical strap where that crosses a
+  horizontal corridor (only the same net's plates are near), the bottom plates' Metal5 tabs moved 6 um aside.
+- **The port vcasn was open** (signoff extract, first run: 16 nets against 15). Cause: its label sat above the
+  end of its riser. Fix: the label on the riser.
+- **LU.a in the kit's deck** (signoff run signoff/bias.toml, first run: P+ at (116.6, 16.2) more than 20 um from
+  an n-well tie). Cause: the vdd tap ran under the PMOS row only, and MS1 lies 150 um along the well. Fix: the
+  tap runs the well's whole length.
+- **vbp sets 5-7 % less current in a 4u/2u load once drawn** (bias_block, ibp_ua extracted against
+  schematic: 0.844 against 0.900 uA at typ, 0.595 against 0.629 at slow_cold, 1.108 against 1.196 at
+  fast_hot; ibn_ua, the vbn load, moved -1 %). Cause: MP1, the vbp reference, is now two 2u fingers (for the
+  common centroid), and the kit's PMOS carries 5.2 % more a um at 2u than at 4u: the same bench with the load
+  as two 2u fingers gives 0.890 uA at typ (build/scratch run, not kept); the -1 % is I_u, the extra bar heads on
+  RS (seven more pairs, ~0.9 % of 100k). Open: every vbp mirror in the channel (the shaper's Mld, the blr's
+  tail, the trimdac's units, the comparator's tail) is a 4u unit chosen to match the reference's width; the
+  common-centroid MP1:MP2 buys under 0.5 % of I_u (a mirror error e moves I_u by e/ln 8), so a single 4u
+  finger each, side by side on a shared source strip with dummies, would give the width back at the price of
+  the common centroid. Not changed here (the issue asked for the common centroid).
+- **Runs** (commit f7d57be, extracted bias against --schematic; csa still on its schematic):
+  `signoff run signoff/bias.toml`: SIGNOFF PASS (DRC 0, LVS match, extraction 1.11 pF of wiring in all, row
+  bias_ibp 0.844 / 0.595 / 1.108 uA at typ / slow_cold / fast_hot, limits 0.58-1.32).
+  `signoff sim signoff/javlo.toml startup --corner typ,slow_cold`: ibias_10us_ua 5.832 and 4.033 (schematic
+  5.894, 4.074), ibias_ratio 1.000 at both (1.000); vrefc at 10 ms 0.7916 and 0.7688 V (0.7919, 0.7690).
+  `signoff sim signoff/javlo.toml idle trimdac --corner typ`: power 89.16 uW (92.30), baseline error 0.48 mV
+  (0.76), csa_level 0.83 mV (0.78); trimdac LSB 3.325 mV (3.318), code 16 -0.365 mV (-0.364) (the trimdac
+  bench feeds its own vbp, so only the drawn trimdac moves it).
+  The start-up fault re-aimed at the drawing (tests/faults/bias_no_startup.patch now patches layout/bias.tcl:
+  MS3's gate strapped to the vss bar; the old patch edited the schematic, which the channel no longer
+  simulates): applied by hand, `make layout`, `signoff sim signoff/javlo.toml startup --corner typ` gave
+  ibias_10us_ua 0.0077 uA (row startup_fast_ramp missed, at least 2.5) and the bias's LVS fails; reverted.
+  Not run: the fault check inside `signoff run signoff/javlo.toml`, and tot (the ToT slope at slow_cold, 1.84
+  us/fC on the schematic against 2.0, will rise by about the vbp loss above).
+
 ## Schematics
 
 - **xschem exited with an error on the trim DAC** (make netlists). Cause: two labels of the same net on the same
