@@ -8,7 +8,7 @@
 # Floorplan, bottom to top, under the array:
 #   vss substrate-tap bar; the NMOS row: [dummy] MN1 (4 fingers) MN2 MN1 (4 fingers) [dummy], then MND, MNR,
 #   MNCP and the start-up's MS2, MS3; a channel of metal3 tracks (ng, vcasp); the PMOS row in the vdd n-well:
-#   MPV, [dummy] MP1 MP2 MP2 MP1 [dummy], MPA, MPR; the vdd tap bar; the start-up's MS1 (0.15u/150u, one piece,
+#   MPV, [dummy] MP1 MP2 [dummy], MPA, MPR; the vdd tap bar; the start-up's MS1 (0.15u/150u, one piece,
 #   lying along the row, with the core beside it); a channel of metal3 tracks; field A, the level-setting
 #   resistors; a channel; field B, the two 500k filter resistors.
 # Columns: vss, pg and ng on metal2 up the left edge; under the array's two right columns, metal2 risers of
@@ -22,8 +22,16 @@
 # Matching:
 #   MN1:MN2 (8:1): MN2 alone in its island between two islands of four MN1 fingers, each ending in a dummy
 #     island (gate, source and drain on vss), so MN1's centroid is MN2's.
-#   MP1:MP2: each 4u as two 2u fingers, MP1 MP2 MP2 MP1 on shared diffusion (strips pg vdd ng vdd pg), a dummy
-#     island on each side (all on vdd); MPV and MPA (the vref and vcasn mirrors) the same 2u fingers.
+#   MP1:MP2: one 4u/2u finger each, as the schematic says, side by side on one island sharing their vdd source
+#     strip (strips pg vdd ng), a dummy island of the same 4u/2u finger off each outer strip (gate, source and
+#     drain on vdd), so the pair is mirror-symmetric about its centre line; MPV and MPA (the vcl and vcasn
+#     mirrors) one 4u/2u finger each, mirrored about the same line. Not a common centroid: that needs two fingers
+#     a device, and two 2u fingers carry 5.2 % more than one 4u finger at the same V_GS (narrow-width effect),
+#     while every vbp mirror in the channel (the shaper's Mld, the blr's tail, the trimdac's units, the
+#     comparator's tail) is a 4u/2u unit; drawn so, vbp lost 5-7 % in those units. A mirror error e of MP1:MP2
+#     moves I_u = n U_T ln(8 (1+e))/RS only by e/ln 8 (under 0.5 % for the gradients that a common centroid
+#     would cancel over this 5 um pair; random mismatch is set by the same 8 um2 of gate either way), so the
+#     width is the larger error and the pair is drawn for it.
 #   Resistors: every rppd is a meander of straight 0.5 um bars of one orientation and (within 6 %) one length,
 #     each resistor's bars of equal length L/n (netgen adds series lengths, so each matches its schematic l
 #     exactly). Field A holds the resistors whose ratio to RS sets a level (RX: vrefc, RCP: vcasp, RREF and RCL:
@@ -249,7 +257,7 @@ NAME pg m2 44.0 3.2 45.0 3.4
 R m1 14.24 4.245 38.24 4.405
 R m1 27.3  3.9   27.56 4.405
 R m1 55.02 4.245 64.48 4.405
-# ng on metal3 (y 4.7): the bars, MP2's drain column (x 25.81), MS3's source, the ng column (x 3.2)
+# ng on metal3 (y 4.7): the bars, MP2's drain column (x 28.19), MS3's source, the ng column (x 3.2)
 foreach x {37.26 56.0} {
     R m1 [expr {$x-0.15}] 4.245 [expr {$x+0.15}] 4.85
     STACK $x 4.7
@@ -282,48 +290,51 @@ NAME nd m2 53.09 6.0 53.29 7.0
 VW m2 74.0 2.5 $T(ns)
 V2 74.0 $T(ns)
 
-# ---------------- PMOS row (vdd n-well; w 2 at y 11.0, MPR w 4 at y 12.0; gates contacted below) ----------------
+# ---------------- PMOS row (vdd n-well; every device w 4 at y 12.0, the diffusion's bottom edge at y 10.0;
+# gates contacted below) ----------------
+# MPV [D] MP1 MP2 [D] MPA MPR, one 4u/2u finger each (MPR two). MP1 and MP2 are one two-finger island with the
+# vdd strip between them (strips pg vdd ng), mirror-symmetric about x 25.81, each with a dummy island of the
+# same finger (all on vdd) 1.5 um off its outer strip; MPV and MPA mirror each other about the same line.
 R nwell 9.5 9.4 164.6 17.0
-MOS MPV  sg13_lv_pmos 12.91 11.0 w 2 l 2 nf 2 topc 0 botc 1
-MOS DPL  sg13_lv_pmos 18.36 11.0 w 2 l 2 nf 1 topc 0 botc 1
-MOS MP12 sg13_lv_pmos 25.81 11.0 w 2 l 2 nf 4 topc 0 botc 1
-MOS DPR  sg13_lv_pmos 33.26 11.0 w 2 l 2 nf 1 topc 0 botc 1
-MOS MPA  sg13_lv_pmos 38.71 11.0 w 2 l 2 nf 2 topc 0 botc 1
+MOS MPV  sg13_lv_pmos 16.48 12.0 w 4 l 2 nf 1 topc 0 botc 1
+MOS DPL  sg13_lv_pmos 20.74 12.0 w 4 l 2 nf 1 topc 0 botc 1
+MOS MP12 sg13_lv_pmos 25.81 12.0 w 4 l 2 nf 2 topc 0 botc 1
+MOS DPR  sg13_lv_pmos 30.88 12.0 w 4 l 2 nf 1 topc 0 botc 1
+MOS MPA  sg13_lv_pmos 35.14 12.0 w 4 l 2 nf 1 topc 0 botc 1
 MOS MPR  sg13_lv_pmos 45.91 12.0 w 4 l 2 nf 2 topc 0 botc 1
 # vdd tap bar; metal1 out to the vdd riser at x 181
 # (the tap runs the well's whole length: no P+ in the well may lie more than 20 um from it, LU.a)
 R nsd  9.8  14.8 164.3 15.4
 R nsc  9.95 14.95 164.15 15.25
 R m1   9.8  14.9 181.15 15.3
-foreach x {10.53 15.29 17.17 19.55 23.43 28.19 32.07 34.45 36.33 41.09} {
+# vdd strips up to the bar: MPV's source, both dummies' strips, the pair's shared source, MPA's source
+foreach x {15.29 19.55 21.93 25.81 29.69 32.07 36.33} {
     R m1 [expr {$x-0.13}] 11.9 [expr {$x+0.13}] 14.9
 }
-# dummies: gate to a vdd strip
-R m1 17.04 9.795 17.5 10.3
-R m1 31.94 9.795 32.4 10.3
-# pg: gate bars of MPV, MP12, MPA (extended down), joined on metal2 (y 9.55); MP1's drains (21.05, 30.57)
-R m1 10.74 9.4 15.08 9.955
-R m1 21.26 9.4 30.36 9.955
-R m1 36.54 9.4 40.88 9.955
-foreach x {12.0 24.0 39.0} { V1 $x 9.55 }
-HW m2 11.2 39.0 9.55
+# dummies: gate to their outer strip (vdd), mirrored
+R m1 19.42 9.795 19.88 10.3
+R m1 31.74 9.795 32.2  10.3
+# pg: gate bars of MPV, MP12, MPA (extended down), joined on metal2 (y 9.55); MP1's drain (23.43) down onto it
+R m1 15.5  9.4 17.46 9.955
+R m1 23.64 9.4 27.98 9.955
+R m1 34.16 9.4 36.12 9.955
+foreach x {16.48 25.81 35.14} { V1 $x 9.55 }
+HW m2 11.2 35.14 9.55
 V2 11.2 9.55
 HW m3 2.0 11.2 9.55
 V2 2.0 9.55
-V1 21.05 11.0
-V1 30.57 11.0
-HW m2 21.05 30.57 11.0
-VW m2 21.05 9.55 11.0
-# ng: MP2's drain (25.81) down a metal3 column to the ng track (y 4.7)
-STACK 25.81 11.7
-VW m3 25.81 4.7 11.7
-# vcl, vcasn: MPV's and MPA's drains up to their tracks
-V1 12.91 11.5
-VW m2 12.91 11.5 $T(vcl)
-V2 12.91 $T(vcl)
-V1 38.71 11.5
-VW m2 38.71 11.5 $T(vcasn)
-V2 38.71 $T(vcasn)
+V1 23.43 11.0
+VW m2 23.43 9.55 11.0
+# ng: MP2's drain (28.19) down a metal3 column to the ng track (y 4.7)
+STACK 28.19 11.7
+VW m3 28.19 4.7 11.7
+# vcl, vcasn: MPV's and MPA's drains (their inner strips) up to their tracks
+V1 17.67 11.5
+VW m2 17.67 11.5 $T(vcl)
+V2 17.67 $T(vcl)
+V1 33.95 11.5
+VW m2 33.95 11.5 $T(vcasn)
+V2 33.95 $T(vcasn)
 # MPR: gate bar, diode (45.91 down onto it), vcasp down to its track (y 6.5); xcp strips joined, up to xcp
 R m1 43.74 9.4 48.08 9.955
 R m1 45.78 9.8 46.04 10.3
@@ -361,7 +372,7 @@ V2 $xd1 $T(su)
 HW m3 64.69 $xd1 $T(su)
 HW m3 1.0 [BX 103] $T(vss)
 HW m3 [BX 2] 71.0 $T(vdd)
-HW m3 12.91 [BX 27] $T(vcl)
+HW m3 17.67 [BX 27] $T(vcl)
 HW m3 [BX 16] 178.0 $T(vcasn)
 HW m3 [BX 42] 177.0 $T(vref)
 HW m3 57.19 179.0 $T(vrefc)
