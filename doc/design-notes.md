@@ -280,8 +280,14 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   runs are metal3 tracks, vertical ones metal2; vss, pg and ng go up the left edge, and the capacitor nets rise
   under the array's right columns to TopVia1 and Metal5 tabs in the corridors.
 - **Matching.** MN1:MN2: MN2 alone between two islands of four MN1 fingers, dummy islands (all on vss) at both
-  ends, so MN1's centroid is MN2's. MP1:MP2: each as two 2u fingers, MP1 MP2 MP2 MP1 on shared diffusion
-  (strips pg vdd ng vdd pg), dummy islands on vdd; MPV and MPA in the same 2u fingers. Resistors: every rppd a
+  ends, so MN1's centroid is MN2's. MP1:MP2 (since 3bd3959): one 4u/2u finger each, as in the
+  schematic, side by side on one island sharing their vdd source strip (strips pg vdd ng), a dummy island of the
+  same 4u/2u finger off each outer strip (all on vdd), so the pair is mirror-symmetric about its centre line;
+  MPV and MPA one 4u/2u finger each, mirrored about the same line. It is not a common centroid, which needs two
+  fingers a device and so brings back the width error of the next entry but one; a mirror error e of MP1:MP2
+  moves I_u = n U_T ln(8 (1+e))/RS only by e/ln 8 (under 0.5 % for the gradients a common centroid would cancel
+  over this 5 um pair; the random mismatch is set by the same 8 um2 of gate either way). (At f7d57be: each as
+  two 2u fingers, MP1 MP2 MP2 MP1 on strips pg vdd ng vdd pg, MPV and MPA in the same 2u fingers.) Resistors: every rppd a
   meander of straight 0.5 um bars of one orientation, each resistor's bars of one length L/n (23.49 to 25.93
   um, so the heads are the same share of every resistor within 0.1 %), joined in series by metal1; netgen adds
   the lengths, so each matches its schematic l. Field A holds RX, RB, RCL, RCP, RREF and RS in two mirror
@@ -307,11 +313,13 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   fast_hot; ibn_ua, the vbn load, moved -1 %). Cause: MP1, the vbp reference, is now two 2u fingers (for the
   common centroid), and the kit's PMOS carries 5.2 % more a um at 2u than at 4u: the same bench with the load
   as two 2u fingers gives 0.890 uA at typ (build/scratch run, not kept); the -1 % is I_u, the extra bar heads on
-  RS (seven more pairs, ~0.9 % of 100k). Open: every vbp mirror in the channel (the shaper's Mld, the blr's
-  tail, the trimdac's units, the comparator's tail) is a 4u unit chosen to match the reference's width; the
-  common-centroid MP1:MP2 buys under 0.5 % of I_u (a mirror error e moves I_u by e/ln 8), so a single 4u
-  finger each, side by side on a shared source strip with dummies, would give the width back at the price of
-  the common centroid. Not changed here (the issue asked for the common centroid).
+  RS (seven more pairs, ~0.9 % of 100k). Every vbp mirror in the channel (the shaper's Mld, the blr's
+  tail, the trimdac's units, the comparator's tail) is a 4u/2u unit chosen to match the reference's width, so
+  the loss reached them all, and the ToT slope at slow_cold (1.84 us/fC on the schematic, limit 2.0) goes as
+  1/I of the blr's recovery current. Fix (3bd3959): MP1, MP2, MPV and MPA one 4u/2u finger each (see
+  Matching), MP1:MP2 a mirror-symmetric pair instead of a common centroid, whose gain (under 0.5 % of I_u) is
+  the smaller error. bias_ibp is then 1.1-1.3 % under the schematic at the three corners (the RS heads' share
+  of I_u above), against 5.4-7.4 % before; ibn_ua did not move (0.05 %).
 - **Runs** (commit f7d57be, extracted bias against --schematic; csa still on its schematic):
   `signoff run signoff/bias.toml`: SIGNOFF PASS (DRC 0, LVS match, extraction 1.11 pF of wiring in all, row
   bias_ibp 0.844 / 0.595 / 1.108 uA at typ / slow_cold / fast_hot, limits 0.58-1.32).
@@ -326,6 +334,26 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   ibias_10us_ua 0.0077 uA (row startup_fast_ramp missed, at least 2.5) and the bias's LVS fails; reverted.
   Not run: the fault check inside `signoff run signoff/javlo.toml`, and tot (the ToT slope at slow_cold, 1.84
   us/fC on the schematic against 2.0, will rise by about the vbp loss above).
+- **Runs after the redraw of MP1, MP2, MPV, MPA** (commit 3bd3959, the same commands; csa still on its
+  schematic). `signoff run signoff/bias.toml`: SIGNOFF PASS (DRC 0, LVS match, 1110 fF of wiring, area 23179
+  um2 unchanged). Block bench bias_block, uA, schematic (`signoff sim signoff/bias.toml bias_block
+  --schematic`) / drawn at f7d57be / drawn at 3bd3959:
+
+  | corner | ibp_ua schematic | ibp_ua f7d57be | ibp_ua 3bd3959 | ibn_ua schematic | ibn_ua f7d57be | ibn_ua 3bd3959 |
+  |---|---|---|---|---|---|---|
+  | typ | 0.900 | 0.844 (-6.2 %) | 0.890 (-1.2 %) | 1.079 | 1.068 (-1.0 %) | 1.068 (-1.1 %) |
+  | slow_cold | 0.629 | 0.595 (-5.4 %) | 0.622 (-1.1 %) | 0.726 | 0.719 (-1.0 %) | 0.718 (-1.0 %) |
+  | fast_hot | 1.196 | 1.108 (-7.4 %) | 1.181 (-1.3 %) | 1.467 | 1.451 (-1.1 %) | 1.450 (-1.2 %) |
+
+  The cell's own supply current 5.829 / 4.032 / 7.798 uA (5.832 / 4.034 / 7.803 at f7d57be); the levels moved
+  by 0.3 mV at most (vref 130.18, vrefc 791.72 mV at typ).
+  `signoff sim signoff/javlo.toml startup idle --corner typ`: ibias_10us_ua 5.829 (5.832 at f7d57be, 5.894 on
+  the schematic), ibias_ratio 1.000, vrefc at 10 ms 0.7917 V; power 91.70 uW (89.16, 92.30), baseline error
+  0.49 mV (0.48, 0.76), csa_level 0.79 mV (0.83, 0.78). `signoff sim signoff/javlo.toml startup --corner
+  slow_cold`: ibias_10us_ua 4.031 (4.033, 4.074), ibias_ratio 1.000, vrefc at 10 ms 0.7689 V. Its waveforms (a side run
+  of that run's deck with wrdata added, outside signoff): on the 10 us ramp the core starts at ~25 us and the
+  supply current settles by ~60 us without overshoot; on the 10 ms ramp the core starts at 4.9 ms (vdd 0.53 V)
+  and vbp, vbn, vref and vrefc follow the supply from there.
 
 ## Schematics
 
