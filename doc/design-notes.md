@@ -356,8 +356,7 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   and vbp, vbn, vref and vrefc follow the supply from there.
   Not measured: the ToT slope. `signoff sim signoff/javlo.toml tot --corner slow_cold` (3bd3959, one ngspice
   thread, with all five leaves drawn but the csa) had not finished after the bench's 15 minutes: 5 of its 22
-  charges done, no figure. Open: the bench's length on the extracted leaves (the schematic's 1.84 us/fC
-  against 2.0 is the last figure; with ibp 1.1 % under the schematic it should stand near 1.86).
+  charges done, no figure. Open: the bench's length on the extracted leaves, and so the slope on this drawing.
 
 ## Schematics
 
