@@ -3,7 +3,8 @@ Javlo: review table
 
 One table for every review of Javlo: the plan's design review (DR-1 to DR-11, "Design review of the plan"),
 its second reading (cases 1 and 2 of the plan's second review; S1 to S5 of the second reading of the repairs),
-and the review of the channel on schematics (R1 to R10, "Review of the channel on schematics"). Each line gives
+the review of the channel on schematics (R1 to R10, "Review of the channel on schematics") and the third review
+(R11 to R15, "Third review: the specification built, and the plan beyond it"; P1 to P5 come with the modes). Each line gives
 the failing case, its severity, the fix or the reason for none, and the run or row that covers it.
 
 Runs are ``signoff run signoff/javlo.toml`` (CI, every row at every corner it names), ``signoff run
@@ -195,6 +196,39 @@ in use or at a corner not run), *process* (how the design is built or checked).
        tightly, with trials that change the pulse and trim bits by ``alter`` (13-21 transients of 2.7 us, about
        23 CPU-s a sample at typ, from 20-24 transients of 4.5 us)
      - the README states the final clean clone's wall time, CPU time and cores
+   * - R11
+     - the sign-off did not reproduce: on a second machine tot ran 827-899 s a corner against its 15 minutes
+       (SIGNOFF FAIL at fast_hot) and CI took 176.6 CPU-min
+     - serious
+     - tot ends each transient once disc has fallen and sh_out is back within 20 mV (a sub-threshold charge runs
+       4 us past its pulse, a firing one to its extrapolated ToT x 1.2 + 4 us), at the old steps: every ToT as
+       before at five corners (design notes, "tot's cost (R11)"); the other heavy benches measured against a
+       third of their ``minutes``; no ``minutes`` raised
+     - rows tot_slope, tot_monotonic, tot_20fc_in_code; the README's run table (wall, CPU, costliest benches)
+   * - R12
+     - thin margins where drawing the csa moves the figure: gain 92.2 mV/fC at slow_hot, tot_slope 1.92 us/fC
+       at slow_cold, blr phase margin 47.9 deg
+     - risk
+     - R12_FIX
+     - R12_RUN
+   * - R13
+     - the trim range's own rows used an ideal 1 uA reference; with the bias cell the range is ~10 % smaller
+     - risk
+     - R13_FIX
+     - own rows trimdac_code0, trimdac_code31, trimdac_code16 (benches/trimdac.sp with the bias cell)
+   * - R14
+     - the README no longer opened with its table of results
+     - process
+     - the README opens with every locked row's worst figure, limit, worst margin, corner, source and run
+       (``python3 scripts/results_table.py . --summary RUN`` after the run); the datasheet keeps the full table
+     - the README's first table
+   * - R15
+     - a recipe change (the model records' three recipes merged) committed after ``make -n`` only
+     - process
+     - ``make model-records`` run at 64bd083: it failed on a new machine without scipy and matplotlib (the
+       records' targets did not depend on ``make setup``); fixed, then exit 0 in 24.0 CPU-min with the records'
+       figures (design notes, "Model records", R15)
+     - ``make model-records`` (outside CI)
 
 Notes on the cases
 ------------------
