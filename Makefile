@@ -61,7 +61,7 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 # ---- drawn cells: Magic Tcl scripts to GDS (built, not committed) ----
 # The LVS reference of a drawn cell is its xschem netlist without plain (ideal) capacitors: the schematic's
 # estimated wire loads, which the drawn cell has as real wires instead.
-DRAWN       := comparator trimdac shaper blr
+DRAWN       := comparator trimdac shaper blr csa
 MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))) $(addprefix build/lvs/,$(addsuffix .spice,$(DRAWN)))
 
