@@ -6,6 +6,13 @@
 .param q=0 tq=1u code=16
 .include $ROOT/benches/fixture.inc
 
+* a replica of the csa's M1 for its gate current: gate at in, drain at n1, source and bulk on a supply of their
+* own (nothing is drawn from vdd, so the power figure is the channel's)
+brg rm1_g 0 v=v(in)
+brd rm1_d 0 v=v(xch.xcsa.n1)
+vrs rm1_s 0 {vdd}
+xrm1 rm1_d rm1_g rm1_s rm1_s sg13_lv_pmos w=2000u l=0.5u ng=20 m=1 pre_layout=0
+
 .control
 op
 * the threshold pin from the nominal channel's vref at this corner (fixture.inc), then the .op again
@@ -18,8 +25,11 @@ let sh_out_vref_mv = 1000*(v(xch.sh_out) - v(xch.vref))
 let in_v = v(in)
 print csa_out_vrefc_mv sh_out_vref_mv in_v
 print v(xch.vref) v(xch.vrefc) v(xch.vcl) v(xch.vbn) v(xch.vbp) v(xch.vcasn) v(xch.vcasp)
-* DR-3: the input device's gate current at the .op (PSP gate tunnelling), in nA
-let ig_in_na = 1e9*@n.xch.xcsa.xm1.nsg13_lv_pmos[ige]
+* DR-3: the input device's gate current at the .op (PSP gate tunnelling), in nA: read on a replica of M1
+* (xrm1) held at M1's own gate and drain levels, since a drawn csa's extraction renames its devices; in its
+* post-layout form (pre_layout=0, as Magic's extraction gives M1: the kit then models a shorter gate overlap,
+* and ~30 % less gate current than the schematic's pre_layout=1)
+let ig_in_na = 1e9*@n.xrm1.nsg13_lv_pmos[ige]
 print ig_in_na
 
 tran 50n 200u 0 200n

@@ -15,7 +15,8 @@
 * on every run: the fixture's channel xch (the real csa) and this bench's channel b (the copy) sit in the same
 * circuit; their operating points must agree node by node and, with the probes at zero, their responses to an ac
 * current into the strip at csa_out and sh_out must agree over frequency. If not, the bench prints why and no
-* figure. After a change of the csa's netlist, its copy here is brought up to date.
+* figure. After a change of the csa's netlist or of its drawing, its copy here is brought up to date (since the
+* csa is drawn, the copy carries the extraction's capacitances and the devices' post-layout form).
 *
 * Figures: csa_pm_deg (least phase margin over sig, dc and bst), blr_pm_deg, and for each loop the crossover
 * frequency and phase margin where its margin is least (fc_LOOP_khz, pm_LOOP_deg); every place where |T| falls
@@ -70,74 +71,111 @@ ip_blr 0 d_blr dc 0 ac 0
 * ---- the bench's copy of the csa leaf (build/netlists/csa.spice), with the break nodes as ports: g1 (M1's gate,
 * split from in), outdc (the reset and integrator pairs' gates, split from out), nc and ncg (MGB's gate, split from nc)
 .subckt csa_loops in out cal vbn vbp vcasn vcasp vrefc vdd vss g1 outdc nc ncg
-XM1 n1 g1 vdd vdd sg13_lv_pmos w=2000u l=0.5u ng=20 m=1
-XM2 out vcs n1 vdd sg13_lv_pmos w=256u l=2u ng=16 m=1
+XM1 n1 g1 vdd vdd sg13_lv_pmos w=2000u l=0.5u ng=20 m=1 pre_layout=0
+XM2 out vcs n1 vdd sg13_lv_pmos w=256u l=2u ng=16 m=1 pre_layout=0
 XRB n1 vss vss rppd w=2e-6 l=300.63e-6 m=1 b=0
-XM4 out g4 nc vss sg13_lv_nmos w=128u l=1u ng=8 m=1
-XMGB g4 ncg vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-XMGP g4 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-XM3 nc nbf vss vss sg13_lv_nmos w=51.2u l=8u ng=8 m=1
-XM3D nbd nbd vss vss sg13_lv_nmos w=1.6u l=8u ng=1 m=1
-XMBP nbd vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
+XM4 out g4 nc vss sg13_lv_nmos w=128u l=1u ng=16 m=1 pre_layout=0
+XMGB g4 ncg vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 pre_layout=0
+XMGP g4 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 pre_layout=0
+XM3 nc nbf vss vss sg13_lv_nmos w=51.2u l=8u ng=8 m=1 pre_layout=0
+XM3D nbd nbd vss vss sg13_lv_nmos w=1.6u l=8u ng=1 m=1 pre_layout=0
+XMBP nbd vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 pre_layout=0
 XRF nbd nbf vss rppd w=0.5e-6 l=3892e-6 m=1 b=0
-XCF nbf vss cap_cmim w=115.47e-6 l=115.47e-6 m=1
-XCF1 out in cap_cmim w=8.165e-6 l=8.165e-6 m=1
-XCINJ cal in cap_cmim w=5.774e-6 l=5.774e-6 m=1
-XMA1 pa outdc ta vss sg13_lv_nmos w=4u l=2u ng=1 m=1
-XMA2 vdd vrefc ta vss sg13_lv_nmos w=4u l=2u ng=1 m=1
-XMAT ta nt vss vss sg13_lv_nmos w=4u l=16u ng=1 m=1
-XMA3 pa pa vdd vdd sg13_lv_pmos w=20u l=2u ng=1 m=1
-XMA4 in pa vdd vdd sg13_lv_pmos w=1u l=16u ng=1 m=1
-XMA5 nq pa vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-XMBQ nq nq qx vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
-XMBQ2 qx nq qy vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
-XMBQ3 qy nq vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
-XMBT tb nq tx vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
-XMBT2 tx nq ty vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
-XMBT3 ty nq vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
-XMBF tb nt vss vss sg13_lv_nmos w=0.3u l=800u ng=1 m=1
-XMB1A pb1 outdc tb vss sg13_lv_nmos w=4u l=2u ng=8 m=1
-XMB1B pb2 outdc tb vss sg13_lv_nmos w=2u l=2u ng=4 m=1
-XMB2A pb2 vrefc tb vss sg13_lv_nmos w=4u l=2u ng=8 m=1
-XMB2B pb1 vrefc tb vss sg13_lv_nmos w=2u l=2u ng=4 m=1
-XMTD nt nt vss vss sg13_lv_nmos w=40u l=4u ng=1 m=1
-XMTP nt vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
-XMB3 pb1 pb1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
-XMB4 vint pb1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
-XMB5 pb2 pb2 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
-XMB6 nbc pb2 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
-XMB7C nbc nbc nb vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
-XMB7 nb nb vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
-XMB8 nbo nb vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
-XMB8C vint nbc nbo vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1
-XCINT vdd vint cap_cmim w=115.47e-6 l=115.47e-6 m=1
+XCF nbf vss cap_cmim w=28.87e-6 l=28.87e-6 m=16
+XCF1 out in cap_cmim w=5.77e-6 l=5.77e-6 m=2
+XCINJ cal in cap_cmim w=5.77e-6 l=5.77e-6 m=1
+XMA1 pa outdc ta vss sg13_lv_nmos w=4u l=2u ng=2 m=1 pre_layout=0
+XMA2 vdd vrefc ta vss sg13_lv_nmos w=4u l=2u ng=2 m=1 pre_layout=0
+XMAT ta nt vss vss sg13_lv_nmos w=4u l=16u ng=1 m=1 pre_layout=0
+XMA3 pa pa vdd vdd sg13_lv_pmos w=20u l=2u ng=1 m=1 pre_layout=0
+XMA4 in pa vdd vdd sg13_lv_pmos w=1u l=16u ng=1 m=1 pre_layout=0
+XMA5 nq pa vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1 pre_layout=0
+XMBQ nq nq qx vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
+XMBQ2 qx nq qy vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
+XMBQ3 qy nq vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
+XMBT tb nq tx vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
+XMBT2 tx nq ty vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
+XMBT3 ty nq vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
+XMBF1 tb nt mf1 vss sg13_lv_nmos w=0.3u l=200u ng=1 m=1 pre_layout=0
+XMBF2 mf1 nt mf2 vss sg13_lv_nmos w=0.3u l=200u ng=1 m=1 pre_layout=0
+XMBF3 mf2 nt mf3 vss sg13_lv_nmos w=0.3u l=200u ng=1 m=1 pre_layout=0
+XMBF4 mf3 nt vss vss sg13_lv_nmos w=0.3u l=200u ng=1 m=1 pre_layout=0
+XMB1A pb1 outdc tb vss sg13_lv_nmos w=4u l=2u ng=8 m=1 pre_layout=0
+XMB1B pb2 outdc tb vss sg13_lv_nmos w=2u l=2u ng=4 m=1 pre_layout=0
+XMB2A pb2 vrefc tb vss sg13_lv_nmos w=4u l=2u ng=8 m=1 pre_layout=0
+XMB2B pb1 vrefc tb vss sg13_lv_nmos w=2u l=2u ng=4 m=1 pre_layout=0
+XMTD nt nt vss vss sg13_lv_nmos w=40u l=4u ng=1 m=1 pre_layout=0
+XMTP nt vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 pre_layout=0
+XMB3 pb1 pb1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1 pre_layout=0
+XMB4 vint pb1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1 pre_layout=0
+XMB5 pb2 pb2 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1 pre_layout=0
+XMB6 nbc pb2 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1 pre_layout=0
+XMB7C nbc nbc nb vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
+XMB7 nb nb vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
+XMB8 nbo nb vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
+XMB8C vint nbc nbo vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
+XCINT vdd vint cap_cmim w=28.87e-6 l=28.87e-6 m=16
 XRCS vcasp vcs vss rppd w=0.5e-6 l=972.8e-6 m=1 b=0
-XCCS vdd vcs cap_cmim w=115.47e-6 l=115.47e-6 m=1
-XMVI nd vint xv vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
+XCCS vdd vcs cap_cmim w=28.87e-6 l=28.87e-6 m=16
+XMVI nd vint xv vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 pre_layout=0
 XRVI vdd xv vss rppd w=0.5e-6 l=3697.4e-6 m=1 b=0
-XMND nd nd vss vss sg13_lv_nmos w=15u l=8u ng=50 m=1
-XMNO in nd vss vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1
-XMCP vcb vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1
-XMCD vcb vcb vss vss sg13_lv_nmos w=8u l=2u ng=8 m=1
-XMCL in vcb out vss sg13_lv_nmos w=1u l=2u ng=1 m=1
-XMCS tb vcb out vss sg13_lv_nmos w=6u l=2u ng=6 m=1
-XMCH vint vbp out vdd sg13_lv_pmos w=1u l=16u ng=1 m=1
-* the leaf's wire loads (Cw_*, R6), on the same nets; Cw_out on out, the driving side of the dc break
-Cw_out out vss 30f m=1
-Cw_n1 n1 vss 22.5f m=1
-Cw_g4 g4 vss 6f m=1
-Cw_pa pa vss 6f m=1
-Cw_ta ta vss 1.5f m=1
-Cw_nq nq vss 4.5f m=1
-Cw_pb2 pb2 vss 3f m=1
-Cw_pb1 pb1 vss 3f m=1
-Cw_tb tb vss 1.5f m=1
-Cw_nbc nbc vss 4.5f m=1
-Cw_nb nb vss 3f m=1
-Cw_nbo nbo vss 1.5f m=1
-Cw_vint vint vss 4.5f m=1
-Cw_nd nd vss 6f m=1
-Cw_vcb vcb vss 6f m=1
+XMND nd nd vss vss sg13_lv_nmos w=15u l=8u ng=50 m=1 pre_layout=0
+XMNO in nd vss vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1 pre_layout=0
+XMCP vcb vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1 pre_layout=0
+XMCD vcb vcb vss vss sg13_lv_nmos w=8u l=2u ng=8 m=1 pre_layout=0
+XMCL in vcb out vss sg13_lv_nmos w=1u l=2u ng=1 m=1 pre_layout=0
+XMCS tb vcb out vss sg13_lv_nmos w=6u l=2u ng=6 m=1 pre_layout=0
+XMCH vint vbp out vdd sg13_lv_pmos w=1u l=16u ng=1 m=1 pre_layout=0
+
+* the drawn leaf's wiring (Magic's extraction of layout/csa.tcl, capacitance only, build/extracted/csa.spice):
+* couplings of 2 fF or more between signal nets as they are (in-n1 on M1's gate g1, out's on out, the driving side
+* of the dc break), the rest of each net's capacitance to vss; devices in their post-layout form (pre_layout=0)
+Cc_g1_n1 g1 n1 42.03f m=1
+Cc_pb1_tb pb1 tb 22.06f m=1
+Cc_vint_xv vint xv 19.86f m=1
+Cc_pb1_pb2 pb1 pb2 19.76f m=1
+Cc_nbc_out nbc out 18.08f m=1
+Cc_nt_out nt out 15.84f m=1
+Cc_out_vcs out vcs 12.26f m=1
+Cc_n1_vcs n1 vcs 11.76f m=1
+Cc_nd_nt nd nt 11.64f m=1
+Cc_g4_out g4 out 10.38f m=1
+Cc_nt_pa nt pa 9.88f m=1
+Cc_nt_tb nt tb 9.53f m=1
+Cc_out_vcb out vcb 7.86f m=1
+Cc_nbd_out nbd out 7.23f m=1
+Cc_nd_vint nd vint 6.10f m=1
+Cc_pb2_vint pb2 vint 6.04f m=1
+Cc_g4_nc g4 nc 5.75f m=1
+Cc_nbf_vcb nbf vcb 5.64f m=1
+Cc_nbf_nc nbf nc 5.06f m=1
+Cc_nc_out nc out 5.04f m=1
+Cc_n1_out n1 out 4.50f m=1
+Cc_nd_nq nd nq 3.48f m=1
+Cc_out_tb out tb 2.95f m=1
+Cc_out_pb2 out pb2 2.47f m=1
+Cc_nq_out nq out 2.23f m=1
+Cx_vcs vcs vss 227.75f m=1
+Cx_nt nt vss 218.28f m=1
+Cx_vint vint vss 190.77f m=1
+Cx_in in vss 166.76f m=1
+Cx_nbf nbf vss 128.45f m=1
+Cx_nd nd vss 115.21f m=1
+Cx_n1 n1 vss 113.73f m=1
+Cx_out out vss 41.48f m=1
+Cx_pa pa vss 38.77f m=1
+Cx_tb tb vss 33.57f m=1
+Cx_nq nq vss 33.52f m=1
+Cx_g4 g4 vss 21.64f m=1
+Cx_nbc nbc vss 16.53f m=1
+Cx_nbd nbd vss 15.86f m=1
+Cx_xv xv vss 15.78f m=1
+Cx_vcb vcb vss 15.62f m=1
+Cx_pb2 pb2 vss 11.80f m=1
+Cx_nb nb vss 11.33f m=1
+Cx_pb1 pb1 vss 10.97f m=1
+Cx_nc nc vss 5.80f m=1
+Cx_ta ta vss 4.41f m=1
 .ends
 
 .control

@@ -2,7 +2,7 @@
 # Run from the project's root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/csa.tcl
 # writes build/layout/csa.gds. Coordinates in um, origin at the cell's lower left.
-# Area: 438.0 um x 172.5 um (75,573 um2), the bounding box of the drawing (signoff figure csa.area_um2).
+# Area: 438.0 um x 174.0 um (76,219 um2), the bounding box of the drawing (signoff figure csa.area_um2).
 #
 # Floorplan:
 #   left block (x 0-48): M1 (20 fingers of 100u/0.5u, vertical, in the vdd n-well) with RB (three 100 um rppd
@@ -13,10 +13,12 @@
 #   filter caps (x 56-434, y 14-136): CCS, CF, CINT, each 4 x 4 units of a 28.87 um cap_cmim (20.35 pF with the
 #     perimeter); under them, at poly level, the long rppd resistors as straight 0.5 um bars joined in series by
 #     metal1 (LVS adds series lengths): RCS under CCS, RF under CF, RVI under CINT, all far from `in`.
-#   DC loop (x 56-336, y 136-166): NMOS row NB (0.3u long devices: the tail mirror stacks MBQ/MBT as one
+#   DC loop (x 56-358, y 134-174): NMOS row NB (0.3u long devices: the tail mirror stacks MBQ/MBT as one
 #     six-finger strip, MB7C/MB7/MB8/MB8C as one four-finger strip; the integrator pairs MB1A/MB1B/MB2A/MB2B as
 #     twelve two-finger units in a mirror-symmetric order between two dummies), NMOS row NA (M4, MGB, M3, M3D,
-#     MCL, MCD, MCS, the reset pair MA1/MA2 as A B B A between two dummies, MAT, MTD) and the PMOS row P.
+#     MCL, MCD, MCS, the reset pair MA1/MA2 as A B B A between two dummies, MAT) and the PMOS row P; MTD (one
+#     40u finger) and MA3 (one 20u finger) stand apart at the right (x 340-358), drawn with the schematic's finger
+#     width, since the kit's model gives a wide finger a lower threshold than the same width in narrow fingers.
 #   bottom band (y 0-11): MBF as four 0.3u/200u pieces in series (two strips of two), MND (50 fingers of
 #     0.3u/8u) with MNO at its left end.
 # Wiring: metal1 in devices, metal2 tracks along the rows, metal3 columns between rows, Metal5/TopMetal for caps.
@@ -413,7 +415,7 @@ T3 310.5 $y1 164.8
 set yNB 139.5
 set yNA 148.8
 set yP  160.5
-PTAP 56.0 136.0 336.0 136.6
+PTAP 56.0 136.0 341.0 136.6
 
 # ---- row NB ----
 # MBQ, MBQ2, MBQ3 | MBT3, MBT2, MBT: one strip of six 0.3u/20u fingers on nq: nq qx qy vss ty tx tb
@@ -481,7 +483,6 @@ MOS MD1 sg13_lv_nmos 210.69 $yNA 2   2  1  t                 ;# dummy
 MOS MA  sg13_lv_nmos 218.26 $yNA 2   2  4  t                 ;# pa ta vdd ta pa: MA1 MA2 MA2 MA1
 MOS MD2 sg13_lv_nmos 226.19 $yNA 2   2  1  t                 ;# dummy
 MOS MAT sg13_lv_nmos 237.69 $yNA 4   16 1  t                 ;# ta vss, gate nt
-MOS MTD sg13_lv_nmos 258.95 $yNA 8   4  5  t conn_gates 1    ;# even vss, odd nt, gates nt
 # nc and out on metal2 buses across M4's and M3's strips
 for {set j 0} {$j <= 16} {incr j} {
     if {$j % 2 == 0} { V1 [SX M4 $j] 146.0 } else { V1 [SX M4 $j] 149.3 }
@@ -496,10 +497,9 @@ SD MGB 1 144.2
 SD M3D 0 144.2
 foreach j {0 2 4 6 8} { SD MCD $j 144.2 }
 SD MAT 1 144.2
-foreach j {0 2 4} { SD MTD $j 144.2 }
 foreach d {MD1 MD2} { DIODE $d 0; SD $d 0 144.2; SD $d 1 144.2 }
-T2 144.2 [expr {[SX MGB 1]-0.15}] [expr {[SX MTD 4]+0.15}]
-foreach x {170.0 250.0} { V2 $x 144.2; T3 $x 136.3 144.2; STACK $x 136.3 }
+T2 144.2 [expr {[SX MGB 1]-0.15}] [expr {[SX MAT 1]+0.15}]
+foreach x {170.0 240.0} { V2 $x 144.2; T3 $x 136.3 144.2; STACK $x 136.3 }
 # out: MCL and MCS to the out track (142.4); MA1's gates (155.0)
 SD MCL 1 142.4
 foreach j {1 3 5} { SD MCS $j 142.4 }
@@ -585,13 +585,7 @@ T3 219.5 142.4 165.7
 STACK 219.5 165.7
 # nt: MAT's gate, MTD (diode), MTP's drain (column x 123.5), MBF's gates (column x 49.3)
 G MAT 237.69 155.6
-DIODE MTD 5
-foreach j {1 3 5} { SD MTD $j 143.0 }
-T2 143.0 [expr {[SX MTD 1]-0.15}] 270.7
-V2 270.6 143.0
-V2 270.6 155.6
-T3 270.6 143.0 155.6
-T2 155.6 49.2 270.7
+T2 155.6 49.2 347.34             ;# to MTD (drawn at the right)
 V2 49.3 155.6
 T3 49.3 6.2 155.6
 V2 123.5 155.6
@@ -604,7 +598,6 @@ R nwell 46.5 157.5 336.3 166.4
 NTAP 46.8 165.4 336.0 166.0
 R m1 46.8 151.0 47.4 166.0
 MOS MA4  sg13_lv_pmos 66.69  $yP 1 16 1 b                 ;# in vdd, gate pa
-MOS MA3  sg13_lv_pmos 81.76  $yP 5 2  4 b conn_gates 1    ;# even vdd, odd pa, gates pa
 MOS MA5  sg13_lv_pmos 89.69  $yP 2 2  1 b                 ;# vdd nq, gate pa
 MOS MCH  sg13_lv_pmos 101.19 $yP 1 16 1 b                 ;# out vint, gate vbp
 MOS MGP  sg13_lv_pmos 112.69 $yP 4 2  1 b                 ;# vdd g4, gate vbp
@@ -616,21 +609,14 @@ MOS MB56 sg13_lv_pmos 150.88 $yP 2 4  2 b conn_gates 1    ;# pb2 vdd nbc, gates 
 MOS MVI  sg13_lv_pmos 158.69 $yP 4 2  1 b                 ;# nd xv, gate vint
 # vdd: sources up to the n-well tap bar
 SM1 MA4 1 165.5
-foreach j {0 2 4} { SM1 MA3 $j 165.5 }
 SM1 MA5 0 165.5
 foreach d {MGP MBP MTP MCP} { SM1 $d 0 165.5 }
 SM1 MB35 1 165.5
 SM1 MB56 1 165.5
 # pa: the gates of MA4, MA3, MA5 (156.8), MA3's drains on a bus across it (160.5), the column from MA (x 224.0)
 G MA4 66.69 156.8
-G MA3 80.5 156.8
 G MA5 89.69 156.8
-T2 156.8 66.54 224.1
-foreach j {1 3} { V1 [SX MA3 $j] 160.5 }
-T2 160.5 [expr {[SX MA3 1]-0.15}] 85.4
-V2 85.3 160.5
-V2 85.3 156.8
-T3 85.3 156.8 160.5
+T2 156.8 66.54 357.34            ;# to MA3 (drawn at the right)
 NAME pa m2 100.0 156.7 101.0 156.9
 # in: MA4's drain, the in column (x 57.6) to the in route along the top (171.5)
 SD MA4 0 163.6
@@ -705,6 +691,24 @@ STACK35 100.0 169.68
 V2 100.0 169.68
 T3 100.0 165.7 169.68
 STACK 100.0 165.7
+
+# ---- MTD and MA3: one wide finger each, as in the schematic, right of the rows ----
+# (the kit's PSP gives a 40u finger ~40 mV less V_GS than five 8u fingers at 1 uA: a diode that sets a ratio
+# is drawn with the schematic's finger width)
+MOS MTD sg13_lv_nmos 345.0 154.0 40 4 1 t                   ;# 40u/4u: vss nt, gate nt (diode)
+PTAP 340.2 134.0 341.0 173.8
+R m1 340.8 150.0 [expr {[SX MTD 0]+0.13}] 150.3
+DIODE MTD 1
+V1 [SX MTD 1] 155.6
+MOS MA3 sg13_lv_pmos 356.0 157.0 20 2 1 t                   ;# 20u/2u: vdd pa, gate pa (diode)
+R nwell 351.5 146.5 358.2 167.6
+NTAP 352.2 147.0 353.0 166.8
+R m1 352.5 160.0 [expr {[SX MA3 0]+0.13}] 160.3
+DIODE MA3 1
+V1 [SX MA3 1] 156.8
+V1 352.6 165.7
+V1 335.8 165.7
+T2 165.7 335.65 352.75
 
 # ---------------- vss links, net names ----------------
 # the stacks' inner strips (no wire of their own) lengthened to metal1's minimum area
