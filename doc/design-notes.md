@@ -269,6 +269,76 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   and the array is MIM, Metal5 and TopMetal1-2. Open: the script needs those layers (outside the drawing
   change).
 
+### csa (layout/csa.tcl)
+
+Floorplan (438.0 x 174.0 um, 76,219 um2, the signoff figure csa.area_um2 of `signoff run signoff/csa.toml` at
+2067d60): at the left M1 (20 vertical fingers of 100u/0.5u, gate contacted at both ends) with RB's three 2 um
+bars beside it, the cascode M2 (16 x 16u/2u) directly above, n1 one metal2 plate between the two, and above M2
+the Cf1/Cinj array: one row of three 5.77 um cmim units, Cf1 Cinj Cf1 (Cinj one unit, Cf1 two: common centroid;
+`in` is their bottom plate), with a free row of three unit sites above it for the range mode's three Cf1 units.
+The filter caps CCS, CF and CINT (4 x 4 units of 28.87 um each) fill the rest of the width; under them, at poly
+level, RCS, RF and RVI as straight 0.5 um rppd bars joined in series by metal1, far from `in`. The DC loop is three
+rows above the caps: NMOS row NB (the MBQ/MBT stacks as one six-finger strip, MB7C/MB7/MB8/MB8C as one four-finger
+strip, the integrator pairs), NMOS row NA (M4, MGB, M3, M3D, MCL, MCD, MCS, MA1/MA2, MAT), PMOS row P; MTD and MA3
+stand apart at the right. MBF (four 200u pieces) and MND/MNO (50 + 1 fingers of 0.3u/8u) run along the bottom.
+Matching: the integrator pairs are twelve two-finger units in the mirror-symmetric order 1A 2A 1B 2B 1A 2A | 2A
+1A 2B 1B 2A 1A (each device's centroid at the row's centre) between two vss dummies; MA1/MA2 are two 2u fingers
+each, A B B A, between dummies; MB3/MB4 and MB5/MB6 each share one strip of diffusion; MNO sits at MND's end.
+
+- **The kit's cmim generator stops at 30 um** (a 115.47 um filter cap is no one device). Fix: 16 units of
+  28.87 um each, the schematic's CCS, CF, CINT as w = l = 28.87u, m = 16 (20.08 pF with the perimeter, not less
+  than before), since netgen compares a MIM's area and perimeter after merging.
+- **Cf1 and Cinj from one unit**: Cf1 is two 5.77 um units (m = 2 in xschem/csa.sch), Cinj one (5.774 um snaps
+  to 5.77 on the grid); Cf1 101.7 fF against 101.3 fF for the old 8.165 um square.
+- **MBF (0.3u/800u) is longer than the cell.** Fix: four 0.3u/200u pieces in series (MBF1-MBF4 in the schematic,
+  nets mf1-mf3), two strips of two sharing their inner diffusion.
+- **The drawn csa's DC loop sat 38 mV off in nt** (stability bench on the first drawing, copy check: nt 146 mV
+  against 108 mV, vint, xv, nd 11-52 mV off). Cause: MTD was drawn as five 8u fingers; the kit's PSP gives a 40u
+  finger 110.6 mV and five 8u fingers 149.3 mV of V_GS at 1 uA (a side deck at typ), so the reference diode's
+  ratios moved. Fix: MTD one 40u finger and MA3 one 20u finger, as in the schematic, drawn apart at the right; M4
+  (16 fingers of 8u) and MA1/MA2 (two 2u fingers) changed in the schematic to what is drawn (ng).
+- **The idle bench lost its gate-current figure** (ngspice: no such device n.xch.xcsa.xm1...). Cause: the
+  extraction renames devices (M1 is 20 devices of 100u). Fix: the figure is read on a replica of M1 held at M1's
+  gate and drain levels, from a supply of its own (power unchanged: 92.217 uW).
+- **M1's gate current is 30 % lower on the extracted csa** (idle, typ: 1.003 nA against 1.440 nA). Cause: the
+  kit's MOS cards shorten the gate overlap (lov) for pre_layout = 0, the form Magic's extraction writes, and
+  overlap tunnelling is most of M1's gate current. The sink then settles 28 % lower (vint 52 mV higher).
+- **The stability bench's copy check fails on the drawn csa** (copy_ac_err 1.12 with the schematic copy; 0.16
+  with a copy in post-layout form carrying the extraction's capacitances: operating points agree to 0.14 mV,
+  responses to 2-5 % below 100 kHz and 10-16 % at 1-100 MHz). Cause: the extracted leaf splits every finger into
+  its own device with drawn junction areas and has floating resistor-body nodes; a hand copy with four split
+  nodes cannot follow it to 1 %. Open: the copy must be made from the extracted netlist with the break nodes
+  split (a command bench reading $SIGNOFF_NETLIST). A side run with the check bypassed (typ, run.sp of
+  `signoff sim signoff/javlo.toml stability --corner typ` at 2067d60): csa_pm 79.6 deg at 1.79 kHz (dc), sig
+  110.0 deg at 930 kHz, bst 93.7 deg, blr 48.8 deg; before (csa schematic, other leaves drawn, 64bd083): 79.1,
+  113.1, 94.2, 48.8.
+- **The csa's charge gain at csa_out is 7.6-7.9 mV/fC, not 1/Cf1 = 9.8** (csa_block, `signoff run
+  signoff/csa.toml`, 2067d60: 7.95 typ, 7.62 slow_cold, 7.93 fast_hot; schematic 8.03, 7.71, 8.00). Cause: the
+  bench's charge balance gives C_T ~77 pF at `in` (38 pF strip and ~39 pF of M1) with a0 2,000-4,500, so
+  C_T/A0 is 17-38 fF beside Cf1's 102 fF. Not a drawing matter; the row's limits (6.6-10.9) are written from it.
+- **The extraction slows the csa by 25 %** (csa_block rise 263 ns against 207 ns with `--schematic`, typ) and costs 1.4-1.6 % of the
+  channel's gain (below). Cause: csa_out carries 130 fF (the schematic's Cw_out 30 fF): its long metal2 tracks
+  to the pairs' and MA1's gates couple 18 fF to nbc and 16 fF to nt; n1 carries 172 fF (in-n1 42 fF, the plate
+  over M1's sources 111 fF). Open: a shorter out route (the pairs and MA1 nearer M4) would give some of it back.
+
+Channel runs (`signoff sim signoff/javlo.toml noise pulse idle [stability] --corner typ -j 2`, then noise pulse
+at slow_hot and fast_hot). Before: 64bd083, the csa's schematic with its wire loads, the other leaves extracted
+(a), and all leaves on their schematics with `--schematic` (b). After: 2067d60, the csa extracted.
+
+| corner | figure | before (a) | before (b) | after |
+|---|---|---|---|---|
+| typ | ENC (e) | 1144.2 | 1161.1 | 1129.0 |
+| typ | gain (mV/fC) | 101.95 | 103.26 | 100.46 |
+| typ | peaking (us) | 1.091 | 1.031 | 1.111 |
+| typ | csa_stability (deg) | 79.1 | 79.1 | no figure (copy check); 79.6 side run |
+| typ | csa_level (mV), power (uW) | 0.78, 92.30 | 0.78, 92.30 | 0.82, 92.22 |
+| slow_hot | ENC, gain, peaking | 1206.2, 92.22, 1.351 | 1222.8, 93.27, 1.271 | 1193.3, 90.78, 1.371 |
+| fast_hot | ENC, gain, peaking | 1257.1, 104.28, 0.911 | 1278.9, 106.73, 0.851 | 1234.3, 102.34, 0.931 |
+
+The gain at slow_hot keeps 0.9 % over the 90 mV/fC row (the waveform: one clean step at csa_out, no ringing,
+csa_block slow_cold). ENC falls 1-2 %; likely the post-layout M1 (a shorter overlap, so less gate capacitance and
+30 % less gate current and its shot noise), not separated by a run.
+
 ## Schematics
 
 - **xschem exited with an error on the trim DAC** (make netlists). Cause: two labels of the same net on the same
