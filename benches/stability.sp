@@ -134,48 +134,47 @@ Cc_g1_n1 g1 n1 42.03f m=1
 Cc_pb1_tb pb1 tb 22.06f m=1
 Cc_vint_xv vint xv 19.86f m=1
 Cc_pb1_pb2 pb1 pb2 19.76f m=1
-Cc_nbc_out nbc out 18.08f m=1
-Cc_nt_out nt out 15.84f m=1
-Cc_out_vcs out vcs 12.26f m=1
+Cc_nbc_out nbc out 16.77f m=1
+Cc_out_vcs out vcs 12.24f m=1
 Cc_n1_vcs n1 vcs 11.76f m=1
 Cc_nd_nt nd nt 11.64f m=1
-Cc_g4_out g4 out 10.38f m=1
 Cc_nt_pa nt pa 9.88f m=1
 Cc_nt_tb nt tb 9.53f m=1
-Cc_out_vcb out vcb 7.86f m=1
-Cc_nbd_out nbd out 7.23f m=1
+Cc_g4_out g4 out 6.22f m=1
 Cc_nd_vint nd vint 6.10f m=1
 Cc_pb2_vint pb2 vint 6.04f m=1
 Cc_g4_nc g4 nc 5.75f m=1
 Cc_nbf_vcb nbf vcb 5.64f m=1
 Cc_nbf_nc nbf nc 5.06f m=1
-Cc_nc_out nc out 5.04f m=1
+Cc_nc_out nc out 4.75f m=1
 Cc_n1_out n1 out 4.50f m=1
 Cc_nd_nq nd nq 3.48f m=1
-Cc_out_tb out tb 2.95f m=1
-Cc_out_pb2 out pb2 2.47f m=1
-Cc_nq_out nq out 2.23f m=1
-Cx_vcs vcs vss 227.75f m=1
-Cx_nt nt vss 218.28f m=1
+Cc_out_tb out tb 2.96f m=1
+Cc_nt_vcb nt vcb 2.84f m=1
+Cc_nbd_out nbd out 2.72f m=1
+Cc_out_pb2 out pb2 2.41f m=1
+Cc_nq_out nq out 2.17f m=1
+Cx_vcs vcs vss 227.78f m=1
+Cx_nt nt vss 221.88f m=1
 Cx_vint vint vss 190.77f m=1
-Cx_in in vss 166.76f m=1
-Cx_nbf nbf vss 128.45f m=1
+Cx_in in vss 166.74f m=1
+Cx_nbf nbf vss 128.22f m=1
 Cx_nd nd vss 115.21f m=1
 Cx_n1 n1 vss 113.73f m=1
-Cx_out out vss 41.48f m=1
-Cx_pa pa vss 38.77f m=1
-Cx_tb tb vss 33.57f m=1
+Cx_out out vss 40.08f m=1
+Cx_pa pa vss 38.81f m=1
+Cx_tb tb vss 33.54f m=1
 Cx_nq nq vss 33.52f m=1
-Cx_g4 g4 vss 21.64f m=1
-Cx_nbc nbc vss 16.53f m=1
-Cx_nbd nbd vss 15.86f m=1
+Cx_g4 g4 vss 22.87f m=1
+Cx_nbc nbc vss 17.12f m=1
+Cx_nbd nbd vss 16.76f m=1
+Cx_vcb vcb vss 16.36f m=1
 Cx_xv xv vss 15.78f m=1
-Cx_vcb vcb vss 15.62f m=1
-Cx_pb2 pb2 vss 11.80f m=1
-Cx_nb nb vss 11.33f m=1
-Cx_pb1 pb1 vss 10.97f m=1
-Cx_nc nc vss 5.80f m=1
-Cx_ta ta vss 4.41f m=1
+Cx_pb2 pb2 vss 11.83f m=1
+Cx_nb nb vss 11.34f m=1
+Cx_pb1 pb1 vss 10.94f m=1
+Cx_nc nc vss 5.92f m=1
+Cx_ta ta vss 4.44f m=1
 .ends
 
 .control

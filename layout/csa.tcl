@@ -503,12 +503,19 @@ foreach x {170.0 240.0} { V2 $x 144.2; T3 $x 136.3 144.2; STACK $x 136.3 }
 # out: MCL and MCS to the out track (142.4); MA1's gates (155.0)
 SD MCL 1 142.4
 foreach j {1 3 5} { SD MCS $j 142.4 }
-T2 142.4 81.2 [expr {[SX MCS 5]+0.15}]
+# (short segments fed by columns up from the out track under row NB, 141.2: csa_out's wiring kept short)
+T2 142.4 167.9 [expr {[SX MCS 5]+0.15}]
+T3 168.0 141.2 142.4
+V2 168.0 141.2
+V2 168.0 142.4
 G MA [expr {[SX MA 0]+1.19}] 155.0
 G MA [expr {[SX MA 3]+1.19}] 155.0
-T2 155.0 81.2 [expr {[SX MA 3]+1.34}]
+T2 155.0 [expr {[SX MA 0]+1.04}] [expr {[SX MA 3]+1.34}]
+T3 [expr {[SX MA 0]+1.19}] 141.2 155.0
+V2 [expr {[SX MA 0]+1.19}] 141.2
+V2 [expr {[SX MA 0]+1.19}] 155.0
 T3 81.3 141.2 163.6
-foreach y {141.2 142.4 155.0 163.6} { V2 81.3 $y }
+foreach y {141.2 163.6} { V2 81.3 $y }
 # g4: M4's gate, MGB's drain, MGP's drain (column x 114.5)
 G M4 70.0 153.8
 SD MGB 0 143.0

@@ -271,8 +271,7 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
 
 ### csa (layout/csa.tcl)
 
-Floorplan (438.0 x 174.0 um, 76,219 um2, the signoff figure csa.area_um2 of `signoff run signoff/csa.toml` at
-2067d60): at the left M1 (20 vertical fingers of 100u/0.5u, gate contacted at both ends) with RB's three 2 um
+Floorplan (438.0 x 174.0 um, 76,219 um2, the signoff figure csa.area_um2 of `signoff run signoff/csa.toml`): at the left M1 (20 vertical fingers of 100u/0.5u, gate contacted at both ends) with RB's three 2 um
 bars beside it, the cascode M2 (16 x 16u/2u) directly above, n1 one metal2 plate between the two, and above M2
 the Cf1/Cinj array: one row of three 5.77 um cmim units, Cf1 Cinj Cf1 (Cinj one unit, Cf1 two: common centroid;
 `in` is their bottom plate), with a free row of three unit sites above it for the range mode's three Cf1 units.
@@ -308,34 +307,38 @@ each, A B B A, between dummies; MB3/MB4 and MB5/MB6 each share one strip of diff
   responses to 2-5 % below 100 kHz and 10-16 % at 1-100 MHz). Cause: the extracted leaf splits every finger into
   its own device with drawn junction areas and has floating resistor-body nodes; a hand copy with four split
   nodes cannot follow it to 1 %. Open: the copy must be made from the extracted netlist with the break nodes
-  split (a command bench reading $SIGNOFF_NETLIST). A side run with the check bypassed (typ, run.sp of
-  `signoff sim signoff/javlo.toml stability --corner typ` at 2067d60): csa_pm 79.6 deg at 1.79 kHz (dc), sig
-  110.0 deg at 930 kHz, bst 93.7 deg, blr 48.8 deg; before (csa schematic, other leaves drawn, 64bd083): 79.1,
-  113.1, 94.2, 48.8.
+  split (a command bench reading $SIGNOFF_NETLIST). A side run with the check bypassed (typ, the run.sp of
+  `signoff sim signoff/javlo.toml stability --corner typ` at the commit of this note, `let ok = 1`): csa_pm
+  79.7 deg at 1.79 kHz (dc), sig 109.8 deg at 995 kHz, bst 93.7 deg, blr 48.8 deg; before (csa schematic, other
+  leaves drawn, 64bd083): 79.1, 113.1, 94.2, 48.8.
 - **The csa's charge gain at csa_out is 7.6-7.9 mV/fC, not 1/Cf1 = 9.8** (csa_block, `signoff run
-  signoff/csa.toml`, 2067d60: 7.95 typ, 7.62 slow_cold, 7.93 fast_hot; schematic 8.03, 7.71, 8.00). Cause: the
+  signoff/csa.toml` at the commit of this note: 7.98 typ, 7.65 slow_cold, 7.96 fast_hot; schematic 8.03, 7.71,
+  8.00). Cause: the
   bench's charge balance gives C_T ~77 pF at `in` (38 pF strip and ~39 pF of M1) with a0 2,000-4,500, so
   C_T/A0 is 17-38 fF beside Cf1's 102 fF. Not a drawing matter; the row's limits (6.6-10.9) are written from it.
-- **The extraction slows the csa by 25 %** (csa_block rise 263 ns against 207 ns with `--schematic`, typ) and costs 1.4-1.6 % of the
-  channel's gain (below). Cause: csa_out carries 130 fF (the schematic's Cw_out 30 fF): its long metal2 tracks
-  to the pairs' and MA1's gates couple 18 fF to nbc and 16 fF to nt; n1 carries 172 fF (in-n1 42 fF, the plate
-  over M1's sources 111 fF). Open: a shorter out route (the pairs and MA1 nearer M4) would give some of it back.
+- **The extraction slowed the csa by 27 %** (first full drawing: csa_block rise 263 ns against 207 ns with
+  `--schematic`, typ; channel gain 100.46 against 101.95 mV/fC at typ, 90.78 against 92.22 at slow_hot, 0.9 % over
+  the row). Cause: csa_out carried 130 fF (the schematic's Cw_out 30 fF): metal2 tracks from the out column at
+  M4 across row NA to MCS (123 um) and to MA1's gates (142 um, beside nt's track: 16 fF to nt); n1 carries
+  172 fF (in-n1 42 fF, the plate over M1's sources 111 fF). Fix: MCL/MCS and MA1's gates fed by short columns up
+  from the out track under row NB: csa_out 95 fF (out-nt 1 fF), rise 246 ns, gain 100.99 at typ and 91.20 at
+  slow_hot. Left: 17 fF from out to nbc (the two gate tracks under row NB run side by side for 110 um).
 
 Channel runs (`signoff sim signoff/javlo.toml noise pulse idle [stability] --corner typ -j 2`, then noise pulse
 at slow_hot and fast_hot). Before: 64bd083, the csa's schematic with its wire loads, the other leaves extracted
-(a), and all leaves on their schematics with `--schematic` (b). After: 2067d60, the csa extracted.
+(a), and all leaves on their schematics with `--schematic` (b). After: the commit of this note, the csa extracted.
 
 | corner | figure | before (a) | before (b) | after |
 |---|---|---|---|---|
-| typ | ENC (e) | 1144.2 | 1161.1 | 1129.0 |
-| typ | gain (mV/fC) | 101.95 | 103.26 | 100.46 |
+| typ | ENC (e) | 1144.2 | 1161.1 | 1131.7 |
+| typ | gain (mV/fC) | 101.95 | 103.26 | 100.99 |
 | typ | peaking (us) | 1.091 | 1.031 | 1.111 |
-| typ | csa_stability (deg) | 79.1 | 79.1 | no figure (copy check); 79.6 side run |
+| typ | csa_stability (deg) | 79.1 | 79.1 | no figure (copy check); 79.7 side run |
 | typ | csa_level (mV), power (uW) | 0.78, 92.30 | 0.78, 92.30 | 0.82, 92.22 |
-| slow_hot | ENC, gain, peaking | 1206.2, 92.22, 1.351 | 1222.8, 93.27, 1.271 | 1193.3, 90.78, 1.371 |
-| fast_hot | ENC, gain, peaking | 1257.1, 104.28, 0.911 | 1278.9, 106.73, 0.851 | 1234.3, 102.34, 0.931 |
+| slow_hot | ENC, gain, peaking | 1206.2, 92.22, 1.351 | 1222.8, 93.27, 1.271 | 1196.1, 91.20, 1.371 |
+| fast_hot | ENC, gain, peaking | 1257.1, 104.28, 0.911 | 1278.9, 106.73, 0.851 | 1238.1, 103.03, 0.931 |
 
-The gain at slow_hot keeps 0.9 % over the 90 mV/fC row (the waveform: one clean step at csa_out, no ringing,
+The gain at slow_hot keeps 1.3 % over the 90 mV/fC row (the waveform: one clean step at csa_out, no ringing,
 csa_block slow_cold). ENC falls 1-2 %; likely the post-layout M1 (a shorter overlap, so less gate capacitance and
 30 % less gate current and its shot noise), not separated by a run.
 
