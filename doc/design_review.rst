@@ -209,8 +209,12 @@ in use or at a corner not run), *process* (how the design is built or checked).
      - thin margins where drawing the csa moves the figure: gain 92.2 mV/fC at slow_hot, tot_slope 1.92 us/fC
        at slow_cold, blr phase margin 47.9 deg
      - risk
-     - R12_FIX
-     - R12_RUN
+     - on the drawn shaper: Cf2 two 2.15 um units, Mld 5u/2u, Cx 13.5 um: gain 101.0-124.5 mV/fC (crossings
+       102.1-119.2) and blr margin 49.98-57.15 deg; the slope stays at 1.90-1.92 us/fC at slow_cold after three
+       recorded attempts (design notes, "shaper and blr", R12): with V_on fixed, gain and slope together need a
+       14 % higher crossover, which the blr margin and the fast corners' peaking (row >= 0.8 us) do not leave;
+       the fast corners' peaking is now the thin figure (0.811 us)
+     - rows gain, peaking, tot_slope and own row blr_stability, on the whole extraction (the README's table)
    * - R13
      - the trim range's own rows used an ideal 1 uA reference; with the bias cell the range is ~10 % smaller
      - risk
