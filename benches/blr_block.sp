@@ -21,8 +21,8 @@ xmbp   vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1
 ibn    vdd vbn 1u
 xmbn   vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 
-* sh_in's DC level: the shaper's input device (2u/2u) carrying its 1 uA, buffered
-ifbr   vdd fbr 1u
+* sh_in's DC level: the shaper's input device (2u/2u) carrying its 1.25 uA (Mld 5u/2u), buffered
+ifbr   vdd fbr 1.25u
 xmfbr  fbr fbr vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 efb    fbdc 0 fbr 0 1
 vfb    fb fbdc 0

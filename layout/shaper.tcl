@@ -133,13 +133,19 @@ set Y0  2.5    ;# centre of row 0
 proc XC {i} { global P X0; return [expr {$X0 + $i*$P}] }
 proc YC {j} { global P Y0; return [expr {$Y0 + $j*$P}] }
 set unit [CAPDEF cunit 2.25 2.25]
+set cf2u 2.15   ;# Cf2's unit, smaller than Cc's (R12): the gain's 1/Cf2
+set unitf [CAPDEF cfunit $cf2u $cf2u]
 set corners {{0 0} {7 0} {0 8} {7 8}}
 set cf2 {{3 4} {4 4}}
 set n 0
 for {set i 0} {$i < 8} {incr i} {
     for {set j 0} {$j < 9} {incr j} {
         if {[lsearch -exact $corners [list $i $j]] >= 0} continue
-        PLACE $unit C$i.$j [XC $i] [YC $j]
+        if {[lsearch -exact $cf2 [list $i $j]] >= 0} {
+            PLACE $unitf C$i.$j [XC $i] [YC $j]
+        } else {
+            PLACE $unit C$i.$j [XC $i] [YC $j]
+        }
         incr n
     }
 }
@@ -187,25 +193,27 @@ set ycf [YC 4]
 R m6 [XC 3] [expr {$ycf-0.95}] [XC 4] [expr {$ycf+0.95}]
 V6 $xcf $ycf
 
-# ---------------- Cx: 14.5 um cmim, top plate shx, bottom plate vss ----------------
+# ---------------- Cx: 13.5 um cmim, top plate shx, bottom plate vss ----------------
 set cxx 43.5
 set cxy 22.0
-PLACE [CAPDEF cx 14.5 14.5] CX $cxx $cxy
+set cxs 13.5   ;# Cx's side (R12: 14.5 um before)
+set cxh [expr {$cxs/2.0}]
+PLACE [CAPDEF cx $cxs $cxs] CX $cxx $cxy
 # shx: TopMetal2 from Cf2 out over columns 5-7 to a TopVia2 beside Cx (clear of its MIM), TopMetal1 into
 # Cx's top plate
 set xv6 34.4
 R m7 $xcf [expr {$ycf-1.0}] $xv6 [expr {$ycf+1.0}]
 V6 $xv6 $ycf
-R m6 [expr {$xv6-0.95}] [expr {$ycf-0.95}] [expr {$cxx-6.5}] [expr {$ycf+0.95}]
+R m6 [expr {$xv6-0.95}] [expr {$ycf-0.95}] [expr {$cxx-$cxh+0.75}] [expr {$ycf+0.95}]
 # shx: TopMetal1 up out of Cx's top plate to a TopVia1, Metal5 island, via4/via3 onto the shx column (metal3)
 set xsx 37.82
-R m6 [expr {$xsx-0.82}] [expr {$cxy+6.5}] [expr {$xsx+0.82}] 33.2
+R m6 [expr {$xsx-0.82}] [expr {$cxy+$cxh-0.75}] [expr {$xsx+0.82}] 33.2
 V5 $xsx 32.4
 R m5 [expr {$xsx-0.5}] 31.0 [expr {$xsx+0.5}] 32.71
 STACK35 $xsx 31.35
 # vss: Cx's bottom plate (Metal5) up a tab to a via stack, then a metal3 column to the tap bar
 set xcv 48.5
-R m5 [expr {$xcv-0.5}] [expr {$cxy+7.8}] [expr {$xcv+0.5}] 31.55
+R m5 [expr {$xcv-0.5}] [expr {$cxy+$cxh+0.55}] [expr {$xcv+0.5}] 31.55
 STACK35 $xcv 31.35
 R m3 [expr {$xcv-0.1}] 31.15 [expr {$xcv+0.1}] 39.3
 STACK $xcv 39.1
@@ -263,10 +271,10 @@ NAME shx m2 22.0 44.3 30.0 44.5
 R m1  20.06 40.5 21.06 40.8
 R m1  20.8  40.5 21.06 51.3
 
-# ---------------- PMOS Mld 4u/2u in the vdd n-well (centre y 48.0, gate contacted below) ----------------
-# strips 8.81 vdd, 11.19 shx
-DEV Mld sg13_lv_pmos 10.0 48.0 w 4 l 2 nf 1 topc 0 botc 1
-R nwell 7.4 45.3 22.0 51.8
+# ---------------- PMOS Mld 5u/2u in the vdd n-well (centre y 47.5, gate contacted below) ----------------
+# strips 8.81 vdd, 11.19 shx; its top edge at y 50.0 as when it was 4u wide, the well taken down with it
+DEV Mld sg13_lv_pmos 10.0 47.5 w 5 l 2 nf 1 topc 0 botc 1
+R nwell 7.4 44.6 22.0 51.8
 R nsd  7.7  50.6 21.7 51.2
 R nsc  7.85 50.75 21.55 51.05
 R m1   0.0  50.7 21.7 51.1

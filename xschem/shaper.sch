@@ -10,7 +10,7 @@ G = (Cc/Cf1) A_sf F / Cf2 (F the pulse shape factor); tau_d = Cf2/(A_sf g_b), ab
 At a fixed ToT slope S = (Cc/Cf1)/I_rec and blr knee V_on = I_rec/g_b, G = K(zeta) S V_on / t_p (DR-1, R3): S V_on / t_p
 is 130-140 mV/fC at every corner, so the gain is bought only by the blr loop's damping. Cf2 (two units) and Cx are set
 for >= 45 deg of the loop's phase margin at every corner with the fast corners' peaking >= 0.8 us (R3).
-Current 2 uA: gain stage 1 uA, follower 1 uA.} 0 -250 0 0 0.2 0.2 {}
+Current 2.25 uA: gain stage 1.25 uA, follower 1 uA.} 0 -250 0 0 0.2 0.2 {}
 N 0 0 1320 0 {lab=vdd}
 N 0 720 1400 720 {lab=vss}
 N 0 100 680 100 {lab=vbp}
@@ -55,15 +55,19 @@ T {bias inputs, joined by label at the gates} 20 800 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 180 480 3 0 {name=Cc model=cap_cmim w=2.25e-6 l=2.25e-6 m=66 spiceprefix=X}
 T {Cc: 66 units of 2.25 um (8.1 fF), 531 fF.
 Cc/Cf1 = 5.3 sets the ToT slope (Cc/Cf1)/I_rec,
-0.9-1.8 us/fC over corners (row 0.5-2.0)} 110 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 560 220 1 0 {name=Cf2 model=cap_cmim w=2.25e-6 l=2.25e-6 m=2 spiceprefix=X}
-T {Cf2: 2 units, 16.2 fF. Sets the gain (1/Cf2),
-tau_d with g_b, and the blr loop's crossover
-g_b A_sf/Cf2: one unit (10.6 fF) left 31-38 deg
-of phase margin. Cc's unit, the ratio by count} 460 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=Mld l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Mld: 4u/2u = the vbp reference, 1 uA;
-uncascoded (DR-6) so sh_x can rise
+0.98-1.92 us/fC over corners (row 0.5-2.0)} 110 520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 560 220 1 0 {name=Cf2 model=cap_cmim w=2.15e-6 l=2.15e-6 m=2 spiceprefix=X}
+T {Cf2: 2 units of 2.15 um (7.5 fF), 15 fF. Sets the
+gain (1/Cf2), tau_d with g_b, and the blr loop's
+crossover g_b A_sf/Cf2: one unit (10.6 fF) left 31-38
+deg of margin; 2.25 um units left the gain 2 % inside
+its row at slow_hot (R12). A unit beside Cc's, the
+pair in the array's centre} 460 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=Mld l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Mld: 5u/2u, 1.25 uA from the vbp reference
+(4u/2u, same L): Min's gm +20 % takes the
+integration pole up, +2.7 deg of blr margin
+(R12); uncascoded (DR-6) so sh_x can rise
 to about vdd - 0.1 V} 820 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 340 0 0 {name=Mcas l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 340 0 0 {name=l1 lab=vcasn}
@@ -72,16 +76,17 @@ at about 0.22 V, raises the output resistance
 so the loop gain on Cf2 stays high} 540 390 0 1 0.15 0.15 {}
 C {devices/lab_wire.sym} 720 410 0 0 {name=l2 lab=nc}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 480 0 0 {name=Min l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Min: 2u/2u at 1 uA: moderate inversion, gm about
-20 uS keeps Cx small; VGS about 0.29 V puts fb above
+T {Min: 2u/2u at 1.25 uA: moderate inversion, gm about
+24 uS keeps Cx small; VGS about 0.29 V puts fb above
 the blr sink's compliance; 4 um2 gate, negligible
 gate current} 820 520 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 1060 220 0 0 {name=l3 lab=shx}
-C {sg13g2_pr/cap_cmim.sym} 900 320 0 0 {name=Cx model=cap_cmim w=14.5e-6 l=14.5e-6 m=1 spiceprefix=X}
-T {Cx: 14.5 um, 316 fF on sh_x, the integration
+C {sg13g2_pr/cap_cmim.sym} 900 320 0 0 {name=Cx model=cap_cmim w=13.5e-6 l=13.5e-6 m=1 spiceprefix=X}
+T {Cx: 13.5 um, 275 fF on sh_x, the integration
 pole: sets the peaking at the fast corners
 (row >= 0.8 us) against the blr loop's phase
-margin (row >= 45 deg), which falls as Cx rises} 1000 280 0 0 0.15 0.15 {}
+margin (row >= 45 deg), which falls as Cx rises;
+14.5 um left 47.9 deg with Cf2 2.25 um (R12)} 1000 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=Msf l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Msf: 1u/2u follower at 1 uA: VGS about 0.32 V
 at typ, 0.39 V at slow_cold with body effect;
