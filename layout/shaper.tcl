@@ -4,15 +4,16 @@
 # writes build/layout/shaper.gds. Coordinates in um, origin at the cell's lower left.
 #
 # Floorplan, bottom to top:
-#   the capacitor array (Cc and Cf2, 68 units of a 2.25 um cap_cmim) at the lower left, Cx (one 14.5 um
-#   cap_cmim) at the lower right; a substrate-tap bar (vss); the NMOS row Min, Mcas, Msk, Msf; four metal2
+#   the capacitor array (Cc, 66 units of a 2.25 um cap_cmim, and Cf2, 2 units of 2.15 um, on the same 68-place
+#   grid) at the lower left, Cx (one 13.5 um cap_cmim) at the lower right; a substrate-tap bar (vss); the NMOS row Min, Mcas, Msk, Msf; four metal2
 #   tracks (vcasn, vbn, shx, vbp); the PMOS Mld in the vdd n-well; the n-well tap bar (vdd) on top.
 #
 # The array: 8 columns x 9 rows at a 4.05 um pitch (the kit generator's 0.6 um MIM spacing), its four corners
 # left empty: 68 units, symmetric about the centre under both mirrors and a half turn. Cf2's two units are the
 # two middle units of the middle row, so both are surrounded by Cc units on every side and their centroid is
 # the array's centre, as is that of Cc's 66. No dummies: the ratio Cc/Cf2 (the gain, 1/Cf2 the blr loop's
-# crossover) is met by the count, the units on the array's edge are all Cc's (26 of 66), and the gain
+# crossover) is met by the count and the two unit sizes (Cf2's 2.15 um units since R12: the gain's margin at
+# slow_hot; both sizes' area and perimeter parts track over process), the units on the array's edge are all Cc's (26 of 66), and the gain
 # row's range (90-160 mV/fC) and the cmim's own process spread dwarf an edge bias spread over Cc. Nothing in
 # the cell needs them for DRC (the kit's density rules are a chip-level fill matter).
 # Plates (a MIM's top plate comes first in the schematic):

@@ -9,7 +9,9 @@ T {in = csa_out, fb = sh_in, out = sh_out (baseline vref, held by the blr).
 G = (Cc/Cf1) A_sf F / Cf2 (F the pulse shape factor); tau_d = Cf2/(A_sf g_b), about 0.5 us.
 At a fixed ToT slope S = (Cc/Cf1)/I_rec and blr knee V_on = I_rec/g_b, G = K(zeta) S V_on / t_p (DR-1, R3): S V_on / t_p
 is 130-140 mV/fC at every corner, so the gain is bought only by the blr loop's damping. Cf2 (two units) and Cx are set
-for >= 45 deg of the loop's phase margin at every corner with the fast corners' peaking >= 0.8 us (R3).
+for >= 45 deg of the loop's phase margin at every corner with the fast corners' peaking >= 0.8 us (R3); since R12
+Cf2's smaller unit buys gain (>= 99 mV/fC aim) and Mld's 1.25 uA and Cx 13.5 um the margin back (>= 49.5 deg aim)
+from the fast corners' peaking (0.81 us, row 0.8): design notes, shaper and blr.
 Current 2.25 uA: gain stage 1.25 uA, follower 1 uA.} 0 -250 0 0 0.2 0.2 {}
 N 0 0 1320 0 {lab=vdd}
 N 0 720 1400 720 {lab=vss}
@@ -57,7 +59,7 @@ T {Cc: 66 units of 2.25 um (8.1 fF), 531 fF.
 Cc/Cf1 = 5.3 sets the ToT slope (Cc/Cf1)/I_rec,
 0.98-1.92 us/fC over corners (row 0.5-2.0)} 110 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 560 220 1 0 {name=Cf2 model=cap_cmim w=2.15e-6 l=2.15e-6 m=2 spiceprefix=X}
-T {Cf2: 2 units of 2.15 um (7.5 fF), 15 fF. Sets the
+T {Cf2: 2 units of 2.15 um (7.4 fF), 14.9 fF. Sets the
 gain (1/Cf2), tau_d with g_b, and the blr loop's
 crossover g_b A_sf/Cf2: one unit (10.6 fF) left 31-38
 deg of margin; 2.25 um units left the gain 2 % inside

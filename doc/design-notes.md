@@ -189,6 +189,46 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   repaired shaper; the same charges alone ran). Cause: a step history that the gear integrator could not
   continue at the 50 ns maximum step. Fix: the tot transients start at 10 ns with a 40 ns maximum step.
 
+- **R12: thin margins of gain (92.2 mV/fC at slow_hot, 2 % inside 90), ToT slope (1.92 us/fC at slow_cold, 4 %)
+  and blr phase margin (47.9 deg at slow_cold, 6 % over 45).** Aims: gain 99-144 at every corner and crossing,
+  slope <= 1.8, blr margin >= 49.5, every row held. Before (drawn shaper and blr, `signoff sim signoff/javlo.toml
+  pulse stability blr --corner typ,slow_cold,slow_hot,fast_cold,fast_hot -j 2`, commit 64bd083): gain 92.2-113.3,
+  peaking 0.911-1.391 us, blr margin 47.9-54.7 deg, V_on 120-152.5 mV. The attempts were run on the drawn cells'
+  extraction with the changed devices edited into it (`--schematic` with that netlist as the cell's, base commit
+  64bd083); the slope in them is a 5-charge least squares (4, 6, 8, 10, 12 fC) of the tot deck, which read 1.917
+  and 1.295 us/fC at slow_cold and typ where the tot bench reads 1.917 and 1.292. Measured one lever at a time:
+  mirrors 36:1 (below); Cx 14.5 -> 13 um +3.2 deg, -0.06 to -0.1 us of peaking, +1 % gain; Mld 4u -> 6u (1.5 uA)
+  +4.6 deg, -0.10 to -0.16 us, +4 %; pair L 2.6 -> 3.0 um +1 deg, +1 % gain, V_on +5 mV (157.5 at slow_hot);
+  Cf2 units 2.25 -> 2.1 um +7 % gain, -3.5 deg.
+  - *Attempt 1, the slope by I_rec: the blr mirrors 36:1* (M3, M4 36 fingers; I_rec +10 %, V_on unchanged).
+    Slope 1.751 at slow_cold, but gain 89.6 at slow_hot (below the row), margin 45.9 deg at slow_cold, peaking
+    0.871. Cause: g_b/N and I_rec/N move together, so the crossover g_b A_sf/Cf2 rises with I_rec: tau_d
+    shortens and the damping falls (G = K S V_on / t_p with S lower and V_on fixed).
+  - *Attempt 2, gain and slope together: 36:1, Cf2 2.1 um units, pair L 3.0 um, and Mld 5u or Cx 13.5 um.*
+    Gain 98.4 / 98.8 at slow_hot (120.8 / 121.3 at fast_cold), slope as attempt 1, margin 45.4 / 44.8 deg at
+    slow_cold (the row's 45), peaking 0.831 / 0.851. Cause: with S and V_on held, G / (S V_on) = F / tau_d =
+    F omega_c, so the gain at slow_hot and the slope at slow_cold together (+14 % on 92.2 / 1.917) need the
+    crossover 14 % higher, the integration pole with it for the margin, and both shorten the fast corners'
+    peaking (0.911 us against the row's 0.8): the three aims and the peaking row meet at one corner each
+    (gain slow_hot, slope slow_cold, peaking fast_cold and fast_hot, V_on slow_hot) that the bias's T/R
+    spreads apart.
+  - *Attempt 3, attempt 1 with the margin bought back: 36:1, Mld 6u, pair L 3.0 um, Cf2 2.1 um units.* Gain
+    100.1-123.0, slope as attempt 1, but margin 47.6 deg at slow_cold and peaking 0.791 us at fast_cold and
+    fast_hot (below the row). Cause: as attempt 2; Mld's gm shortens the integration pole, the peaking with it.
+  - *Kept: gain and blr margin; the slope stays at 1.92 us/fC at slow_cold (row 2.0).* Cf2 two 2.15 um units
+    (14.9 fF; Cc keeps its 66 of 2.25 um), Mld 5u/2u (1.25 uA from the 4u/2u reference: the gain stage's gm
+    +20 %), Cx 13.5 um (275 fF); blr, csa and bias unchanged. The gain is the figure that drawing the csa lowers
+    (capacitance at `in`, n1 and csa_out) and was 2 % from its row; the slope is not lowered by it (Cf1's
+    parasitic only lowers Cc/Cf1) and the blr margin must hold for the gain to be bought. Runs on the drawn
+    cells (commit 489a943): `signoff sim signoff/javlo.toml pulse stability blr --corner
+    typ,slow_cold,slow_hot,fast_cold,fast_hot -j 2`: gain 111.8, 108.6, 101.0, 124.5, 112.9 mV/fC (typ,
+    slow_cold, slow_hot, fast_cold, fast_hot), peaking 0.991, 1.231, 1.191, 0.811, 0.811 us, blr margin 50.84,
+    49.98, 51.41, 50.16, 57.15 deg, csa margin 78.4-81.1 deg, V_on 120-152.5 mV, flat 1.0008-1.0067; `noise
+    --corner fast_hot,typ`: ENC 1294.9 and 1177.8 e (1257 and 1144 before: the shorter shaping). The cost is
+    the fast corners' peaking: 0.811 us against the row's 0.8 (0.911 before). The slope's aim needs more
+    recovery current at slow_cold than at slow_hot, i.e. a blr tail that leans less on the bias's T/R, or a
+    smaller Cc with Cf2 smaller still; left open.
+
 ## trimdac and comparator
 
 - **The LSB ranged 2.8-5.3 mV over corners.** Cause: single narrow PMOS units (0.16u/2u) mirrored from a 4u
