@@ -41,6 +41,13 @@ Every figure that was measured holds its row. The tightest: trimdac code 16 at f
 +-1.7 mV: the high-R, fast-PMOS crossing lengthens the LSB to 4.09 mV, so half an LSB is 2 mV there) and the
 gain at ff_wcs_hot (93.7 mV/fC: worst-case C with hot, fast devices).
 
+**After R12 (the shaper's Cf2 units 2.15 um, Mld 5u/2u, Cx 13.5 um; design notes, shaper and blr).** The pulse
+bench at the four crossings (`signoff sim signoff/crossings.toml pulse --corner
+ff_wcs_hot,ff_lowv_hot,ss_bcs_cold,ss_highv_cold -j 1`, commit 489a943, 2026-12-22): gain 102.1, 106.2, 119.2,
+116.0 mV/fC (ff_wcs_hot, ff_lowv_hot, ss_bcs_cold, ss_highv_cold; 93.7, 98.6, 108.5, 104.5 in the table above),
+peaking 1.111, 0.851, 0.911, 1.171 us, 20 fC swing above vref 775, 555, 516, 732 mV. The other rows of the table
+were not rerun.
+
 **ss_bcs_cold: the operating point did not converge before the csa's 8:4 integrator.** At ss transistors with
 bcs passives, 1.08 V and -20 C, ngspice's .op failed (gmin stepping, then source stepping) on the channel with the
 7:5 integrator pair, and its fallback, a short transient, ended with the csa railed (csa_out 715 mV under vrefc,

@@ -224,7 +224,12 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
     typ,slow_cold,slow_hot,fast_cold,fast_hot -j 2`: gain 111.8, 108.6, 101.0, 124.5, 112.9 mV/fC (typ,
     slow_cold, slow_hot, fast_cold, fast_hot), peaking 0.991, 1.231, 1.191, 0.811, 0.811 us, blr margin 50.84,
     49.98, 51.41, 50.16, 57.15 deg, csa margin 78.4-81.1 deg, V_on 120-152.5 mV, flat 1.0008-1.0067; `noise
-    --corner fast_hot,typ`: ENC 1294.9 and 1177.8 e (1257 and 1144 before: the shorter shaping). The cost is
+    --corner fast_hot,typ`: ENC 1294.9 and 1177.8 e (1257 and 1144 before: the shorter shaping); `tot --corner
+    slow_cold`: slope 1.896 us/fC (1.917 before), monotonic, 20 fC in 197 counts; `signoff sim
+    signoff/crossings.toml pulse --corner ff_wcs_hot,ff_lowv_hot,ss_bcs_cold,ss_highv_cold -j 1`: gain 102.1,
+    106.2, 119.2, 116.0 mV/fC, peaking 1.111, 0.851, 0.911, 1.171 us. sh_out after 1 and 4 fC at fast_cold and
+    slow_hot (the peaking's and the gain's worst corners, the pulse deck's stimulus written out): one peak,
+    an undershoot of 15-18 % of it after 1 fC (16-19 % before) and one small swing back, as before. The cost is
     the fast corners' peaking: 0.811 us against the row's 0.8 (0.911 before). The slope's aim needs more
     recovery current at slow_cold than at slow_hot, i.e. a blr tail that leans less on the bias's T/R, or a
     smaller Cc with Cf2 smaller still; left open.
