@@ -87,9 +87,6 @@ proc GEN {name gen x y args} {
 proc MOS {name type x y args} {
     GEN $name $type $x $y {*}$args guard 0 viasrc 0 viadrn 0 viagate 0 doports 0
 }
-proc BAR {name x y l} {
-    GEN $name rppd $x $y w 0.5 l $l nx 1 bar 0 guard 0 vias 0 doports 0
-}
 proc CAPDEF {name w} {
     box values 0 0 0 0
     magic::gencell sg13g2::cap_cmim $name w $w l $w doports 0
@@ -133,21 +130,56 @@ proc TERM {x yh side yt} {
     VW m2 $x $yv $yt
     V2 $x $yt
 }
-# a meander of bars at the positions in plist (outer to inner), length l, centred at yc: the first bar's
-# free end at the bottom, links alternately top and bottom. Returns the side (-1/+1) of the last bar's free end.
-proc MEANDER {tag plist l yc} {
-    set k 0
-    foreach n $plist {
-        BAR $tag$n [BX $n] $yc $l
-        incr k
+# a snake resistor, one rppd device in a cell of its own (Magic's generator with snake 1 leaves a gap of 0.13 um
+# of bare poly between the last finger and its head, so the device opens: drawn here with the generator's
+# sizes). Fingers 0.5 um wide at the positions in plist (outer to inner), each fl long centred at yc, joined by
+# 0.5 um bends of ppolyres alternately at the top and the bottom (the first at the top); the first finger runs ext
+# further down. Heads as the generator's straight rppd (poly 0.28 um past the body to the contact's centre).
+# Magic extracts l = n fl + ext + (n-1)(P - 0.5): each bend adds the 0.9 um gap it crosses.
+# Returns the first head's y and the side (-1/+1) and y of the last head.
+proc HEAD {x yend side} {
+    set y2 [expr {$yend + $side*0.43}]
+    R poly [expr {$x-0.25}] [expr {min($yend,$y2)}] [expr {$x+0.25}] [expr {max($yend,$y2)}]
+    set c1 [expr {$yend + $side*0.2}]
+    set c2 [expr {$yend + $side*0.36}]
+    R pc [expr {$x-0.18}] [expr {min($c1,$c2)}] [expr {$x+0.18}] [expr {max($c1,$c2)}]
+    R m1 [expr {$x-0.23}] [expr {min($c1,$c2)}] [expr {$x+0.23}] [expr {max($c1,$c2)}]
+}
+proc SNAKE {cell plist fl yc {ext 0}} {
+    load $cell -silent
+    set yt [expr {$yc + $fl/2.0}]
+    set yb [expr {$yc - $fl/2.0}]
+    set n [llength $plist]
+    for {set i 0} {$i < $n} {incr i} {
+        set x [BX [lindex $plist $i]]
+        R pres [expr {$x-0.25}] [expr {$i == 0 ? $yb-$ext : $yb}] [expr {$x+0.25}] $yt
+        if {$i < $n-1} {
+            set x2 [BX [lindex $plist [expr {$i+1}]]]
+            set xa [expr {min($x,$x2)-0.25}]
+            set xb [expr {max($x,$x2)+0.25}]
+            if {$i % 2 == 0} { R pres $xa [expr {$yt-0.5}] $xb $yt } else { R pres $xa $yb $xb [expr {$yb+0.5}] }
+        }
     }
-    for {set i 0} {$i < [llength $plist] - 1} {incr i} {
-        set a [BX [lindex $plist $i]]
-        set b [BX [lindex $plist [expr {$i+1}]]]
-        set side [expr {($i % 2 == 0) ? 1 : -1}]
-        LINK [expr {min($a,$b)}] [expr {max($a,$b)}] [HY $yc $l $side]
-    }
-    return [expr {([llength $plist] % 2 == 0) ? -1 : 1}]
+    set y0 [expr {$yb-$ext}]
+    HEAD [BX [lindex $plist 0]] $y0 -1
+    set xl [BX [lindex $plist end]]
+    if {$n % 2 == 0} { set side -1; set ye $yb } else { set side 1; set ye $yt }
+    HEAD $xl $ye $side
+    load bias
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent 0 0
+    identify $cell
+    select clear
+    return [list [expr {$y0 - 0.28}] $side [expr {$ye + $side*0.28}]]
+}
+# the finger length (on the 0.01 um grid) and the first finger's extension that give n fingers at pitch P the
+# total length l between the heads
+proc FINGERS {l n} {
+    global P
+    set body [expr {$l - ($n-1)*($P-0.5)}]
+    set fl [expr {floor($body/$n*100.0 + 1e-9)/100.0}]
+    set ext [expr {round(($body - $n*$fl)*200.0)/200.0}]
+    return [list $fl $ext]
 }
 proc RANGE {a b} {
     set r {}
@@ -164,63 +196,61 @@ array set T {
 
 # ---- field A: level-setting resistors, centre y 38.5 ----
 set yA 38.5
-# name, bars a half, bar length (L/n), left terminal's track, right terminal's track, link track
+# name, fingers a half, total length (um, as the schematic), left terminal's track, right terminal's track, link
+# track; RS is one snake across the centre
 set fieldA {
-    RX   14 24.665 vdd   vrefc lRX
-    RB   11 25.2   vcasn nd    lRB
-    RCL   9 23.99  vcl   vref  lRCL
-    RCP   6 25.925 vdd   xcp   lRCP
-    RREF  6 23.49  vref  vss   lREF
-    RS    4 24.29  ns    vss   -
+    RX   14 690.6 vdd   vrefc lRX
+    RB   11 554.4 vcasn nd    lRB
+    RCL   9 431.8 vcl   vref  lRCL
+    RCP   6 311.1 vdd   xcp   lRCP
+    RREF  6 281.9 vref  vss   lREF
 }
 set pos 2
-foreach {name n l tl tr tlink} $fieldA {
+foreach {name n ltot tl tr tlink} $fieldA {
     set left  [RANGE $pos [expr {$pos+$n-1}]]
     set right [RANGE [expr {103-$pos}] [expr {103-$pos-$n+1}]]
-    set sideL [MEANDER ${name}_ $left $l $yA]
-    set sideR [MEANDER ${name}_ $right $l $yA]
-    # terminals: the outer bars' bottom heads
-    TERM [BX [lindex $left 0]]  [HY $yA $l -1] -1 $T($tl)
-    TERM [BX [lindex $right 0]] [HY $yA $l -1] -1 $T($tr)
-    # the halves joined at their inner bars
+    lassign [FINGERS [expr {$ltot/2.0}] $n] fl ext
+    lassign [SNAKE ${name}_L $left $fl $yA $ext] y0L sideL yeL
+    lassign [SNAKE ${name}_R $right $fl $yA $ext] y0R sideR yeR
+    # terminals: the outer fingers' bottom heads
+    TERM [BX [lindex $left 0]]  $y0L -1 $T($tl)
+    TERM [BX [lindex $right 0]] $y0R -1 $T($tr)
+    # the halves joined at their inner fingers by a metal3 track
     set xi [BX [lindex $left end]]
     set xj [BX [lindex $right end]]
-    if {$tlink eq "-"} {
-        LINK $xi $xj [HY $yA $l $sideL]
-    } else {
-        TERM $xi [HY $yA $l $sideL] $sideL $T($tlink)
-        TERM $xj [HY $yA $l $sideR] $sideR $T($tlink)
-        HW m3 $xi $xj $T($tlink)
-    }
+    TERM $xi $yeL $sideL $T($tlink)
+    TERM $xj $yeR $sideR $T($tlink)
+    HW m3 $xi $xj $T($tlink)
     set pos [expr {$pos+$n}]
 }
-# dummy bars: 0, 1 and 102, 103, both heads of each pair joined, on vss
+# RS: one snake of 8 fingers, 48 to 55 (ns at 48, vss at 55)
+lassign [FINGERS 194.3 8] fl ext
+lassign [SNAKE RS [RANGE 48 55] $fl $yA $ext] y0 side ye
+TERM [BX 48] $y0 -1 $T(ns)
+TERM [BX 55] $ye $side $T(vss)
+# dummies: 0-1 and 102-103, each pair one two-finger snake with both heads on vss
 foreach {a b} {0 1 102 103} {
-    BAR DA$a [BX $a] $yA 24.3
-    BAR DA$b [BX $b] $yA 24.3
-    LINK [BX $a] [BX $b] [HY $yA 24.3 1]
-    LINK [BX $a] [BX $b] [HY $yA 24.3 -1]
+    lassign [SNAKE DA$a [list $a $b] 24.3 $yA] y0 side ye
+    LINK [BX $a] [BX $b] $y0
 }
 TERM [BX 0]   [HY $yA 24.3 -1] -1 $T(vss)
 TERM [BX 103] [HY $yA 24.3 -1] -1 $T(vss)
 
-# ---- field B: RFP (pg to vbp) and RFN (ng to vbn), 40 bars each, centre y 69.0 ----
+# ---- field B: RFP (pg to vbp) and RFN (ng to vbn), one snake of 40 fingers each, centre y 69.0 ----
 set yB 69.0
-set lF 24.32
-MEANDER RFP_ [RANGE 2 41] $lF $yB
-MEANDER RFN_ [RANGE 42 81] $lF $yB
-TERM [BX 2]  [HY $yB $lF -1] -1 $T(pg)
-TERM [BX 41] [HY $yB $lF -1] -1 $T(vbp)
-TERM [BX 42] [HY $yB $lF -1] -1 $T(ng)
-TERM [BX 81] [HY $yB $lF -1] -1 $T(vbn)
+lassign [FINGERS 972.8 40] fl ext
+lassign [SNAKE RFP [RANGE 2 41] $fl $yB $ext] y0 side ye
+TERM [BX 2]  $y0 -1 $T(pg)
+TERM [BX 41] $ye $side $T(vbp)
+lassign [SNAKE RFN [RANGE 42 81] $fl $yB $ext] y0 side ye
+TERM [BX 42] $y0 -1 $T(ng)
+TERM [BX 81] $ye $side $T(vbn)
 foreach {a b} {0 1 82 83} {
-    BAR DB$a [BX $a] $yB $lF
-    BAR DB$b [BX $b] $yB $lF
-    LINK [BX $a] [BX $b] [HY $yB $lF 1]
-    LINK [BX $a] [BX $b] [HY $yB $lF -1]
+    lassign [SNAKE DB$a [list $a $b] 24.32 $yB] y0 side ye
+    LINK [BX $a] [BX $b] $y0
 }
-TERM [BX 0]  [HY $yB $lF -1] -1 $T(hvss)
-TERM [BX 83] [HY $yB $lF -1] -1 $T(hvss)
+TERM [BX 0]  [HY $yB 24.32 -1] -1 $T(hvss)
+TERM [BX 83] [HY $yB 24.32 -1] -1 $T(hvss)
 
 # ---------------- NMOS row (centre y 3.2, gates contacted on top) ----------------
 set yN 3.2
