@@ -411,8 +411,8 @@ HW m3 74.0 [BX 48] $T(ns)
 HW m3 53.19 [BX 87] $T(nd)
 HW m3 2.0 [BX 2] $T(pg)
 HW m3 3.2 [BX 42] $T(ng)
-HW m3 [BX 41] 146.5 $T(vbp)
-HW m3 [BX 81] 145.0 $T(vbn)
+HW m3 [BX 41] 141.0 $T(vbp)
+HW m3 [BX 81] 156.0 $T(vbn)
 HW m3 1.0 [BX 83] $T(hvss)
 # vdd: the track down to the vdd bar at x 71
 STACK 71.0 15.1
@@ -437,34 +437,38 @@ for {set i 0} {$i < 7} {incr i} {
         PLACE $unit C$i.$j [CX $i] [CY $j]
     }
 }
-# bottom plates (Metal5 tabs 0.5 um across the corridors): vss in rows 0-1 (all columns), vbp in rows 2-3
-# (columns 0-4), vcasp (column 5) and vrefc (column 6) in rows 2-3. The tabs across the horizontal corridors
-# run 6 um right of the columns' centres, clear of the top plates' TopVia1 islands there.
-foreach j {0 1} { HW m5 [CX 0] [CX 6] [CY $j] 0.5 }
-for {set i 0} {$i < 7} {incr i} { VW m5 [expr {[CX $i]+6.0}] [CY 0] [CY 1] 0.5 }
-foreach j {2 3} { HW m5 [CX 0] [CX 4] [CY $j] 0.5 }
-for {set i 0} {$i < 7} {incr i} { VW m5 [expr {[CX $i]+6.0}] [CY 2] [CY 3] 0.5 }
-# top plates (TopMetal1 straps 1.64 um): vdd in rows 2-3, vbn in rows 0-1 columns 0-4, vref (column 5) and
-# vcasn (column 6) in rows 0-1
-foreach j {2 3} { HW m6 [CX 0] [CX 6] [CY $j] 1.64 }
-for {set i 0} {$i < 7} {incr i} { VW m6 [CX $i] [CY 2] [CY 3] 1.64 }
-foreach j {0 1} { HW m6 [CX 0] [CX 4] [CY $j] 1.64 }
-for {set i 0} {$i < 7} {incr i} { VW m6 [CX $i] [CY 0] [CY 1] 1.64 }
+# Every bottom plate (Metal5, the plate that faces the resistors and tracks under the array) is on a supply:
+# vss in rows 0-1, vdd in rows 2-3, joined by Metal5 tabs 0.5 um across the corridors, those across the
+# horizontal corridors 6 um right of the columns' centres, clear of the top plates' TopVia1 islands there. The
+# top plates (TopMetal1 straps 1.64 um) carry the filtered and decoupled nodes: vbn (CFN, columns 0-4), vref
+# (CRF, column 5) and vcasn (CCN, column 6) in rows 0-1; vbp (CFP, columns 0-4), vcasp (CCP, column 5) and vrefc
+# (CRC, column 6) in rows 2-3.
+foreach j {0 1 2 3} { HW m5 [CX 0] [CX 6] [CY $j] 0.5 }
+for {set i 0} {$i < 7} {incr i} {
+    VW m5 [expr {[CX $i]+6.0}] [CY 0] [CY 1] 0.5
+    VW m5 [expr {[CX $i]+6.0}] [CY 2] [CY 3] 0.5
+}
+foreach j {0 1 2 3} { HW m6 [CX 0] [CX 4] [CY $j] 1.64 }
+for {set i 0} {$i < 7} {incr i} {
+    VW m6 [CX $i] [CY 0] [CY 1] 1.64
+    VW m6 [CX $i] [CY 2] [CY 3] 1.64
+}
 # A top plate leaves through a TopVia1 under its own vertical strap, where it crosses a horizontal corridor
 # (there the nearest other TopMetal1 is 1.64 um or more away), onto a Metal5 island, down to metal4.
 proc TOPDOWN {x y} { V5 $x $y; V4 $x $y }
-# vbn: under column 4's strap (y 29), metal4 up to its track (y 55.4)
+# vbn: under column 4's strap (y 29), metal4 down the gap between two of field A's fingers (x 130.1) to below
+# the field's heads (y 24.6), right past the field's end (x 156), up to its track (y 55.4): no vbn wire runs
+# along a resistor
 TOPDOWN [CX 4] 29.0
-VW m4 [CX 4] 29.0 $T(vbn)
-V3 [CX 4] $T(vbn)
-# vbp: riser at x 146.5 to y 70, Metal5 tab from unit (4,2) into the corridor (x 145)
-V2 146.5 $T(vbp)
-VW m2 146.5 $T(vbp) 70.0
-V2 146.5 70.0
-HW m3 145.0 146.5 70.0
-V3 145.0 70.0
-V4 145.0 70.0
-HW m5 143.5 145.0 70.0 0.5
+HW m4 130.1 [CX 4] 29.0 0.4
+VW m4 130.1 29.0 24.6
+HW m4 130.1 156.0 24.6
+VW m4 156.0 24.6 $T(vbn)
+V3 156.0 $T(vbn)
+# vbp: under column 4's strap (y 87), metal4 down to its track (y 54.8), right of field B (which ends at x 125.5)
+TOPDOWN [CX 4] 87.0
+VW m4 [CX 4] 87.0 $T(vbp)
+V3 [CX 4] $T(vbp)
 # vss: from the tap bar's metal1 at x 174 up to a Metal5 tab from unit (6,0)
 VW m1 174.0 0.6 3.0 0.3
 STACK 174.0 3.0
@@ -485,29 +489,29 @@ V3 178.0 29.0
 V2 178.0 29.0
 V2 178.0 $T(vcasn)
 VW m2 178.0 $T(vcasn) 29.0
-# vrefc: riser x 179 up to y 85, Metal5 tab from unit (6,2)
-V2 179.0 $T(vrefc)
-VW m2 179.0 $T(vrefc) 85.0
-V2 179.0 85.0
-HW m3 174.0 179.0 85.0
-V3 174.0 85.0
-V4 174.0 85.0
-HW m5 174.0 175.5 85.0 0.5
-# vcasp: riser x 180 from its track (y 6.5) up to y 75, Metal5 tab from unit (5,2)
+# vcasp: under column 5's strap (y 87), metal4 to its riser (x 180), which comes up from its track (y 6.5)
+TOPDOWN [CX 5] 87.0
+HW m4 [CX 5] 180.0 87.0
+V3 180.0 87.0
+V2 180.0 87.0
 V2 180.0 6.5
-VW m2 180.0 6.5 75.0
-V2 180.0 75.0
-HW m3 174.0 180.0 75.0
-V3 174.0 75.0
-V4 174.0 75.0
-HW m5 172.5 174.0 75.0 0.5
-# vdd: riser x 181 from the vdd bar up to y 87, metal4 to column 6's strap, TopVia1 there
-V1 181.0 15.1
-VW m2 181.0 15.1 87.0
-V2 181.0 87.0
-V3 181.0 87.0
-HW m4 181.0 [CX 6] 87.0
+VW m2 180.0 6.5 87.0
+# vrefc: under column 6's strap (y 87), metal4 down to y 84, metal3 to its riser (x 179)
 TOPDOWN [CX 6] 87.0
+VW m4 [CX 6] 87.0 84.0
+V3 [CX 6] 84.0
+HW m3 179.0 [CX 6] 84.0
+V2 179.0 84.0
+V2 179.0 $T(vrefc)
+VW m2 179.0 $T(vrefc) 84.0
+# vdd: riser x 181 from the vdd bar up to y 80, metal3 to x 174, a Metal5 tab into unit (6,2)
+V1 181.0 15.1
+VW m2 181.0 15.1 80.0
+V2 181.0 80.0
+HW m3 174.0 181.0 80.0
+V3 174.0 80.0
+V4 174.0 80.0
+HW m5 174.0 175.5 80.0 0.5
 
 # ---------------- ports ----------------
 PORT vbp   m3 140.0 [expr {$T(vbp)-0.1}] 141.0 [expr {$T(vbp)+0.1}] 1 output signal

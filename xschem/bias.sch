@@ -157,7 +157,7 @@ as CRF)} 680 620 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 840 160 2 0 {name=RFP w=0.5e-6 l=972.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RFP: 500k filter: the loads' gate
 current (<100 pA) x R < 50 uV} 760 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 940 60 0 0 {name=CFP model=cap_cmim w=25.82e-6 l=25.82e-6 m=10 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 60 2 0 {name=CFP model=cap_cmim w=25.82e-6 l=25.82e-6 m=10 spiceprefix=X}
 T {CFP: 10 pF to vdd:
 ~30 kHz corner (10 units of
 25.82 um: one MIM may hold
@@ -200,7 +200,7 @@ T {RX: 355k: vrefc = VDD - I_u RX, PTAT below
 VDD like the csa's PMOS side needs (I_u RCP
 + M2's V_SD): 0.40 V at slow_hot (vrefc 0.68),
 0.31 V at slow_cold (0.77), 0.41 V at typ} 2030 20 0 1 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2160 140 0 0 {name=CRC model=cap_cmim w=25.82e-6 l=25.82e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2160 140 2 0 {name=CRC model=cap_cmim w=25.82e-6 l=25.82e-6 m=2 spiceprefix=X}
 T {CRC: 2 pF decoupling to vdd
 (vrefc is VDD-referenced; 2 units, as CRF)} 2080 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 760 0 0 {name=MNR l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -216,7 +216,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2340 220 0 0 {name=MPR l=2u w=8u ng=1 m=1 model=s
 T {MPR: replica of the csa cascode
 256u/2u at ~35 uA (8u/2u at I_u: same
 density and L), so n1 = VDD - I_u RCP} 2540 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2480 140 0 0 {name=CCP model=cap_cmim w=25.82e-6 l=25.82e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2480 140 2 0 {name=CCP model=cap_cmim w=25.82e-6 l=25.82e-6 m=2 spiceprefix=X}
 T {CCP: 2 pF decoupling to vdd (2 units, as CRF)} 2500 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2340 760 0 0 {name=MNCP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MNCP: I_u sink} 2420 820 0 0 0.15 0.15 {}
