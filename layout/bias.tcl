@@ -87,9 +87,6 @@ proc GEN {name gen x y args} {
 proc MOS {name type x y args} {
     GEN $name $type $x $y {*}$args guard 0 viasrc 0 viadrn 0 viagate 0 doports 0
 }
-proc BAR {name x y l} {
-    GEN $name rppd $x $y w 0.5 l $l nx 1 bar 0 guard 0 vias 0 doports 0
-}
 proc CAPDEF {name w} {
     box values 0 0 0 0
     magic::gencell sg13g2::cap_cmim $name w $w l $w doports 0
@@ -133,21 +130,56 @@ proc TERM {x yh side yt} {
     VW m2 $x $yv $yt
     V2 $x $yt
 }
-# a meander of bars at the positions in plist (outer to inner), length l, centred at yc: the first bar's
-# free end at the bottom, links alternately top and bottom. Returns the side (-1/+1) of the last bar's free end.
-proc MEANDER {tag plist l yc} {
-    set k 0
-    foreach n $plist {
-        BAR $tag$n [BX $n] $yc $l
-        incr k
+# a snake resistor, one rppd device in a cell of its own (Magic's generator with snake 1 leaves a gap of 0.13 um
+# of bare poly between the last finger and its head, so the device opens: drawn here with the generator's
+# sizes). Fingers 0.5 um wide at the positions in plist (outer to inner), each fl long centred at yc, joined by
+# 0.5 um bends of ppolyres alternately at the top and the bottom (the first at the top); the first finger runs ext
+# further down. Heads as the generator's straight rppd (poly 0.28 um past the body to the contact's centre).
+# Magic extracts l = n fl + ext + (n-1)(P - 0.5): each bend adds the 0.9 um gap it crosses.
+# Returns the first head's y and the side (-1/+1) and y of the last head.
+proc HEAD {x yend side} {
+    set y2 [expr {$yend + $side*0.43}]
+    R poly [expr {$x-0.25}] [expr {min($yend,$y2)}] [expr {$x+0.25}] [expr {max($yend,$y2)}]
+    set c1 [expr {$yend + $side*0.2}]
+    set c2 [expr {$yend + $side*0.36}]
+    R pc [expr {$x-0.18}] [expr {min($c1,$c2)}] [expr {$x+0.18}] [expr {max($c1,$c2)}]
+    R m1 [expr {$x-0.23}] [expr {min($c1,$c2)}] [expr {$x+0.23}] [expr {max($c1,$c2)}]
+}
+proc SNAKE {cell plist fl yc {ext 0}} {
+    load $cell -silent
+    set yt [expr {$yc + $fl/2.0}]
+    set yb [expr {$yc - $fl/2.0}]
+    set n [llength $plist]
+    for {set i 0} {$i < $n} {incr i} {
+        set x [BX [lindex $plist $i]]
+        R pres [expr {$x-0.25}] [expr {$i == 0 ? $yb-$ext : $yb}] [expr {$x+0.25}] $yt
+        if {$i < $n-1} {
+            set x2 [BX [lindex $plist [expr {$i+1}]]]
+            set xa [expr {min($x,$x2)-0.25}]
+            set xb [expr {max($x,$x2)+0.25}]
+            if {$i % 2 == 0} { R pres $xa [expr {$yt-0.5}] $xb $yt } else { R pres $xa $yb $xb [expr {$yb+0.5}] }
+        }
     }
-    for {set i 0} {$i < [llength $plist] - 1} {incr i} {
-        set a [BX [lindex $plist $i]]
-        set b [BX [lindex $plist [expr {$i+1}]]]
-        set side [expr {($i % 2 == 0) ? 1 : -1}]
-        LINK [expr {min($a,$b)}] [expr {max($a,$b)}] [HY $yc $l $side]
-    }
-    return [expr {([llength $plist] % 2 == 0) ? -1 : 1}]
+    set y0 [expr {$yb-$ext}]
+    HEAD [BX [lindex $plist 0]] $y0 -1
+    set xl [BX [lindex $plist end]]
+    if {$n % 2 == 0} { set side -1; set ye $yb } else { set side 1; set ye $yt }
+    HEAD $xl $ye $side
+    load bias
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent 0 0
+    identify $cell
+    select clear
+    return [list [expr {$y0 - 0.28}] $side [expr {$ye + $side*0.28}]]
+}
+# the finger length (on the 0.01 um grid) and the first finger's extension that give n fingers at pitch P the
+# total length l between the heads
+proc FINGERS {l n} {
+    global P
+    set body [expr {$l - ($n-1)*($P-0.5)}]
+    set fl [expr {floor($body/$n*100.0 + 1e-9)/100.0}]
+    set ext [expr {round(($body - $n*$fl)*200.0)/200.0}]
+    return [list $fl $ext]
 }
 proc RANGE {a b} {
     set r {}
@@ -164,63 +196,61 @@ array set T {
 
 # ---- field A: level-setting resistors, centre y 38.5 ----
 set yA 38.5
-# name, bars a half, bar length (L/n), left terminal's track, right terminal's track, link track
+# name, fingers a half, total length (um, as the schematic), left terminal's track, right terminal's track, link
+# track; RS is one snake across the centre
 set fieldA {
-    RX   14 24.665 vdd   vrefc lRX
-    RB   11 25.2   vcasn nd    lRB
-    RCL   9 23.99  vcl   vref  lRCL
-    RCP   6 25.925 vdd   xcp   lRCP
-    RREF  6 23.49  vref  vss   lREF
-    RS    4 24.29  ns    vss   -
+    RX   14 690.6 vdd   vrefc lRX
+    RB   11 554.4 vcasn nd    lRB
+    RCL   9 431.8 vcl   vref  lRCL
+    RCP   6 311.1 vdd   xcp   lRCP
+    RREF  6 281.9 vref  vss   lREF
 }
 set pos 2
-foreach {name n l tl tr tlink} $fieldA {
+foreach {name n ltot tl tr tlink} $fieldA {
     set left  [RANGE $pos [expr {$pos+$n-1}]]
     set right [RANGE [expr {103-$pos}] [expr {103-$pos-$n+1}]]
-    set sideL [MEANDER ${name}_ $left $l $yA]
-    set sideR [MEANDER ${name}_ $right $l $yA]
-    # terminals: the outer bars' bottom heads
-    TERM [BX [lindex $left 0]]  [HY $yA $l -1] -1 $T($tl)
-    TERM [BX [lindex $right 0]] [HY $yA $l -1] -1 $T($tr)
-    # the halves joined at their inner bars
+    lassign [FINGERS [expr {$ltot/2.0}] $n] fl ext
+    lassign [SNAKE ${name}_L $left $fl $yA $ext] y0L sideL yeL
+    lassign [SNAKE ${name}_R $right $fl $yA $ext] y0R sideR yeR
+    # terminals: the outer fingers' bottom heads
+    TERM [BX [lindex $left 0]]  $y0L -1 $T($tl)
+    TERM [BX [lindex $right 0]] $y0R -1 $T($tr)
+    # the halves joined at their inner fingers by a metal3 track
     set xi [BX [lindex $left end]]
     set xj [BX [lindex $right end]]
-    if {$tlink eq "-"} {
-        LINK $xi $xj [HY $yA $l $sideL]
-    } else {
-        TERM $xi [HY $yA $l $sideL] $sideL $T($tlink)
-        TERM $xj [HY $yA $l $sideR] $sideR $T($tlink)
-        HW m3 $xi $xj $T($tlink)
-    }
+    TERM $xi $yeL $sideL $T($tlink)
+    TERM $xj $yeR $sideR $T($tlink)
+    HW m3 $xi $xj $T($tlink)
     set pos [expr {$pos+$n}]
 }
-# dummy bars: 0, 1 and 102, 103, both heads of each pair joined, on vss
+# RS: one snake of 8 fingers, 48 to 55 (ns at 48, vss at 55)
+lassign [FINGERS 194.3 8] fl ext
+lassign [SNAKE RS [RANGE 48 55] $fl $yA $ext] y0 side ye
+TERM [BX 48] $y0 -1 $T(ns)
+TERM [BX 55] $ye $side $T(vss)
+# dummies: 0-1 and 102-103, each pair one two-finger snake with both heads on vss
 foreach {a b} {0 1 102 103} {
-    BAR DA$a [BX $a] $yA 24.3
-    BAR DA$b [BX $b] $yA 24.3
-    LINK [BX $a] [BX $b] [HY $yA 24.3 1]
-    LINK [BX $a] [BX $b] [HY $yA 24.3 -1]
+    lassign [SNAKE DA$a [list $a $b] 24.3 $yA] y0 side ye
+    LINK [BX $a] [BX $b] $y0
 }
 TERM [BX 0]   [HY $yA 24.3 -1] -1 $T(vss)
 TERM [BX 103] [HY $yA 24.3 -1] -1 $T(vss)
 
-# ---- field B: RFP (pg to vbp) and RFN (ng to vbn), 40 bars each, centre y 69.0 ----
+# ---- field B: RFP (pg to vbp) and RFN (ng to vbn), one snake of 40 fingers each, centre y 69.0 ----
 set yB 69.0
-set lF 24.32
-MEANDER RFP_ [RANGE 2 41] $lF $yB
-MEANDER RFN_ [RANGE 42 81] $lF $yB
-TERM [BX 2]  [HY $yB $lF -1] -1 $T(pg)
-TERM [BX 41] [HY $yB $lF -1] -1 $T(vbp)
-TERM [BX 42] [HY $yB $lF -1] -1 $T(ng)
-TERM [BX 81] [HY $yB $lF -1] -1 $T(vbn)
+lassign [FINGERS 972.8 40] fl ext
+lassign [SNAKE RFP [RANGE 2 41] $fl $yB $ext] y0 side ye
+TERM [BX 2]  $y0 -1 $T(pg)
+TERM [BX 41] $ye $side $T(vbp)
+lassign [SNAKE RFN [RANGE 42 81] $fl $yB $ext] y0 side ye
+TERM [BX 42] $y0 -1 $T(ng)
+TERM [BX 81] $ye $side $T(vbn)
 foreach {a b} {0 1 82 83} {
-    BAR DB$a [BX $a] $yB $lF
-    BAR DB$b [BX $b] $yB $lF
-    LINK [BX $a] [BX $b] [HY $yB $lF 1]
-    LINK [BX $a] [BX $b] [HY $yB $lF -1]
+    lassign [SNAKE DB$a [list $a $b] 24.32 $yB] y0 side ye
+    LINK [BX $a] [BX $b] $y0
 }
-TERM [BX 0]  [HY $yB $lF -1] -1 $T(hvss)
-TERM [BX 83] [HY $yB $lF -1] -1 $T(hvss)
+TERM [BX 0]  [HY $yB 24.32 -1] -1 $T(hvss)
+TERM [BX 83] [HY $yB 24.32 -1] -1 $T(hvss)
 
 # ---------------- NMOS row (centre y 3.2, gates contacted on top) ----------------
 set yN 3.2
@@ -381,8 +411,8 @@ HW m3 74.0 [BX 48] $T(ns)
 HW m3 53.19 [BX 87] $T(nd)
 HW m3 2.0 [BX 2] $T(pg)
 HW m3 3.2 [BX 42] $T(ng)
-HW m3 [BX 41] 146.5 $T(vbp)
-HW m3 [BX 81] 145.0 $T(vbn)
+HW m3 [BX 41] 141.0 $T(vbp)
+HW m3 [BX 81] 156.0 $T(vbn)
 HW m3 1.0 [BX 83] $T(hvss)
 # vdd: the track down to the vdd bar at x 71
 STACK 71.0 15.1
@@ -407,34 +437,38 @@ for {set i 0} {$i < 7} {incr i} {
         PLACE $unit C$i.$j [CX $i] [CY $j]
     }
 }
-# bottom plates (Metal5 tabs 0.5 um across the corridors): vss in rows 0-1 (all columns), vbp in rows 2-3
-# (columns 0-4), vcasp (column 5) and vrefc (column 6) in rows 2-3. The tabs across the horizontal corridors
-# run 6 um right of the columns' centres, clear of the top plates' TopVia1 islands there.
-foreach j {0 1} { HW m5 [CX 0] [CX 6] [CY $j] 0.5 }
-for {set i 0} {$i < 7} {incr i} { VW m5 [expr {[CX $i]+6.0}] [CY 0] [CY 1] 0.5 }
-foreach j {2 3} { HW m5 [CX 0] [CX 4] [CY $j] 0.5 }
-for {set i 0} {$i < 7} {incr i} { VW m5 [expr {[CX $i]+6.0}] [CY 2] [CY 3] 0.5 }
-# top plates (TopMetal1 straps 1.64 um): vdd in rows 2-3, vbn in rows 0-1 columns 0-4, vref (column 5) and
-# vcasn (column 6) in rows 0-1
-foreach j {2 3} { HW m6 [CX 0] [CX 6] [CY $j] 1.64 }
-for {set i 0} {$i < 7} {incr i} { VW m6 [CX $i] [CY 2] [CY 3] 1.64 }
-foreach j {0 1} { HW m6 [CX 0] [CX 4] [CY $j] 1.64 }
-for {set i 0} {$i < 7} {incr i} { VW m6 [CX $i] [CY 0] [CY 1] 1.64 }
+# Every bottom plate (Metal5, the plate that faces the resistors and tracks under the array) is on a supply:
+# vss in rows 0-1, vdd in rows 2-3, joined by Metal5 tabs 0.5 um across the corridors, those across the
+# horizontal corridors 6 um right of the columns' centres, clear of the top plates' TopVia1 islands there. The
+# top plates (TopMetal1 straps 1.64 um) carry the filtered and decoupled nodes: vbn (CFN, columns 0-4), vref
+# (CRF, column 5) and vcasn (CCN, column 6) in rows 0-1; vbp (CFP, columns 0-4), vcasp (CCP, column 5) and vrefc
+# (CRC, column 6) in rows 2-3.
+foreach j {0 1 2 3} { HW m5 [CX 0] [CX 6] [CY $j] 0.5 }
+for {set i 0} {$i < 7} {incr i} {
+    VW m5 [expr {[CX $i]+6.0}] [CY 0] [CY 1] 0.5
+    VW m5 [expr {[CX $i]+6.0}] [CY 2] [CY 3] 0.5
+}
+foreach j {0 1 2 3} { HW m6 [CX 0] [CX 4] [CY $j] 1.64 }
+for {set i 0} {$i < 7} {incr i} {
+    VW m6 [CX $i] [CY 0] [CY 1] 1.64
+    VW m6 [CX $i] [CY 2] [CY 3] 1.64
+}
 # A top plate leaves through a TopVia1 under its own vertical strap, where it crosses a horizontal corridor
 # (there the nearest other TopMetal1 is 1.64 um or more away), onto a Metal5 island, down to metal4.
 proc TOPDOWN {x y} { V5 $x $y; V4 $x $y }
-# vbn: under column 4's strap (y 29), metal4 up to its track (y 55.4)
+# vbn: under column 4's strap (y 29), metal4 down the gap between two of field A's fingers (x 130.1) to below
+# the field's heads (y 24.6), right past the field's end (x 156), up to its track (y 55.4): no vbn wire runs
+# along a resistor
 TOPDOWN [CX 4] 29.0
-VW m4 [CX 4] 29.0 $T(vbn)
-V3 [CX 4] $T(vbn)
-# vbp: riser at x 146.5 to y 70, Metal5 tab from unit (4,2) into the corridor (x 145)
-V2 146.5 $T(vbp)
-VW m2 146.5 $T(vbp) 70.0
-V2 146.5 70.0
-HW m3 145.0 146.5 70.0
-V3 145.0 70.0
-V4 145.0 70.0
-HW m5 143.5 145.0 70.0 0.5
+HW m4 130.1 [CX 4] 29.0 0.4
+VW m4 130.1 29.0 24.6
+HW m4 130.1 156.0 24.6
+VW m4 156.0 24.6 $T(vbn)
+V3 156.0 $T(vbn)
+# vbp: under column 4's strap (y 87), metal4 down to its track (y 54.8), right of field B (which ends at x 125.5)
+TOPDOWN [CX 4] 87.0
+VW m4 [CX 4] 87.0 $T(vbp)
+V3 [CX 4] $T(vbp)
 # vss: from the tap bar's metal1 at x 174 up to a Metal5 tab from unit (6,0)
 VW m1 174.0 0.6 3.0 0.3
 STACK 174.0 3.0
@@ -455,29 +489,29 @@ V3 178.0 29.0
 V2 178.0 29.0
 V2 178.0 $T(vcasn)
 VW m2 178.0 $T(vcasn) 29.0
-# vrefc: riser x 179 up to y 85, Metal5 tab from unit (6,2)
-V2 179.0 $T(vrefc)
-VW m2 179.0 $T(vrefc) 85.0
-V2 179.0 85.0
-HW m3 174.0 179.0 85.0
-V3 174.0 85.0
-V4 174.0 85.0
-HW m5 174.0 175.5 85.0 0.5
-# vcasp: riser x 180 from its track (y 6.5) up to y 75, Metal5 tab from unit (5,2)
+# vcasp: under column 5's strap (y 87), metal4 to its riser (x 180), which comes up from its track (y 6.5)
+TOPDOWN [CX 5] 87.0
+HW m4 [CX 5] 180.0 87.0
+V3 180.0 87.0
+V2 180.0 87.0
 V2 180.0 6.5
-VW m2 180.0 6.5 75.0
-V2 180.0 75.0
-HW m3 174.0 180.0 75.0
-V3 174.0 75.0
-V4 174.0 75.0
-HW m5 172.5 174.0 75.0 0.5
-# vdd: riser x 181 from the vdd bar up to y 87, metal4 to column 6's strap, TopVia1 there
-V1 181.0 15.1
-VW m2 181.0 15.1 87.0
-V2 181.0 87.0
-V3 181.0 87.0
-HW m4 181.0 [CX 6] 87.0
+VW m2 180.0 6.5 87.0
+# vrefc: under column 6's strap (y 87), metal4 down to y 84, metal3 to its riser (x 179)
 TOPDOWN [CX 6] 87.0
+VW m4 [CX 6] 87.0 84.0
+V3 [CX 6] 84.0
+HW m3 179.0 [CX 6] 84.0
+V2 179.0 84.0
+V2 179.0 $T(vrefc)
+VW m2 179.0 $T(vrefc) 84.0
+# vdd: riser x 181 from the vdd bar up to y 80, metal3 to x 174, a Metal5 tab into unit (6,2)
+V1 181.0 15.1
+VW m2 181.0 15.1 80.0
+V2 181.0 80.0
+HW m3 174.0 181.0 80.0
+V3 174.0 80.0
+V4 174.0 80.0
+HW m5 174.0 175.5 80.0 0.5
 
 # ---------------- ports ----------------
 PORT vbp   m3 140.0 [expr {$T(vbp)-0.1}] 141.0 [expr {$T(vbp)+0.1}] 1 output signal
