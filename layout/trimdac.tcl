@@ -12,12 +12,15 @@
 #   dummies have gate, source and drain at vdd (off; netgen drops them as shorted). All units face one way.
 #   Each unit's drain goes on metal2 down to its bit's metal3 track under the row; tracks run to metal2
 #   columns at the right edge, where each bit's steering pair sits.
-#   Sink (bottom left): 16 sink and 4 diode units of 0.3u/8u NMOS in five rows of two pairs (a pair shares
-#   its drain), a dummy at each row end; the diode pairs sit at the point-symmetric places (row 1, left pair;
-#   row 3, right pair).
-#   R_t (bottom): rppd 0.5u x 130u as two 65 um bars in series (LVS adds series lengths).
+#   Sink (bottom left): 16 sink and 4 diode units, each two 0.3u/8u NMOS in series (two fingers joined by
+#   their own diffusion strip), in ten rows of one pair (the pair shares its drain strip), a dummy at each row
+#   end; the two diode rows sit at the point-symmetric places (rows 2 and 7).
+#   R_t (bottom): rppd 0.5u x 184.8u as three 61.6 um bars in series (LVS adds series lengths).
+#   The unit array, the steering pairs and the right-hand columns sit yu = 17 um higher than the first drawing,
+#   whose five sink rows and two R_t bars the ten rows and three bars replace.
 
 set out_dir build/layout
+set yu 17.0                    ;# the lift of everything above the sink (see the header)
 file mkdir $out_dir
 drc off
 load trimdac -silent
@@ -64,7 +67,7 @@ proc PORT {name layer x1 y1 x2 y2 idx class use} {
 }
 
 # ---------------- unit source array (vdd n-well) ----------------
-# columns c = -1 (dummy), 0..6, 7 (dummy) at x = 14 + 8 c; rows r = -1 (dummy), 0..4, 5 (dummy) at y = 30.1 + 4.6 r.
+# columns c = -1 (dummy), 0..6, 7 (dummy) at x = 14 + 8 c; rows r = -1 (dummy), 0..4, 5 (dummy) at y = yu + 30.1 + 4.6 r.
 # A unit (3 gates, strips at x - 3.57, -1.19, +1.19, +3.57): source strip (left) down to the row's vdd bar,
 # drain strip (right) to its bit's track, gates on the row's vbp bar (top).
 set rows {
@@ -78,9 +81,9 @@ set rows {
 array set slot {4 -1.2 3 -1.8 2 -2.4 F -3.0 1 -1.2 0 -1.8}
 array set spine {4 75.0 3 75.6 2 76.2 1 76.8 0 77.4 F 78.0}
 
-R nwell 1.7 21.3 81.6 54.0
+R nwell 1.7 [expr {$yu+21.3}] 81.6 [expr {$yu+54.0}]
 for {set r -1} {$r <= 5} {incr r} {
-    set y [expr {30.1 + 4.6*$r}]
+    set y [expr {$yu + 30.1 + 4.6*$r}]
     # the row's vdd bar on an n-well tap, and the source strips down to it
     R nsd  2.0  [expr {$y-3.85}] 74.0 [expr {$y-3.25}]
     R nsc  2.15 [expr {$y-3.7}]  73.85 [expr {$y-3.4}]
@@ -120,14 +123,14 @@ for {set r -1} {$r <= 5} {incr r} {
     V1 11.0 [expr {$y+0.375}]
     R m2 0.9 [expr {$y+0.275}] 11.15 [expr {$y+0.475}]
 }
-R m2  0.9  30.3  1.1 49.0      ;# vbp column
-R m1  0.0  21.75 0.4 53.1      ;# vdd column
+R m2  0.9  [expr {$yu+30.3}]  1.1 [expr {$yu+49.0}]      ;# vbp column
+R m1  0.0  [expr {$yu+21.75}] 0.4 [expr {$yu+53.1}]      ;# vdd column
 
 # ---------------- steering pairs, one per bit, right of the columns ----------------
-# bit k at y_k = 30.0 + 4.6 (row k): MSD (PMOS, in the n-well) dumps s_k to vss, MSO (NMOS) steers it to out,
+# bit k at y_k = yu + 30.2 + 4.6 k (row k): MSD (PMOS, in the n-well) dumps s_k to vss, MSO (NMOS) steers it to out,
 # both gated by t_k. s_k comes from its column on metal3.
 foreach k {0 1 2 3 4} {
-    set y [expr {30.1 + 4.6*$k + 0.1}]
+    set y [expr {$yu + 30.1 + 4.6*$k + 0.1}]
     MOS MSD$k sg13_lv_pmos 80.5 $y w 0.3 l 0.5 nf 1 topc 1 botc 0   ;# strips 80.06 vss, 80.94 s_k
     MOS MSO$k sg13_lv_nmos 83.5 $y w 0.3 l 0.5 nf 1 topc 1 botc 0   ;# strips 83.06 s_k, 83.94 out
     R m1 80.94 [expr {$y-0.175}] 83.06 [expr {$y-0.015}]            ;# s_k between the two
@@ -141,69 +144,74 @@ foreach k {0 1 2 3 4} {
     R m1 83.81 [expr {$y-0.175}] 84.8 [expr {$y-0.015}]             ;# MSO's source to the out column
 }
 # s_k columns: from the highest track of the bit (or its pair) to the lowest
-R m2 74.9 28.7 75.1 48.6       ;# s4
-R m2 75.5 28.1 75.7 46.9       ;# s3
-R m2 76.1 32.1 76.3 41.7       ;# s2
-R m2 76.7 34.4 76.9 38.3       ;# s1
-R m2 77.3 29.8 77.5 37.7       ;# s0
-R m2 77.9 20.8 78.1 41.1       ;# nd, down to the sink
-R m1 78.8  0.4 79.2 49.0       ;# vss column (dump side)
-R m1 84.8  5.1 85.2 49.0       ;# out column (steered side)
+foreach {x1 y1 x2 y2} {74.9 28.7 75.1 48.6  75.5 28.1 75.7 46.9  76.1 32.1 76.3 41.7  76.7 34.4 76.9 38.3
+                       77.3 29.8 77.5 37.7  77.9 20.8 78.1 41.1} {
+    R m2 $x1 [expr {$yu+$y1}] $x2 [expr {$yu+$y2}]   ;# s4, s3, s2, s1, s0, and nd down to the sink
+}
+R m1 78.8  0.4 79.2 [expr {$yu+49.0}]       ;# vss column (dump side)
+R m1 84.8  7.1 85.2 [expr {$yu+49.0}]       ;# out column (steered side)
 # a substrate tap beside the NMOS switches, to vss
-R psd 86.6 26.0 87.6 50.0
-R psc 86.8 26.2 87.4 49.8
-R m1  86.8  0.4 87.4 49.9
+R psd 86.6 [expr {$yu+26.0}] 87.6 [expr {$yu+50.0}]
+R psc 86.8 [expr {$yu+26.2}] 87.4 [expr {$yu+49.8}]
+R m1  86.8  0.4 87.4 [expr {$yu+49.9}]
 
-# ---------------- sink: 16 sink and 4 diode units, 0.3u/8u, five rows dummy A A B B dummy ----------------
-# strips j at 1.86 + 8.38 j: vss 0 1 3 5 6, pair A's drain 2, pair B's drain 4; gate pads k from 2.07 + 8.38 k
-# diode pairs (drain nd): row 1 A, row 3 B; the others sink (drain out)
-for {set n 0} {$n <= 4} {incr n} {
-    set y [expr {8.0 + 3.0*$n}]
+# ---------------- sink: 16 sink and 4 diode units, each two 0.3u/8u in series; ten rows dummy A A B B dummy ----
+# strips j at 1.86 + 8.38 j: vss 0 1 5 6, the pair's drain 3; unit A is fingers 1-2 (vss, strip 2, drain), unit B
+# fingers 3-4 (drain, strip 4, vss): strips 2 and 4 are each unit's inner node, on its own diffusion only.
+# Gate pads k from 2.07 + 8.38 k. Diode rows (drain nd): 2 and 7; the others sink (drain out).
+for {set n 0} {$n <= 9} {incr n} {
+    set y [expr {10.0 + 3.0*$n}]
     MOS MN$n sg13_lv_nmos 27.0 $y w 0.3 l 8 nf 6 topc 1 botc 0
     R psd 1.0  [expr {$y-2.2}] 53.0 [expr {$y-1.6}]
     R psc 1.15 [expr {$y-2.05}] 52.85 [expr {$y-1.75}]
     R m1  0.0  [expr {$y-2.1}] 53.0 [expr {$y-1.7}]
-    foreach j {0 1 3 5 6} {
+    foreach j {0 1 5 6} {
         set x [expr {1.86 + 8.38*$j}]
         R m1 [expr {$x-0.13}] [expr {$y-1.7}] [expr {$x+0.13}] [expr {$y-0.1}]
     }
+    foreach j {2 4} {
+        # an inner node's strip: metal1 down a little, for its area (M1.d); it joins nothing
+        set x [expr {1.86 + 8.38*$j}]
+        R m1 [expr {$x-0.13}] [expr {$y-0.6}] [expr {$x+0.13}] [expr {$y-0.1}]
+    }
     R m1 1.73 [expr {$y-0.175}] 2.2 [expr {$y+0.355}]       ;# dummy gates to vss
     R m1 51.8 [expr {$y-0.175}] 52.27 [expr {$y+0.355}]
-    R m1 10.45 [expr {$y+0.195}] 43.55 [expr {$y+0.415}]    ;# gates of the four units: nd
+    R m1 10.45 [expr {$y+0.195}] 43.55 [expr {$y+0.415}]    ;# gates of the two units' four fingers: nd
     V1 43.2 [expr {$y+0.305}]
     R m2 43.05 [expr {$y+0.205}] 55.2 [expr {$y+0.405}]
     V2 55.0 [expr {$y+0.305}]
-    foreach j {2 4} pair {A B} {
-        set x [expr {1.86 + 8.38*$j}]
-        if {($n == 1 && $pair == "A") || ($n == 3 && $pair == "B")} {
-            R m1 [expr {$x-0.13}] [expr {$y-1.35}] [expr {$x+0.13}] [expr {$y-0.1}]
-            V1 $x [expr {$y-1.2}]
-            R m2 $x [expr {$y-1.3}] 55.2 [expr {$y-1.1}]
-            V2 55.0 [expr {$y-1.2}]
-        } else {
-            R m1 [expr {$x-0.13}] [expr {$y-0.75}] [expr {$x+0.13}] [expr {$y-0.1}]
-            V1 $x [expr {$y-0.6}]
-            R m2 $x [expr {$y-0.7}] 54.2 [expr {$y-0.5}]
-            V2 54.0 [expr {$y-0.6}]
-        }
+    set x [expr {1.86 + 8.38*3}]
+    if {$n == 2 || $n == 7} {
+        R m1 [expr {$x-0.13}] [expr {$y-1.35}] [expr {$x+0.13}] [expr {$y-0.1}]
+        V1 $x [expr {$y-1.2}]
+        R m2 $x [expr {$y-1.3}] 55.2 [expr {$y-1.1}]
+        V2 55.0 [expr {$y-1.2}]
+    } else {
+        R m1 [expr {$x-0.13}] [expr {$y-0.75}] [expr {$x+0.13}] [expr {$y-0.1}]
+        V1 $x [expr {$y-0.6}]
+        R m2 $x [expr {$y-0.7}] 54.2 [expr {$y-0.5}]
+        V2 54.0 [expr {$y-0.6}]
     }
 }
-R m1  0.0  0.4  0.4 18.3       ;# vss column (sink side)
-R m3 53.9  5.05 54.1 20.6      ;# out column of the sink
-R m3 54.9  8.1  55.1 21.2      ;# nd column of the sink
-R m3 54.9 20.9  78.1 21.1      ;# nd across to the feed units' column
-V2 78.0 21.0
+R m1  0.0  0.4  0.4 35.3       ;# vss column (sink side)
+R m3 53.9  7.05 54.1 37.6      ;# out column of the sink
+R m3 54.9 10.1  55.1 38.2      ;# nd column of the sink
+R m3 54.9 37.9  78.1 38.1      ;# nd across to the feed units' column
+V2 78.0 38.0
 
-# ---------------- R_t: two 65 um rppd bars in series, vth at the lower one's right end, out at the upper's ----
-DEV RT1 rppd 35.0 2.5 90 w 0.5 l 65 nx 1 bar 0 guard 0 vias 0 doports 0
-DEV RT2 rppd 35.0 4.5 90 w 0.5 l 65 nx 1 bar 0 guard 0 vias 0 doports 0
-R m1  2.115 2.27 2.405 4.73    ;# the bars' left ends joined
-R m1 67.6  4.5  67.9  5.4
-V1 67.75 5.25
-R m2 53.8  5.15 85.15 5.35     ;# out: R_t to the sink's and the switches' out columns
-V2 54.0 5.25
-V1 85.0 5.25
-R m1 67.6  2.35 70.0  2.65     ;# vth
+# ---------------- R_t: three 61.6 um rppd bars in series, vth at the lowest one's right end, out at the top one's
+# left end. A bar's contacts sit 31.08 um either side of its centre.
+DEV RT1 rppd 35.0 2.5 90 w 0.5 l 61.6 nx 1 bar 0 guard 0 vias 0 doports 0
+DEV RT2 rppd 35.0 4.5 90 w 0.5 l 61.6 nx 1 bar 0 guard 0 vias 0 doports 0
+DEV RT3 rppd 35.0 6.5 90 w 0.5 l 61.6 nx 1 bar 0 guard 0 vias 0 doports 0
+R m1  3.775 2.27 4.065 4.73    ;# RT1 and RT2 joined at the left
+R m1 65.935 4.27 66.225 6.73   ;# RT2 and RT3 joined at the right
+R m1  3.775 6.27 4.065 7.4     ;# out: up from RT3's left end
+V1 3.92 7.25
+R m2  3.77  7.15 85.15 7.35    ;# out: R_t to the sink's and the switches' out columns
+V2 54.0 7.25
+V1 85.0 7.25
+R m1 65.9  2.35 70.0  2.65     ;# vth
 # vss bar along the bottom (substrate tap)
 R psd 0.2  0.3  88.0 0.9
 R psc 0.35 0.45 87.85 0.75
@@ -211,14 +219,14 @@ R m1  0.0  0.4  88.0 0.8
 
 # ---------------- ports ----------------
 PORT vth  m1 69.6  2.35 70.0  2.65  1 input  signal
-PORT out  m1 84.8 10.0  85.2 10.4   2 output signal
-PORT t4   m2 88.1 48.9  88.5 49.1   3 input  signal
-PORT t3   m2 88.1 44.3  88.5 44.5   4 input  signal
-PORT t2   m2 88.1 39.7  88.5 39.9   5 input  signal
-PORT t1   m2 88.1 35.1  88.5 35.3   6 input  signal
-PORT t0   m2 88.1 30.5  88.5 30.7   7 input  signal
-PORT vbp  m2  0.9 30.3   1.1 30.7   8 input  signal
-PORT vdd  m1  0.0 40.0   0.4 40.4   9 inout  power
+PORT out  m1 84.8 12.0  85.2 12.4   2 output signal
+PORT t4   m2 88.1 [expr {$yu+48.9}]  88.5 [expr {$yu+49.1}]  3 input  signal
+PORT t3   m2 88.1 [expr {$yu+44.3}]  88.5 [expr {$yu+44.5}]  4 input  signal
+PORT t2   m2 88.1 [expr {$yu+39.7}]  88.5 [expr {$yu+39.9}]  5 input  signal
+PORT t1   m2 88.1 [expr {$yu+35.1}]  88.5 [expr {$yu+35.3}]  6 input  signal
+PORT t0   m2 88.1 [expr {$yu+30.5}]  88.5 [expr {$yu+30.7}]  7 input  signal
+PORT vbp  m2  0.9 [expr {$yu+30.3}]   1.1 [expr {$yu+30.7}]  8 input  signal
+PORT vdd  m1  0.0 [expr {$yu+40.0}]   0.4 [expr {$yu+40.4}]  9 inout  power
 PORT vss  m1  0.0  0.4   0.4  0.8  10 inout  ground
 
 select top cell

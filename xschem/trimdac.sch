@@ -24,9 +24,13 @@ C {devices/ipin.sym} 0 1200 0 0 {name=p8 lab=vbp}
 C {devices/iopin.sym} 0 0 0 1 {name=p9 lab=vdd}
 C {devices/iopin.sym} 0 900 0 1 {name=p10 lab=vss}
 T {trim bits t4..t0 and vbp: joined by label at the gates} 20 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 100 600 3 0 {name=R_t w=0.5e-6 l=130e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {R_t: rppd 0.5u x 130u (~67 kOhm): LSB = I_lsb R_t
-~3.3 mV at I_lsb ~50 nA; rppd tracks the bias resistor} 20 720 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 100 600 3 0 {name=R_t w=0.5e-6 l=184.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_t: rppd 0.5u x 184.8u (~93 kOhm typ): LSB = I_lsb R_t, 4.2 mV
+at typ (I_lsb 45 nA from the bias cell's vbp). I_lsb follows the bias's
+I_u, 0.64x typ's at slow_cold: this length gives 2.9 mV there, so codes
+0 and 31 reach +-44 mV (10 % over the +-40 mV rows) at every corner,
+and no longer, since the LSB sets the dispersion after trim.
+rppd tracks the bias resistor.} 20 720 0 0 0.15 0.15 {}
 T {bit 4: 16 units} 430 20 0 0 0.2 0.2 {}
 N 260 60 260 380 {lab=vbp}
 C {devices/lab_pin.sym} 260 60 0 0 {name=l1 lab=vbp}
@@ -229,25 +233,41 @@ T {MFa/b/c: feed units, as the DAC
 units: the sink tracks I_lsb} 2730 60 0 0 0.15 0.15 {}
 N 2600 410 2600 690 {lab=nd}
 C {devices/lab_wire.sym} 2600 550 0 0 {name=l49 lab=nd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 720 0 1 {name=MS[15:0] l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 720 0 1 {name=MSa[15:0] l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 820 0 1 {name=MSb[15:0] l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2420 690 2420 600 {lab=out}
-N 2420 750 2420 900 {lab=vss}
+N 2420 750 2420 790 {lab=ms[15:0]}
+C {devices/lab_wire.sym} 2420 770 0 1 {name=l52 lab=ms[15:0]}
+N 2420 850 2420 900 {lab=vss}
 N 2420 720 2380 720 {lab=vss}
+N 2420 820 2380 820 {lab=vss}
 N 2380 720 2380 900 {lab=vss}
 N 2460 720 2560 720 {lab=nd}
-T {MS[15:0]: sink unit = diode unit, 16 vs 4:
-16 I_lsb; Vdsat ~0.12 V keeps compliance at
-out >= 0.15 V} 2080 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2580 720 0 0 {name=MD[3:0] l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2460 820 2560 820 {lab=nd}
+T {MSa, MSb[15:0]: the sink unit, two 0.3u/8u
+in series (its inner node ms), = the diode unit;
+16 units vs 4: 16 I_lsb. Twice the 8u unit's
+gate length, so the diode's V_GS rises to out's
+level: nd 0.26-0.34 V over corners against out
+~0.29 V (one 8u unit: 0.21-0.32 V), and half
+its drain conductance: code 16 within 0.6 mV.
+Vdsat ~0.12 V keeps compliance at out >= 0.2 V} 2020 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 720 0 0 {name=MDa[3:0] l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 820 0 0 {name=MDb[3:0] l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2540 720 2540 650 {lab=nd}
 N 2540 650 2600 650 {lab=nd}
-N 2600 750 2600 900 {lab=vss}
+N 2540 720 2540 820 {lab=nd}
+N 2600 750 2600 790 {lab=md[3:0]}
+C {devices/lab_wire.sym} 2600 770 0 0 {name=l53 lab=md[3:0]}
+N 2600 850 2600 900 {lab=vss}
 N 2600 720 2640 720 {lab=vss}
+N 2600 820 2640 820 {lab=vss}
 N 2640 720 2640 900 {lab=vss}
-T {MD[3:0]: diode unit 0.3u/8u: moderate inversion
-puts nd (0.27 V typ, 0.34 V slow_cold) near out
-(0.29 V), so the mirror error from the drain
-voltage cancels at code 16} 2680 760 0 0 0.15 0.15 {}
+T {MDa, MDb[3:0]: the diode unit, as the sink
+unit (inner node md): in moderate inversion
+nd sits near out at code 16, so the mirror
+error from the drain voltage cancels there
+(slow_cold 0.34 V, fast_hot 0.26 V, out 0.29 V)} 2680 760 0 0 0.15 0.15 {}
 T {Wire loads (R6): Cw_out and Cw_nd estimate the route of a plausible floorplan (35 units of three 0.5u/2u PMOS
 in a row about 110 um long, the switches below, the sinks at the end) at about 0.15 fF/um to vss; a drawn leaf
 loses them with its schematic.} 0 -70 0 0 0.2 0.2 {}
