@@ -38,7 +38,9 @@ T_INJECT = 0.2e-6
 T_STOP = "2.7u"
 MAX_STEPS = ("20n", "5n", "2n")
 OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
-LSB_MV = 3.35  # trimdac LSB (trimdac bench, 3.32-3.41 mV over corners): the first guess of the code only
+# trimdac LSB at typ (trimdac bench with the bias cell: 4.19 mV, 2.95-5.51 over corners): the first guess of the
+# code, the trimmed threshold's first bracket and the pinned test's one LSB
+LSB_MV = 4.19
 
 
 def inline_includes(path):

@@ -201,6 +201,32 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   sources inside a DC sweep. Fix: the code is a parameter, one operating point per code (alterparam, reset).
 - **A fixed vbp nodeset caused gmin stepping at slow_cold.** Cause: vbp is 0.76 V at typ, 0.58 V at slow_cold.
   Fix: nodesets written from {vdd}.
+- **With the bias cell's vbp the trim range missed +-40 mV at slow_cold** (R13; `signoff sim signoff/javlo.toml
+  trimdac --corner typ,slow_cold,slow_hot,fast_cold,fast_hot -j 2` at cfae2db, code 0 / 16 / 31 in mV: typ -47.4 /
+  -0.44 / +43.6, slow_cold -32.8 / +0.32 / +31.3, slow_hot -45.7 / -0.08 / +42.6, fast_cold -48.6 / -0.75 / +44.1,
+  fast_hot -63.2 / -1.30 / +56.8). Cause: I_lsb mirrors the bias's I_u, 0.64x typ's at slow_cold and 1.46x at
+  fast_hot (n U_T ln 8 / RS and process), and R_t (rppd, as RS) cancels only the resistor part: the LSB ran
+  2.07-3.87 mV. Code 16 was the sink's: the 0.3u/8u diode sat at nd 0.21 V (fast_hot) to 0.32 V (slow_cold)
+  against out at 0.29 V, and the kit's NMOS there gains ~27 %/V of drain voltage (0.3u/8u at fast_hot, 66.4 to
+  67.3 nA from 0.25 to 0.30 V); the feed's PMOS units add 0.02 mV (sink replaced by an ideal 4x copy of the diode's
+  current). Scaling R_t alone by 1.4 would have taken fast_hot's code 16 to -1.85 mV. A low-voltage cascode on the
+  sink was tried and dropped: with out at 0.29 V and V_GS 0.21-0.34 V its node x sat 30 mV apart from the diode's
+  (cascode drain conductance), code 16 -0.8 to -1.4 mV. Fix: R_t 184.8 um (three 61.6 um bars), sized for code 31
+  >= +44 mV at slow_cold, no longer (the LSB sets the dispersion after trim); sink and diode units two 0.3u/8u in
+  series: V_GS rises so nd sits 0.27-0.35 V, around out, and the drain conductance halves (a single 0.3u/16u does the
+  same but is 98 um wide in the drawn rows). After (same command, e924bd9, extracted trimdac and bias): typ -66.8 /
+  +0.17 / +63.0, slow_cold -46.7 / +0.54 / +44.8, slow_hot -64.6 / +0.43 / +61.4, fast_cold -68.4 / -0.06 / +64.0,
+  fast_hot -88.3 / -0.21 / +82.7; LSB 2.95 (slow_cold) / 4.19 (typ) / 5.51 mV (fast_hot), DNL within 0.01 LSB at
+  slow_cold and fast_hot (the codes looked at one by one), supply current unchanged (1.57 uA typ). Threshold at typ,
+  `signoff sim signoff/javlo.toml threshold --corner typ --samples 16 -j 2`: before (cfae2db) sigma 43.5 e after
+  trim, 828 e untrimmed, codes 6-26, 0 pinned; after (e924bd9 with threshold.py's LSB_MV 4.19) 63.9 e, 723 e,
+  codes 10-21, 0 pinned (the sink units are new devices with new mismatch draws and twice the area). The larger
+  LSB costs ~20 e of dispersion (LSB/sqrt(12): 54 to 75 e at ~100 mV/fC).
+- **signoff/trimdac.toml could not run its bench** (spec: 'unknown subckt ... bias', since 4441384 put the bias
+  cell into benches/trimdac.sp, which this configuration, listing the trim DAC alone, shared). Fix: its own block
+  bench benches/trimdac_block.sp with the 1 uA stand-in of the other block benches; row code16 and its +-1.7 mV
+  kept (half of the old 3.3 mV LSB, now stricter than half an LSB). `signoff run signoff/trimdac.toml`: SIGNOFF PASS
+  (code 16 -0.33 typ, +1.14 slow_cold, +0.30 fast_hot mV on the stand-in).
 - **The comparator's falling edge stopped the transient.** Cause: unfiltered ideal vbp and vbn stand-ins took the
   full-rail kick of the second stage. Fix: 1 pF on each stand-in, as the bias cell's filter capacitors do in the
   channel.
@@ -228,6 +254,10 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
 - **R_t as two 65 um bars in series** (the 130 um bar is longer than the whole cell): LVS adds series lengths;
   the second pair of heads raises R_t by ~0.2 % (LSB 3.325 mV extracted against 3.318 mV on the schematic,
   trimdac bench at typ).
+- **trimdac: ten sink rows of series units** (R13 fix): unit A is fingers 1-2 and unit B fingers 3-4 of a row, each
+  joined by its own inner strip; Magic DRC flagged those strips' metal1 (M1.d, 20 places) until each got a short
+  stub. Everything above the sink moved up 17 um, R_t is three bars (area 6260 um2, signoff run
+  signoff/trimdac.toml at e924bd9).
 - **Tool facts met.** The kit's Magic startup file is libs.tech/magic/ihp-sg13g2.magicrc. magic::gencell
   places a device's lower left at the box; `getcell DEF child 0 0 parent X Y` then puts its centre where the
   script says. ngspice outside signoff (to look at a bench's waveforms) needs the kit's .spiceinit (its OSDI
