@@ -10,14 +10,17 @@
 #   MNCP and the start-up's MS2, MS3; a channel of metal3 tracks (ng, vcasp); the PMOS row in the vdd n-well:
 #   MPV, [dummy] MP1 MP2 [dummy], MPA, MPR; the vdd tap bar; the start-up's MS1 (0.15u/150u, one piece,
 #   lying along the row, with the core beside it); a channel of metal3 tracks; field A, the level-setting
-#   resistors; a channel; field B, the two 500k filter resistors.
+#   resistors; a channel; field B, the two 500k filter resistors. Every resistor is one rppd snake (one device,
+#   one body) or two snakes joined by metal3: 17 rppd devices in all (at 3bd3959, 188 bars joined by metal1,
+#   each junction a node of the extraction, which simulated 10x slower than the schematic).
 # Columns: vss, pg and ng on metal2 up the left edge; under the array's two right columns, metal2 risers of
 #   vref, vcasn, vrefc, vcasp and vdd up to their capacitors.
 # The capacitor array: 7 x 4 units of one 25.82 um cap_cmim at a 29 um pitch (the kit's generator draws 30 um
-#   at most, and one MIM may hold 5625 um2). Rows 0-1: bottom plates (Metal5) on vss, top plates (TopMetal1)
-#   vbn (CFN, columns 0-4), vref (CRF, column 5), vcasn (CCN, column 6). Rows 2-3: top plates on vdd, bottom
-#   plates vbp (CFP, columns 0-4), vcasp (CCP, column 5), vrefc (CRC, column 6). Netgen adds the parallel
-#   units' areas and perimeters: the schematic gives each capacitor the same units (m=10 and m=2).
+#   at most, and one MIM may hold 5625 um2). The bottom plates (Metal5, facing the resistors and tracks under
+#   the array) are all on a supply: vss in rows 0-1, vdd in rows 2-3. Top plates (TopMetal1): vbn (CFN, columns
+#   0-4), vref (CRF, column 5), vcasn (CCN, column 6) in rows 0-1; vbp (CFP, columns 0-4), vcasp (CCP, column
+#   5), vrefc (CRC, column 6) in rows 2-3. Netgen adds the parallel units' areas and perimeters: the schematic
+#   gives each capacitor the same units (m=10 and m=2), top plate first.
 #
 # Matching:
 #   MN1:MN2 (8:1): MN2 alone in its island between two islands of four MN1 fingers, each ending in a dummy
@@ -32,14 +35,19 @@
 #     moves I_u = n U_T ln(8 (1+e))/RS only by e/ln 8 (under 0.5 % for the gradients that a common centroid
 #     would cancel over this 5 um pair; random mismatch is set by the same 8 um2 of gate either way), so the
 #     width is the larger error and the pair is drawn for it.
-#   Resistors: every rppd is a meander of straight 0.5 um bars of one orientation and (within 6 %) one length,
-#     each resistor's bars of equal length L/n (netgen adds series lengths, so each matches its schematic l
-#     exactly). Field A holds the resistors whose ratio to RS sets a level (RX: vrefc, RCP: vcasp, RREF and RCL:
-#     vref and vcl, RB: vcasn) as two mirror halves about the field's centre, RS in the middle:
+#   Resistors: every rppd is a snake of vertical 0.5 um fingers at a 1.4 um pitch (one orientation; 22.7 to
+#     25.2 um long, all centred on the field's centre line), joined by 0.5 um bends of the resistor body; each
+#     snake's fingers are of one length, set so that Magic's l (n fingers + 0.9 um a bend) is the schematic's
+#     (netgen adds the two halves' lengths). Field A holds the resistors whose ratio to RS sets a level (RX:
+#     vrefc, RCP: vcasp, RREF and RCL: vref and vcl, RB: vcasn) as two mirror halves about the field's centre,
+#     RS one snake across the middle:
 #       D D RX RB RCL RCP RREF RS | RS RREF RCP RCL RB RX D D
-#     so each resistor's centroid is RS's (a linear gradient in x cancels in every ratio; all bars span the
-#     same y). The halves of each resistor are joined by a metal3 track. Two dummy bars (on vss) end the field.
-#   Field B: RFP and RFN (filters, no ratio), 40 bars each, dummy bars at the ends.
+#     so each resistor's centroid is RS's (a linear gradient in x cancels in every ratio; all fingers span the
+#     same y). The halves of each resistor are joined by a metal3 track. A dummy pair (one two-finger snake on
+#     vss) ends the field on each side.
+#   Field B: RFP and RFN (filters, no ratio), one 40-finger snake each, dummy pairs at the ends.
+#   No vbp or vbn wire runs along a resistor: their tracks lie between the fields, vbn's exit from the array
+#     goes down a gap between two fingers and round the end of field A, vbp's comes down right of field B.
 
 set out_dir build/layout
 file mkdir $out_dir
