@@ -273,8 +273,9 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
 
 - **Floorplan.** 202.0 um x 114.7 um (23,180 um2, signoff's bias.area_um2 23179), set by the capacitor array,
   which lies over the rest (nothing in the kit's deck keeps devices or wiring from under a MIM): 7 x 4 units of
-  one 25.82 um cap_cmim at a 29 um pitch; rows 0-1 have their Metal5 plates on vss (tops vbn: CFN, vref: CRF,
-  vcasn: CCN), rows 2-3 their TopMetal1 plates on vdd (bottoms vbp: CFP, vcasp: CCP, vrefc: CRC). Under it, from
+  one 25.82 um cap_cmim at a 29 um pitch; every bottom (Metal5) plate is on a supply, vss in rows 0-1 (tops
+  vbn: CFN, vref: CRF, vcasn: CCN), vdd in rows 2-3 (tops vbp: CFP, vcasp: CCP, vrefc: CRC) since 8234e93 (before
+  it rows 2-3 had vdd on top and vbp, vcasp and vrefc on the Metal5 plates, facing field B). Under it, from
   the bottom: the vss tap bar, the NMOS row, a metal3 channel, the PMOS row in the vdd well, its tap, MS1 lying
   along the row, a channel, field A (the level-setting resistors), a channel, field B (RFP, RFN). Horizontal
   runs are metal3 tracks, vertical ones metal2; vss, pg and ng go up the left edge, and the capacitor nets rise
@@ -287,12 +288,13 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   fingers a device and so brings back the width error of the next entry but one; a mirror error e of MP1:MP2
   moves I_u = n U_T ln(8 (1+e))/RS only by e/ln 8 (under 0.5 % for the gradients a common centroid would cancel
   over this 5 um pair; the random mismatch is set by the same 8 um2 of gate either way). (At f7d57be: each as
-  two 2u fingers, MP1 MP2 MP2 MP1 on strips pg vdd ng vdd pg, MPV and MPA in the same 2u fingers.) Resistors: every rppd a
-  meander of straight 0.5 um bars of one orientation, each resistor's bars of one length L/n (23.49 to 25.93
-  um, so the heads are the same share of every resistor within 0.1 %), joined in series by metal1; netgen adds
-  the lengths, so each matches its schematic l. Field A holds RX, RB, RCL, RCP, RREF and RS in two mirror
+  two 2u fingers, MP1 MP2 MP2 MP1 on strips pg vdd ng vdd pg, MPV and MPA in the same 2u fingers.) Resistors (since 7af4aed): every rppd
+  one snake, or two joined by metal3, of vertical 0.5 um fingers at a 1.4 um pitch, all centred on the field's
+  centre line, each snake's fingers of one length (22.74 to 25.18 um), so that Magic's l (the fingers plus
+  0.9 um a bend) is the schematic's l to the 0.01 um grid; netgen adds the two halves' lengths. (Before:
+  meanders of separate 23.49-25.93 um bars joined by metal1; see the entry on the extraction's cost.) Field A holds RX, RB, RCL, RCP, RREF and RS in two mirror
   halves about the field's centre (D D RX RB RCL RCP RREF RS | RS RREF RCP RCL RB RX D D, a metal3 track joining
-  each resistor's halves), so every level-setting resistor has RS's centroid and a linear gradient in x cancels
+  each resistor's halves, RS one snake across the middle), so every level-setting resistor has RS's centroid and a linear gradient in x cancels
   in each ratio (vrefc: RX/RS, vcasp: RCP/RS, vref and vcl: RREF/RS and RCL/RS, vcasn: RB/RS). MS1 (0.15u/150u)
   is drawn in one piece by the generator (Magic and the kit's deck pass it), so the schematic keeps it.
 - **The 81.65 um and 36.51 um cmims cannot be drawn as one device.** Cause: one MIM may hold 5625 um2 (MIM.g)
@@ -357,6 +359,63 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
   Not measured: the ToT slope. `signoff sim signoff/javlo.toml tot --corner slow_cold` (3bd3959, one ngspice
   thread, with all five leaves drawn but the csa) had not finished after the bench's 15 minutes: 5 of its 22
   charges done, no figure. Open: the bench's length on the extracted leaves, and so the slope on this drawing.
+- **The drawn bias simulated 10x slower than its schematic** (finding on the tot bench's deck at slow_cold,
+  main at 9df3cf3, ngspice rusage: the .op 17.1 s against 1.7 s with the schematic bias, 282 transient points
+  10 s against 1 s; every bench of the sign-off grows the same way). Cause: every resistor was a meander of
+  23-26 um bars joined by metal1, so the extraction held 188 rppd instances (each an OSDI r3_cmc with its own
+  internal nodes), a node for every junction, a floating node for every bar's body, and 2096 parasitic
+  capacitors, most of them 10 aF-1 fF from those nodes to vbp, vbn, vss and vdd; the cost was in the matrix,
+  not the models (load time 2.5-2.9 s of the 13.8-14.7 s .op below). Magic's generator does not serve: gencell
+  sg13g2::rppd with snake 1 leaves 0.13 um of bare poly between the last finger and its head (the back head
+  is painted after a popbox that undoes its position), so the device opens (both ends extract on one node, w
+  negative, Magic DRC Gat.b and Sal.c there) at every nx tried (2, 3, 4, 5, 8). Fix (7af4aed): layout/bias.tcl
+  paints each snake itself, one rppd device in a cell of its own (fingers and bends of ppolyres, the
+  generator's heads), so layout/extblock.py puts EXTBlock over its pSD as over the generator's bars; Magic
+  extracts one device with l = n fingers + 0.9 um a bend (checked on test snakes of 1-8 fingers before
+  drawing), and the finger length is set from that so every l is the schematic's exactly. The floorplan, the
+  positions and the common centroid of field A stay: RX, RB, RCL, RCP and RREF two mirrored snakes each, RS
+  one snake of 8 fingers across the centre, RFP and RFN one 40-finger snake each, the four dummy pairs one
+  two-finger snake each: 17 rppd in place of 188, 262 capacitors in place of 2096. Then (8234e93) the
+  filtered outputs were taken off the resistors: the bodies of RFP and RFN lay under vbp's Metal5 plate (4.4 fF
+  each to vbp) and vbn's exit ran 26 um of metal4 along a gap of field A, so rows 2-3 of the array now have vdd
+  on their Metal5 plates and vbp, vcasp and vrefc on TopMetal1 (xschem/bias.sch: CFP, CRC and CCP turned so
+  the top plate comes first; the cmim model is symmetric), vbp comes down at column 4 right of field B, and
+  vbn goes down a gap to below field A's heads and round its end. The bodies' coupling to vbp fell to 0.33 and
+  0.39 fF; vbp to vss 68 to 22 fF; vbn and vbp now face each other across the corridor between rows 1 and 2
+  (7.3 fF, 0.1 % of either filter cap, where vbn faced vdd with 5.7 fF before).
+- **Runs after the snakes** (commit 8234e93; csa on its schematic). `signoff run signoff/bias.toml`: SIGNOFF
+  PASS (DRC 0, LVS match, area 23179 um2 unchanged). Block bench, `signoff sim signoff/bias.toml bias_block
+  --corner typ,slow_cold,fast_hot` against the same with `--schematic`: ibp_ua 0.89998 / 0.62935 / 1.1963
+  (schematic 0.89998 / 0.62935 / 1.1964; 3bd3959 gave 0.890 / 0.622 / 1.181, 1.1-1.3 % under), ibn_ua 1.0791 /
+  0.72594 / 1.4669 (1.0791 / 0.72593 / 1.4669), ibias 5.895 / 4.075 / 7.893 uA; vref 130.44 mV, vrefc 791.71
+  mV, vcasp 600.4 mV at typ (130.32, 791.86, 598.6 on the schematic): the 1 % that the bar heads took from
+  I_u is gone with them. `signoff sim signoff/javlo.toml startup idle --corner typ`: ibias_10us_ua 5.8947
+  (schematic 5.894), ibias_ratio 1.000, vrefc at 10 ms 0.7917 V; power 92.35 uW, baseline error 0.49 mV,
+  csa_level 0.78 mV. startup at slow_cold: ibias_10us_ua 4.0743 (schematic 4.074), vrefc at 10 ms 0.7689 V;
+  its waveforms (that run's deck with wrdata added, outside signoff): on the 10 us ramp the core starts at ~27
+  us and the supply current is within 1 % of its final 4.075 uA from 69 us, no overshoot; on the 10 ms ramp
+  the core starts at 4.9 ms (vdd 0.53 V). The start-up fault (tests/faults/bias_no_startup.patch, its hunk
+  moved to the script's new line) applied by hand: startup at typ gave ibias_10us_ua 0.0077 (row
+  startup_fast_ramp missed) and the bias's LVS fails; reverted.
+  Cost: `signoff sim signoff/javlo.toml idle --corner slow_cold --out /tmp/b_ext` and the same with
+  `--schematic --out /tmp/b_sch` (both idle rows met; baseline error 0.23 against 0.06 mV, power 66.04
+  against 66.02 uW), and the tot deck's header (the finding's deck: op twice, `tran 5n 5u 0 20n`, `tran ... uic`,
+  rusage) on four cells.spice: the run folder's (all drawn leaves but the csa), the same with the bias's
+  schematic in place of its extraction, all schematics (from /tmp/b_sch), and the 9df3cf3 bias's extraction
+  with the rest as now; least of three runs each on the shared machine, one thread:
+
+  | cells.spice | .op s | .op iterations | load ms/iteration | tran incl. its .op s | tran uic, 282 points s |
+  |---|---|---|---|---|---|
+  | bias drawn (8234e93), rest drawn | 1.75 | 925 | 1.76 | 2.90 | 1.67 |
+  | bias schematic, rest drawn | 1.35 | 735 | 1.74 | 2.45 | 1.64 |
+  | all schematics (--schematic) | 0.75 | 817 | 0.85 | 1.28 | 0.86 |
+  | bias drawn at 9df3cf3, rest drawn | 13.8 | 760 | 3.3 | 23.9 | 2.32 |
+
+  Against its schematic the drawn bias now costs 1.0x an iteration, 1.3x on the .op (925 against 735
+  iterations: the path to convergence, not the load) and 1.0-1.2x on the transient; against the full
+  --schematic run the channel is still 2.3x on the .op and 2-2.3x on the transient, and that is the other
+  leaves: the same deck with one leaf's schematic in place of its extraction took 1.42 ms an iteration with
+  the blr's, 1.35 with the trimdac's, 1.65 with the comparator's and 1.74 with the shaper's (1.76 with none).
 
 ## Schematics
 
