@@ -218,7 +218,11 @@ in use or at a corner not run), *process* (how the design is built or checked).
    * - R13
      - the trim range's own rows used an ideal 1 uA reference; with the bias cell the range is ~10 % smaller
      - risk
-     - R13_FIX
+     - the trimdac bench takes vbp from the channel's bias cell: slow_cold then gave -33.1/+31.7 mV. The
+       trimdac was repaired, not the row: R_t 184.8 um (three 61.6 um bars), sink and diode units as two
+       0.3u/8u in series (nd at out's level): -46.7/+44.8 mV at slow_cold, code 16 within 0.54 mV at five
+       corners; LSB 2.95-5.51 mV (threshold sigma after trim 63.9 e at typ, 16 samples); the trimdac's own
+       configuration got its own block bench with the 1 uA stand-in (design notes, "trimdac and comparator")
      - own rows trimdac_code0, trimdac_code31, trimdac_code16 (benches/trimdac.sp with the bias cell)
    * - R14
      - the README no longer opened with its table of results
