@@ -172,6 +172,69 @@ proc NTAP {x1 y1 x2 y2} {
     R m1 [expr {$x1+0.1}] [expr {$y1+0.1}] [expr {$x2-0.1}] [expr {$y2-0.1}]
 }
 
+# ---------------- snake resistors ----------------
+# Each long rppd is one snake, one device in a cell of its own, as in layout/bias.tcl (Magic's generator with
+# snake 1 leaves 0.13 um of bare poly between the last finger and its head, so its device opens): vertical
+# fingers of width w at the x positions in xlist, the body from yt - fl to yt, joined by bends of the body
+# (w tall) alternately at the bottom and the top (the first at the bottom), so the first head is on top and the
+# last on top for an even count; the last finger runs ext further at its free end. Heads as the generator's
+# straight rppd: poly 0.43 um past the body, the contact 0.2-0.36 um past it (w - 0.14 wide), metal1 w - 0.04.
+# Magic extracts l = n fl + ext + the gap each bend crosses (pitch - w); FINGERS sets fl and ext from that.
+# Returns the first head's contact centre {x y} and the last head's {x y}.
+proc HEAD {x yend side w} {
+    set hw [expr {$w/2.0}]
+    set y2 [expr {$yend + $side*0.43}]
+    R poly [expr {$x-$hw}] [expr {min($yend,$y2)}] [expr {$x+$hw}] [expr {max($yend,$y2)}]
+    set c1 [expr {$yend + $side*0.2}]
+    set c2 [expr {$yend + $side*0.36}]
+    R pc [expr {$x-$hw+0.07}] [expr {min($c1,$c2)}] [expr {$x+$hw-0.07}] [expr {max($c1,$c2)}]
+    R m1 [expr {$x-$hw+0.02}] [expr {min($c1,$c2)}] [expr {$x+$hw-0.02}] [expr {max($c1,$c2)}]
+}
+proc SNAKE {cell xlist w fl yt {ext 0}} {
+    load $cell -silent
+    set hw [expr {$w/2.0}]
+    set yb [expr {$yt - $fl}]
+    set n [llength $xlist]
+    for {set i 0} {$i < $n} {incr i} {
+        set x [lindex $xlist $i]
+        set y1 $yb
+        set y2 $yt
+        if {$i == $n-1} { if {$n % 2 == 0} { set y2 [expr {$yt+$ext}] } else { set y1 [expr {$yb-$ext}] } }
+        R pres [expr {$x-$hw}] $y1 [expr {$x+$hw}] $y2
+        if {$i < $n-1} {
+            set x2 [lindex $xlist [expr {$i+1}]]
+            set xa [expr {min($x,$x2)-$hw}]
+            set xb [expr {max($x,$x2)+$hw}]
+            if {$i % 2 == 0} { R pres $xa $yb $xb [expr {$yb+$w}] } else { R pres $xa [expr {$yt-$w}] $xb $yt }
+        }
+    }
+    set x0 [lindex $xlist 0]
+    HEAD $x0 $yt 1 $w
+    set xl [lindex $xlist end]
+    if {$n % 2 == 0} { set side 1; set ye [expr {$yt+$ext}] } else { set side -1; set ye [expr {$yb-$ext}] }
+    HEAD $xl $ye $side $w
+    load csa
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent 0 0
+    identify $cell
+    select clear
+    return [list $x0 [expr {$yt + 0.28}] $xl [expr {$ye + $side*0.28}]]
+}
+# the finger length (0.01 um grid) and the last finger's extension that give n fingers of width w at pitch p
+# the length l between the heads
+proc FINGERS {l n w p} {
+    set body [expr {$l - ($n-1)*($p-$w)}]
+    set fl [expr {floor($body/$n*100.0 + 1e-9)/100.0}]
+    set ext [expr {round(($body - $n*$fl)*200.0)/200.0}]
+    return [list $fl $ext]
+}
+# x positions of n fingers from x0 at pitch p (p < 0: leftward)
+proc XS {x0 n p} {
+    set r {}
+    for {set i 0} {$i < $n} {incr i} { lappend r [expr {$x0 + $i*$p}] }
+    return $r
+}
+
 # ================= bottom band: MBF (4 x 0.3u/200u in series) and MND/MNO (1:50 sink mirror) =================
 PTAP 0.2 0.3 438.0 0.9                       ;# vss bar along the bottom
 # MBF1/MBF2: strips tb, f1, f2; MBF3/MBF4: strips vss, f3, f2 (gates nt). The joints are the shared strips.
@@ -242,16 +305,14 @@ R m1 4.35 29.70 18.4 29.86
 STACK 4.5 29.78
 T3 4.5 8.2 157.4
 
-# RB: three 2 um x 100.21 um rppd bars in series (300.63 um), n1 at the first bar's top, vss at the last's foot
-foreach k {0 1 2} {
-    GEN RB$k rppd [expr {38.4 + 3.2*$k}] 80.1 0 w 2 l 100.21 nx 1 bar 0 guard 0 vias 0 doports 0
-}
-R m1 37.42 29.635 42.58 29.795
-R m1 40.62 130.405 45.78 130.565
-V1 38.4 130.485
-V1 44.8 29.715
-R m2 44.7 7.7 44.9 29.715
-V1 44.8 7.7
+# RB: one 2 um snake of three fingers at a 3.2 um pitch (300.63 um), n1 at the first finger's top head, vss at
+# the last finger's foot
+lassign [FINGERS 300.63 3 2.0 3.2] fl ext
+lassign [SNAKE RB [XS 38.4 3 3.2] 2.0 $fl 130.205 $ext] x0 y0 x1 y1
+V1 $x0 $y0
+V1 $x1 $y1
+R m2 [expr {$x1-0.1}] 7.7 [expr {$x1+0.1}] $y1
+V1 $x1 7.7
 
 # M2: the cascode, 16 fingers of 16u/2u above M1; even strips n1 (on the plate), odd strips out, gates vcs
 MOS M2 sg13_lv_pmos 27.0 142.1 16 2 $M2NF t conn_gates 1
@@ -364,48 +425,34 @@ V5 436.6 130.0
 STACK35 436.6 130.0
 STACK 436.6 130.0
 
-# ================= long rppd resistors under the filter caps: 0.5 um bars, 2 um pitch, joined by metal1 =========
-# a resistor of n bars of length l centred at xc, bar k at y0 - 2k; first end on side s0 (l or r). Its ends are
-# returned as {x y} of the first bar's free head and of the last bar's free head.
-proc RBARS {name n l xc y0 s0} {
-    set hx [expr {$l/2.0 + 0.28}]
-    for {set k 0} {$k < $n} {incr k} {
-        set y [expr {$y0 - 2.0*$k}]
-        GEN ${name}_$k rppd $xc $y 90 w 0.5 l $l nx 1 bar 0 guard 0 vias 0 doports 0
-        if {$k < $n - 1} {
-            # the joint to the next bar: on the side away from this bar's entry
-            set side [expr {($k % 2 == 0) == ($s0 eq "l") ? 1 : -1}]
-            set x [expr {$xc + $side*$hx}]
-            R m1 [expr {$x-0.145}] [expr {$y-2.0-0.08}] [expr {$x+0.145}] [expr {$y+0.08}]
-        }
-    }
-    set x0 [expr {$s0 eq "l" ? $xc - $hx : $xc + $hx}]
-    set k1 [expr {$n - 1}]
-    set s1 [expr {($k1 % 2 == 0) == ($s0 eq "l") ? 1 : -1}]
-    set x1 [expr {$xc + $s1*$hx}]
-    return [list $x0 $y0 $x1 [expr {$y0 - 2.0*$k1}]]
-}
-# RCS 972.8 um = 8 x 121.6 um under CCS: vcs at the first bar's left head, vcasp at the last bar's left head
-lassign [RBARS RCS 8 121.6 [expr {$AX(CCS)+61.04}] 130.0 l] x0 y0 x1 y1
-R m1 53.35 [expr {$y0-0.08}] [expr {$x0+0.08}] [expr {$y0+0.08}]
-R m1 [expr {$x1+0.08}] [expr {$y1-0.08}] 52.95 [expr {$y1+0.08}]
-V1 52.95 $y1
-R m2 50.9 [expr {$y1-0.15}] 53.1 [expr {$y1+0.15}]
-set vcasp_y $y1
-# RF 3892 um = 32 x 121.625 um under CF: nbf at the first bar's left head, nbd at the last bar's left head
-lassign [RBARS RF 32 121.625 [expr {$AX(CF)+61.04}] 130.0 l] x0 y0 x1 y1
-R m1 181.0 [expr {$y0-0.08}] [expr {$x0+0.08}] [expr {$y0+0.08}]
-R m1 182.3 [expr {$y1-0.08}] [expr {$x1+0.08}] [expr {$y1+0.08}]
-STACK 182.3 $y1
-T3 182.3 $y1 143.0
+# ================= long rppd resistors under the filter caps: one snake each of 0.5 um fingers at 1.4 um =========
+# Each snake's first head on top at y 130 beside its column; a return from the last head runs on metal2 at y 131.4,
+# above the top bends (no track over a body).
+set RP 1.4
+# RCS 972.8 um under CCS, 10 fingers from x 57.5: vcs at the first head, vcasp at the last (returned to x 52.0)
+lassign [FINGERS 972.8 10 0.5 $RP] fl ext
+lassign [SNAKE RCS [XS 57.5 10 $RP] 0.5 $fl 129.72 $ext] x0 y0 x1 y1
+R m1 53.35 [expr {$y0-0.08}] $x0 [expr {$y0+0.08}]
+R m1 [expr {$x1-0.15}] $y1 [expr {$x1+0.15}] 131.55
+V1 $x1 131.4
+T2 131.4 51.9 [expr {$x1+0.15}]
+# RF 3892 um under CF, 34 fingers from x 185.5: nbf at the first head, nbd at the last (returned to x 182.3)
+lassign [FINGERS 3892.0 34 0.5 $RP] fl ext
+lassign [SNAKE RF [XS 185.5 34 $RP] 0.5 $fl 129.72 $ext] x0 y0 x1 y1
+R m1 181.0 [expr {$y0-0.08}] $x0 [expr {$y0+0.08}]
+R m1 [expr {$x1-0.15}] $y1 [expr {$x1+0.15}] 131.55
+V1 $x1 131.4
+T2 131.4 182.1 [expr {$x1+0.15}]
+V2 182.3 131.4
+T3 182.3 131.4 143.0
 T3 181.1 130.0 153.2
-# RVI 3697.4 um = 35 x 105.64 um under CINT: vdd at the first bar's right head, xv at the last bar's left head
-lassign [RBARS RVI 35 105.64 [expr {$AX(CINT)+61.04}] 130.0 r] x0 y0 x1 y1
-R m1 [expr {$x0-0.08}] [expr {$y0-0.08}] 436.75 [expr {$y0+0.08}]
-R m1 310.35 [expr {$y1-0.08}] [expr {$x1+0.08}] [expr {$y1+0.08}]
+# RVI 3697.4 um under CINT, 86 fingers from x 432.5 leftward: vdd at the first head, xv at the last (x 313.5)
+lassign [FINGERS 3697.4 86 0.5 $RP] fl ext
+lassign [SNAKE RVI [XS 432.5 86 -$RP] 0.5 $fl 129.72 $ext] x0 y0 x1 y1
+R m1 $x0 [expr {$y0-0.08}] 436.75 [expr {$y0+0.08}]
+R m1 310.35 [expr {$y1-0.08}] $x1 [expr {$y1+0.08}]
 STACK 310.5 $y1
 T3 310.5 $y1 164.8
-
 
 # ================= DC loop: NMOS row NB (y 139.5), NMOS row NA (y 148.8), PMOS row P (y 160.5) =================
 # Metal2 tracks: NB sources/drains 137.2 tb, 137.8 pb1, 138.4 pb2, 138.95 (nb, vint); NB gates 140.6 (nq, nb),
@@ -756,7 +803,7 @@ PORT vbn   m2  0.0 172.0 1.0 172.2         4 input  signal
 PORT vbp   m2  128.5 157.3 129.3 157.5     5 input  signal
 R m2 0.0 172.6 1.0 172.8
 PORT vcasn m2  0.0 172.6 1.0 172.8         6 input  signal
-PORT vcasp m2  50.9 115.85 51.5 116.15     7 input  signal
+PORT vcasp m2  51.9 131.3 52.9 131.5        7 input  signal
 PORT vrefc m2  268.0 156.1 269.0 156.3     8 input  signal
 PORT vdd   m1  48.0 165.5 49.0 165.9       9 inout  power
 PORT vss   m1  0.3 0.4 1.3 0.8            10 inout  ground
