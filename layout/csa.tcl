@@ -5,14 +5,17 @@
 # Area: 438.0 um x 174.0 um (76,219 um2), the bounding box of the drawing (signoff figure csa.area_um2).
 #
 # Floorplan:
-#   left block (x 0-48): M1 (20 fingers of 100u/0.5u, vertical, in the vdd n-well) with RB (three 100 um rppd
-#     bars of 2 um) beside it, the cascode M2 (16 fingers of 16u/2u) abutted above M1 so that n1 is one short metal2
+#   left block (x 0-48): M1 (20 fingers of 100u/0.5u, vertical, in the vdd n-well) with RB (one rppd snake of
+#     three 2 um fingers) beside it, the cascode M2 (16 fingers of 16u/2u) abutted above M1 so that n1 is one short metal2
 #     plate between them, and the Cf1/Cinj unit array above M2: one row of three 5.77 um cap_cmim units, Cf1 Cinj
 #     Cf1 (common centroid), with a free row of three unit sites above it for the range mode's three Cf1 units.
 #     `in` is the units' bottom plate (Metal5), M1's gate bars (top and bottom) and a metal3 column at the left.
 #   filter caps (x 56-434, y 14-136): CCS, CF, CINT, each 4 x 4 units of a 28.87 um cap_cmim (20.35 pF with the
-#     perimeter); under them, at poly level, the long rppd resistors as straight 0.5 um bars joined in series by
-#     metal1 (LVS adds series lengths): RCS under CCS, RF under CF, RVI under CINT, all far from `in`.
+#     perimeter); under them, at poly level, the long rppd resistors, each one snake of vertical 0.5 um fingers
+#     at a 1.4 um pitch (one device, as in layout/bias.tcl): RCS (10 fingers) under CCS, RF (34) under CF, RVI
+#     (86) under CINT, all far from `in`; each first head on top beside its column, the far end returned on
+#     metal2 above the top bends. (At b633297: 78 bars joined by metal1, each junction a node of the
+#     extraction; the channel's benches ran ~2-3x slower on the drawn csa than on its schematic.)
 #   DC loop (x 56-358, y 134-174): NMOS row NB (0.3u long devices: the tail mirror stacks MBQ/MBT as one
 #     six-finger strip, MB7C/MB7/MB8/MB8C as one four-finger strip; the integrator pairs MB1A/MB1B/MB2A/MB2B as
 #     twelve two-finger units in a mirror-symmetric order between two dummies), NMOS row NA (M4, MGB, M3, M3D,
