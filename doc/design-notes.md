@@ -494,12 +494,13 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
 
 ### csa (layout/csa.tcl)
 
-Floorplan (438.0 x 174.0 um, 76,219 um2, the signoff figure csa.area_um2 of `signoff run signoff/csa.toml`): at the left M1 (20 vertical fingers of 100u/0.5u, gate contacted at both ends) with RB's three 2 um
-bars beside it, the cascode M2 (16 x 16u/2u) directly above, n1 one metal2 plate between the two, and above M2
+Floorplan (438.0 x 174.0 um, 76,219 um2, the signoff figure csa.area_um2 of `signoff run signoff/csa.toml`): at the left M1 (20 vertical fingers of 100u/0.5u, gate contacted at both ends) with RB (one rppd snake of
+three 2 um fingers) beside it, the cascode M2 (16 x 16u/2u) directly above, n1 one metal2 plate between the two, and above M2
 the Cf1/Cinj array: one row of three 5.77 um cmim units, Cf1 Cinj Cf1 (Cinj one unit, Cf1 two: common centroid;
 `in` is their bottom plate), with a free row of three unit sites above it for the range mode's three Cf1 units.
 The filter caps CCS, CF and CINT (4 x 4 units of 28.87 um each) fill the rest of the width; under them, at poly
-level, RCS, RF and RVI as straight 0.5 um rppd bars joined in series by metal1, far from `in`. The DC loop is three
+level, RCS, RF and RVI, each one rppd snake of vertical 0.5 um fingers (since a57155a; see the entry on the
+extraction's cost), far from `in`. The DC loop is three
 rows above the caps: NMOS row NB (the MBQ/MBT stacks as one six-finger strip, MB7C/MB7/MB8/MB8C as one four-finger
 strip, the integrator pairs), NMOS row NA (M4, MGB, M3, M3D, MCL, MCD, MCS, MA1/MA2, MAT), PMOS row P; MTD and MA3
 stand apart at the right. MBF (four 200u pieces) and MND/MNO (50 + 1 fingers of 0.3u/8u) run along the bottom.
@@ -546,6 +547,64 @@ each, A B B A, between dummies; MB3/MB4 and MB5/MB6 each share one strip of diff
   172 fF (in-n1 42 fF, the plate over M1's sources 111 fF). Fix: MCL/MCS and MA1's gates fed by short columns up
   from the out track under row NB: csa_out 95 fF (out-nt 1 fF), rise 246 ns, gain 100.99 at typ and 91.20 at
   slow_hot. Left: 17 fF from out to nbc (the two gate tracks under row NB run side by side for 110 um).
+
+- **The drawn csa simulated ~3x slower than its schematic** (finding on the tot bench's deck at slow_cold after
+  the merge of the drawn bias, /work/runs/exp/c: a 5 us transient of 282 points 3.3 s on the whole extraction
+  against 1.2 s with the csa's schematic in its place, the .op 4.5 against 3.6 s; every channel bench grows the
+  same way, against CI's 100 CPU-minutes). Cause: the bias's fault again. RCS, RF, RVI and RB were straight rppd
+  bars joined in series by metal1 (8, 32, 35 and 3 bars): 78 rppd instances, each an OSDI r3_cmc, a node at
+  every junction and a floating body node a bar, and 1071 parasitic capacitors in the extraction. Fix (a57155a):
+  each one snake, one rppd device in a cell of its own, drawn as in layout/bias.tcl (fingers and bends of
+  ppolyres, the generator's heads, finger lengths from l = n fingers + ext + the gap a bend crosses): RCS 10
+  fingers of 96.47 um under CCS, RF 34 of 113.59 um (+0.24 um on the last) under CF, RVI 86 of 42.10 um (+0.30)
+  under CINT, all 0.5 um at a 1.4 um pitch; RB three 2 um fingers of 99.41 um at 3.2 um beside M1 (a bend adds
+  its 1.2 um gap: checked on the extraction). Every first head sits on top at y 130 beside its column as
+  before; the far ends of RCS (vcasp) and RF (nbd) come back on metal2 at y 131.4, above the top bends, and
+  RVI spans CINT's width so that its ends (vdd, xv) meet their columns: no signal track runs over a body. The
+  extraction holds 4 rppd (l 972.8, 3892, 3697.4, 300.63 um: the schematic's exactly) and 290 capacitors; the
+  bodies' coupling to their terminals is under 0.5 fF (RF's body to nbd 0.34, nbf 0.30 fF). The unit array,
+  M1, M2 and the pairs are as they were; the area stays 76,219 um2.
+- **Runs after the snakes** (commit a57155a). `signoff run signoff/csa.toml`: SIGNOFF PASS (DRC 0, LVS match,
+  2699 fF of wiring, csa_gain 7.979 / 7.646 / 7.956 mV/fC at typ / slow_cold / fast_hot, area 76219 um2; the
+  planted fault tests/faults/csa_cinj_unit.patch, its hunk moved to line 340, applies with `patch -p1
+  --dry-run` and is caught by the match).
+  Cost: /work/runs/exp/c's op.sp (op twice, `tran 5n 5u 0 20n`, the same with uic, rusage) on four
+  cells.spice: the run folder's of `signoff sim signoff/javlo.toml pulse --corner slow_cold` at a57155a (all
+  leaves drawn), the same with the csa's schematic subcircuit in place of its extraction, the finding's
+  (bars), and the finding's with the csa's schematic; least of two or three runs each, two ngspice at a time
+  on the shared machine, one thread each (the transient's 282 points: its analysis time less its .op):
+
+  | cells.spice | .op s | tran 282 points s | tran uic s |
+  |---|---|---|---|
+  | csa snakes (a57155a), rest drawn | 3.18 | 1.77 | 2.46 |
+  | csa schematic, rest as a57155a | 2.11 | 1.29 | 1.80 |
+  | csa bars (the finding's), rest drawn | 4.10 | 2.54 | 2.81 |
+  | csa schematic, rest as the finding's | 2.15 | 1.16 | 1.82 |
+
+  Against its schematic the drawn csa now costs 1.5x on the .op (1.9x with the bars; 2.93 s, 1.4x, in a
+  later session), 1.4x on the 282
+  transient points (2.2x) and 1.4x on the uic transient (1.5x): the aim of 1.3x is not reached. The rest is
+  the devices, not the wiring: the same deck with the csa's 290 parasitic capacitors deleted took the same
+  time (.op 3.11-3.24 s against 2.93-3.32 s in the same session), and the extracted csa holds 189 MOS (one a
+  finger: M1's 20, M2's 16, MND's 50, ...) and 51 cmim units where the schematic has 46 MOS and 5 cmim.
+  Channel, `signoff sim signoff/javlo.toml pulse noise idle --corner slow_hot,typ,fast_hot -j 2` at a57155a
+  (snakes) and at c9d9279 (bars, main merged) and the b633297 figures of the table below:
+
+  | corner | figure | b633297 | c9d9279 (bars) | a57155a (snakes) |
+  |---|---|---|---|---|
+  | typ | ENC (e) | 1131.7 | 1165.9 | 1164.7 |
+  | typ | gain (mV/fC) | 100.99 | 110.70 | 110.48 |
+  | typ | peaking (us) | 1.111 | 0.991 | 0.991 |
+  | typ | csa_level (mV) | 0.82 | 0.820 | 0.823 |
+  | slow_hot | ENC, gain, peaking | 1196.1, 91.20, 1.371 | 1234.9, 99.86, 1.211 | 1233.7, 99.69, 1.211 |
+  | slow_hot | csa_level (mV) | not run | 1.097 | 1.100 |
+  | fast_hot | ENC, gain, peaking | 1238.1, 103.03, 0.931 | 1276.2, 111.56, 0.831 | 1275.0, 111.33, 0.831 |
+  | fast_hot | csa_level (mV) | not run | 8.497 | 8.502 |
+
+  The snakes move no figure by more than 0.2 %; the shift from b633297 came with the merge of main (c9d9279,
+  with the bars, gives the same figures; which merged leaf moves them was not separated). Waveforms not looked
+  at in these runs (no row moved). Left open: the peaking at fast_hot is 0.831 us against the 0.8 us floor,
+  and csa_level at fast_hot 8.5 mV (0.8-1.1 mV at the other two corners), both already so at c9d9279.
 
 Channel runs (`signoff sim signoff/javlo.toml noise pulse idle [stability] --corner typ -j 2`, then noise pulse
 at slow_hot and fast_hot). Before: 64bd083, the csa's schematic with its wire loads, the other leaves extracted
