@@ -566,7 +566,7 @@ each, A B B A, between dummies; MB3/MB4 and MB5/MB6 each share one strip of diff
   M1, M2 and the pairs are as they were; the area stays 76,219 um2.
 - **Runs after the snakes** (commit a57155a). `signoff run signoff/csa.toml`: SIGNOFF PASS (DRC 0, LVS match,
   2699 fF of wiring, csa_gain 7.979 / 7.646 / 7.956 mV/fC at typ / slow_cold / fast_hot, area 76219 um2; the
-  planted fault tests/faults/csa_cinj_unit.patch, its hunk moved to line 340, applies with `patch -p1
+  planted fault tests/faults/csa_cinj_unit.patch, its hunk moved to line 343, applies with `patch -p1
   --dry-run` and is caught by the match).
   Cost: /work/runs/exp/c's op.sp (op twice, `tran 5n 5u 0 20n`, the same with uic, rusage) on four
   cells.spice: the run folder's of `signoff sim signoff/javlo.toml pulse --corner slow_cold` at a57155a (all
