@@ -1,10 +1,12 @@
-* Javlo ToT bench: one charge a run (alterparam, reset), each a transient from the .op: 0.25 fC steps to 3 fC,
+* Javlo ToT bench: one charge a run (alterparam, reset), each a transient from the .op: 0.25 fC steps from 1 to 3 fC,
 * then 4, 5, 6, 8, 10, 12, 14, 16, 18, 20 fC; vth 1.5 fC above vref at the nominal gain (fixture.inc), code 16.
 * Each run writes disc and sh_out to tot_<charge> (e.g. tot_0.25f) in the run folder; scripts/tot_post.py measures the ToT of each
 * (disc high from its first rise to its fall) and prints slope_us_fc (least squares, 4 to 12 fC), reversals
 * (steps from the first charge that fires to 20 fC whose ToT fails to rise) and counts_20fc (ToT of 20 fC in
 * 5 MHz periods, rounded up). Levels at the .op are printed first.
 *
+* Charges from 1 fC: 1 and 1.25 fC show the channel quiet below its 1.5 fC threshold (the threshold itself is the
+* threshold bench's); 0.25-0.75 fC, which never fired, cost an .op each on the whole extraction (R11).
 * Each transient is as long as its charge needs (R11), by count of steps, not by time:
 * - until a charge fires, a run ends 4 us after the charge (the peak is at 0.9-1.5 us): a charge that does not
 *   fire needs only its peak;
@@ -44,7 +46,7 @@ set t1 = 0
 set q2 = 0
 set t2 = 0
 set reruns = 0
-foreach qq 0.25f 0.5f 0.75f 1f 1.25f 1.5f 1.75f 2f 2.25f 2.5f 2.75f 3f 4f 5f 6f 8f 10f 12f 14f 16f 18f 20f
+foreach qq 1f 1.25f 1.5f 1.75f 2f 2.25f 2.5f 2.75f 3f 4f 5f 6f 8f 10f 12f 14f 16f 18f 20f
   alterparam q = $qq
   if $nfired = 0
     let x = $tq + 4u
@@ -61,6 +63,12 @@ foreach qq 0.25f 0.5f 0.75f 1f 1.25f 1.5f 1.75f 2f 2.25f 2.5f 2.75f 3f 4f 5f 6f 
   while $done = 0
     reset
     tran 5n $tstop 0 20n
+    let tend = time[length(time)-1]
+    if tend < 0.999*$tstop
+      * the transient stopped short (an ngspice error, which voids the run): no longer run
+      echo tot: $qq stopped at $&tend s of $tstop s
+      set done = 1
+    end
     let dend = v(disc)[length(time)-1]
     let shend = abs(v(xch.sh_out)[length(time)-1] - $base)
     if dend < $half

@@ -19,12 +19,14 @@ import sys
 import tomllib
 
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
-DRAWN = ["comparator", "trimdac", "shaper", "blr"]
-# where a figure comes from, by bench: ext+sch = the drawn core's extraction with the csa and bias schematics
-SOURCE = {"model": "model, fitted on ext+sch", "counter": "model + logic", "reset": "logic (Icarus)",
-          "flow": "logic (ORFS)", "startup": "sch (bias)", "blr": "ext", "trimdac": "ext"}
+DRAWN = ["comparator", "trimdac", "shaper", "blr", "bias", "csa"]
+# where a figure comes from, by bench: ext = the whole channel's extraction (all six leaves drawn)
+SOURCE = {"model": "model, fitted on ext", "counter": "model + logic", "reset": "logic (Icarus)",
+          "flow": "logic (ORFS)"}
 FAULTS = {"comparator": "lvs (a dummy's gate on inp)",
-          "blr": "blr_von and model_inl, in javlo.toml"}
+          "blr": "blr_von and model_inl, in javlo.toml",
+          "bias": "startup_fast_ramp, in javlo.toml (the start-up's gate on vss)",
+          "csa": "lvs (Cinj from another unit than Cf1)"}
 
 
 def fmt(v):
@@ -119,7 +121,7 @@ def main():
         else:
             cells = ["–"] * 5
         bench = r["figure"].split(".")[0]
-        source = SOURCE.get(bench, "ext+sch")
+        source = SOURCE.get(bench, "ext")
         key = f"javlo:spec:{name}"
         if key in pending:
             status = "pending: " + pending[key].split(None, 1)[1].strip()

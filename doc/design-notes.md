@@ -731,6 +731,18 @@ csa_block slow_cold). ENC falls 1-2 %; likely the post-layout M1 (a shorter over
   A 10 mV settling test waits out the csa's reset: after 12-20 fC, sh_out sits 10-11 mV under its .op level
   for ~10 us per fC (Cf1 discharged at ~100 pA), hence 20 mV (past the undershoot, 4 us after disc falls).
 
+- **tot and model stopped with 'timestep too small' at node in, at the comparator's fall** (on the margins'
+  shaper: 8 fC at typ, 11.67 us; on the whole extraction, c9d9279: 18 fC at typ, 24.77 us, trouble with node
+  `in`, timestep 2.5e-20 s). Cause: at the comparator's regenerative edge the step collapses, and `in` (38 pF
+  of strip, pA currents, abstol 0.1 pA) cannot meet the 1 uV voltage test with a companion conductance of C/h
+  that large; which charge stops depends on the step history. Side runs of the 18 fC transient alone (the run
+  folder's netlist, one option changed each): itl4 = 30 or 100 and maxord 2 stopped at the same point; abstol
+  1 pA, vntol 10 uV, chgtol 1e-16, trtol 1 and rshunt 1e15 each ran through. Fix: vntol = 10 uV in [spice]
+  options for every bench (the convergence test on node voltages, 100x under the smallest level a row reads:
+  the trimdac's 0.1 mV, the baseline's 0.1 mV), abstol kept at 0.1 pA for the reset path. tot's deck also stops
+  re-running a transient that stopped short (the run is void anyway): the first run at c9d9279 ran the 18 fC
+  transient five times.
+
 **tot's cost (R11).** Old: the 75 us deck of 64bd083; new: benches/tot.sp as committed. Both with `signoff sim
 signoff/javlo.toml tot` on this machine (8 cores, three helpers and a model-records run beside it, load 3-6).
 ToT in us; slope (4-12 fC) in us/fC; counts of 20 fC at 5 MHz. The new deck at 20 ns gives every ToT of the old
