@@ -10,13 +10,24 @@
 *   bst  the csa's cascode booster (MGB regulating nc through M4's gate): broken at MGB's gate
 *   blr  the shaper's Kipnis-Zimmermann loop: sh_out -> blr sense -> blr current into fb = sh_in -> shaper gain
 *        stage -> sh_x -> NMOS follower -> sh_out, broken at the blr's sense gate
-* The loop breaks of the csa lie inside the leaf, so this bench carries a copy of the csa's netlist (csa_loops,
-* below) with those nodes as extra ports; every other leaf is the real one. The copy is checked against the leaf
-* on every run: the fixture's channel xch (the real csa) and this bench's channel b (the copy) sit in the same
-* circuit; their operating points must agree node by node and, with the probes at zero, their responses to an ac
-* current into the strip at csa_out and sh_out must agree over frequency. If not, the bench prints why and no
-* figure. After a change of the csa's netlist or of its drawing, its copy here is brought up to date (since the
-* csa is drawn, the copy carries the extraction's capacitances and the devices' post-layout form).
+* The loop breaks of the csa lie inside the leaf, so this bench runs a copy of the csa (csa_loops) with those
+* nodes as extra ports; every other leaf is the real one. The copy is made at every run from the csa that is
+* simulated (scripts/stability.py reads the csa's subcircuit from the run's netlist: the drawn leaf's extraction,
+* or its schematic under --schematic), so it carries the extraction's devices, post-layout form and parasitic
+* capacitors as they are. Only the gates at the breaks move: M1's fingers to g1, MA1's, MB1A's and MB1B's to
+* outdc, MGB's to ncg (the script finds them by their connections, as the extraction renumbers devices, and
+* refuses if their finger counts differ from the schematic's). A parasitic capacitor on a split net stays on the
+* driving side, the net itself (in, out, nc): the wiring of M1's gate, of the pairs' gates and of MGB's gate is
+* counted with the node that drives the break, not with the gates. The copy is checked against the leaf on every
+* run: the fixture's channel xch (the real csa) and this bench's channel b (the copy) sit in the same circuit;
+* their operating points must agree node by node within 1 mV and, with the probes at zero, their responses to an
+* ac current into the strip at csa_out and sh_out must agree within 1 % over frequency. If not, the bench prints
+* why and no figure.
+* Run time: ngspice solves the operating point again, from its start values, before every ac analysis (nine in
+* this deck, ~9 s of gmin stepping each on the two channels). scripts/stability.py therefore solves the circuit's
+* .op once in a run of its own and adds every node's voltage from it as a nodeset before .control; each later
+* operating point then converges in ~0.5 s, with the nodesets released as usual (the figures are those of the
+* deck alone: typ, 79.293 and 50.4846 deg either way).
 *
 * Figures: csa_pm_deg (least phase margin over sig, dc and bst), blr_pm_deg, and for each loop the crossover
 * frequency and phase margin where its margin is least (fc_LOOP_khz, pm_LOOP_deg); every place where |T| falls
@@ -68,114 +79,12 @@ ip_blr 0 d_blr dc 0 ac 0
 .nodeset v(xbsh.nc)=0.226 v(xbblr.tail)=0.524 v(xbblr.d7)=0.294 v(xbblr.vs)=0.518
 .nodeset v(b_vth_ch)=0.2875 v(b_disc)=0
 
-* ---- the bench's copy of the csa leaf (build/netlists/csa.spice), with the break nodes as ports: g1 (M1's gate,
-* split from in), outdc (the reset and integrator pairs' gates, split from out), nc and ncg (MGB's gate, split from nc)
-.subckt csa_loops in out cal vbn vbp vcasn vcasp vrefc vdd vss g1 outdc nc ncg
-XM1 n1 g1 vdd vdd sg13_lv_pmos w=2000u l=0.5u ng=20 m=1 pre_layout=0
-XM2 out vcs n1 vdd sg13_lv_pmos w=256u l=2u ng=16 m=1 pre_layout=0
-XRB n1 vss vss rppd w=2e-6 l=300.63e-6 m=1 b=0
-XM4 out g4 nc vss sg13_lv_nmos w=128u l=1u ng=16 m=1 pre_layout=0
-XMGB g4 ncg vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 pre_layout=0
-XMGP g4 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 pre_layout=0
-XM3 nc nbf vss vss sg13_lv_nmos w=51.2u l=8u ng=8 m=1 pre_layout=0
-XM3D nbd nbd vss vss sg13_lv_nmos w=1.6u l=8u ng=1 m=1 pre_layout=0
-XMBP nbd vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 pre_layout=0
-XRF nbd nbf vss rppd w=0.5e-6 l=3892e-6 m=1 b=0
-XCF nbf vss cap_cmim w=28.87e-6 l=28.87e-6 m=16
-XCF1 out in cap_cmim w=5.77e-6 l=5.77e-6 m=2
-XCINJ cal in cap_cmim w=5.77e-6 l=5.77e-6 m=1
-XMA1 pa outdc ta vss sg13_lv_nmos w=4u l=2u ng=2 m=1 pre_layout=0
-XMA2 vdd vrefc ta vss sg13_lv_nmos w=4u l=2u ng=2 m=1 pre_layout=0
-XMAT ta nt vss vss sg13_lv_nmos w=4u l=16u ng=1 m=1 pre_layout=0
-XMA3 pa pa vdd vdd sg13_lv_pmos w=20u l=2u ng=1 m=1 pre_layout=0
-XMA4 in pa vdd vdd sg13_lv_pmos w=1u l=16u ng=1 m=1 pre_layout=0
-XMA5 nq pa vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1 pre_layout=0
-XMBQ nq nq qx vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
-XMBQ2 qx nq qy vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
-XMBQ3 qy nq vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
-XMBT tb nq tx vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
-XMBT2 tx nq ty vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
-XMBT3 ty nq vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
-XMBF1 tb nt mf1 vss sg13_lv_nmos w=0.3u l=200u ng=1 m=1 pre_layout=0
-XMBF2 mf1 nt mf2 vss sg13_lv_nmos w=0.3u l=200u ng=1 m=1 pre_layout=0
-XMBF3 mf2 nt mf3 vss sg13_lv_nmos w=0.3u l=200u ng=1 m=1 pre_layout=0
-XMBF4 mf3 nt vss vss sg13_lv_nmos w=0.3u l=200u ng=1 m=1 pre_layout=0
-XMB1A pb1 outdc tb vss sg13_lv_nmos w=4u l=2u ng=8 m=1 pre_layout=0
-XMB1B pb2 outdc tb vss sg13_lv_nmos w=2u l=2u ng=4 m=1 pre_layout=0
-XMB2A pb2 vrefc tb vss sg13_lv_nmos w=4u l=2u ng=8 m=1 pre_layout=0
-XMB2B pb1 vrefc tb vss sg13_lv_nmos w=2u l=2u ng=4 m=1 pre_layout=0
-XMTD nt nt vss vss sg13_lv_nmos w=40u l=4u ng=1 m=1 pre_layout=0
-XMTP nt vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 pre_layout=0
-XMB3 pb1 pb1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1 pre_layout=0
-XMB4 vint pb1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1 pre_layout=0
-XMB5 pb2 pb2 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1 pre_layout=0
-XMB6 nbc pb2 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1 pre_layout=0
-XMB7C nbc nbc nb vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
-XMB7 nb nb vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
-XMB8 nbo nb vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
-XMB8C vint nbc nbo vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1 pre_layout=0
-XCINT vdd vint cap_cmim w=28.87e-6 l=28.87e-6 m=16
-XRCS vcasp vcs vss rppd w=0.5e-6 l=972.8e-6 m=1 b=0
-XCCS vdd vcs cap_cmim w=28.87e-6 l=28.87e-6 m=16
-XMVI nd vint xv vdd sg13_lv_pmos w=4u l=2u ng=1 m=1 pre_layout=0
-XRVI vdd xv vss rppd w=0.5e-6 l=3697.4e-6 m=1 b=0
-XMND nd nd vss vss sg13_lv_nmos w=15u l=8u ng=50 m=1 pre_layout=0
-XMNO in nd vss vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1 pre_layout=0
-XMCP vcb vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 m=1 pre_layout=0
-XMCD vcb vcb vss vss sg13_lv_nmos w=8u l=2u ng=8 m=1 pre_layout=0
-XMCL in vcb out vss sg13_lv_nmos w=1u l=2u ng=1 m=1 pre_layout=0
-XMCS tb vcb out vss sg13_lv_nmos w=6u l=2u ng=6 m=1 pre_layout=0
-XMCH vint vbp out vdd sg13_lv_pmos w=1u l=16u ng=1 m=1 pre_layout=0
-
-* the drawn leaf's wiring (Magic's extraction of layout/csa.tcl, capacitance only, build/extracted/csa.spice):
-* couplings of 2 fF or more between signal nets as they are (in-n1 on M1's gate g1, out's on out, the driving side
-* of the dc break), the rest of each net's capacitance to vss; devices in their post-layout form (pre_layout=0)
-Cc_g1_n1 g1 n1 42.03f m=1
-Cc_pb1_tb pb1 tb 22.06f m=1
-Cc_vint_xv vint xv 19.86f m=1
-Cc_pb1_pb2 pb1 pb2 19.76f m=1
-Cc_nbc_out nbc out 16.77f m=1
-Cc_out_vcs out vcs 12.24f m=1
-Cc_n1_vcs n1 vcs 11.76f m=1
-Cc_nd_nt nd nt 11.64f m=1
-Cc_nt_pa nt pa 9.88f m=1
-Cc_nt_tb nt tb 9.53f m=1
-Cc_g4_out g4 out 6.22f m=1
-Cc_nd_vint nd vint 6.10f m=1
-Cc_pb2_vint pb2 vint 6.04f m=1
-Cc_g4_nc g4 nc 5.75f m=1
-Cc_nbf_vcb nbf vcb 5.64f m=1
-Cc_nbf_nc nbf nc 5.06f m=1
-Cc_nc_out nc out 4.75f m=1
-Cc_n1_out n1 out 4.50f m=1
-Cc_nd_nq nd nq 3.48f m=1
-Cc_out_tb out tb 2.96f m=1
-Cc_nt_vcb nt vcb 2.84f m=1
-Cc_nbd_out nbd out 2.72f m=1
-Cc_out_pb2 out pb2 2.41f m=1
-Cc_nq_out nq out 2.17f m=1
-Cx_vcs vcs vss 227.78f m=1
-Cx_nt nt vss 221.88f m=1
-Cx_vint vint vss 190.77f m=1
-Cx_in in vss 166.74f m=1
-Cx_nbf nbf vss 128.22f m=1
-Cx_nd nd vss 115.21f m=1
-Cx_n1 n1 vss 113.73f m=1
-Cx_out out vss 40.08f m=1
-Cx_pa pa vss 38.81f m=1
-Cx_tb tb vss 33.54f m=1
-Cx_nq nq vss 33.52f m=1
-Cx_g4 g4 vss 22.87f m=1
-Cx_nbc nbc vss 17.12f m=1
-Cx_nbd nbd vss 16.76f m=1
-Cx_vcb vcb vss 16.36f m=1
-Cx_xv xv vss 15.78f m=1
-Cx_pb2 pb2 vss 11.83f m=1
-Cx_nb nb vss 11.34f m=1
-Cx_pb1 pb1 vss 10.94f m=1
-Cx_nc nc vss 5.92f m=1
-Cx_ta ta vss 4.44f m=1
-.ends
+* ---- the bench's copy of the csa, with the break nodes as ports: g1 (M1's gate, split from in), outdc (the reset
+* and integrator pairs' gates, split from out), nc and ncg (MGB's gate, split from nc). scripts/stability.py
+* writes it into the run folder at every run from the csa that is simulated (the extraction, or the schematic
+* under --schematic): ports in out cal vbn vbp vcasn vcasp vrefc vdd vss g1 outdc nc ncg, every line of the csa
+* unchanged but those gates; a parasitic capacitor on a split net stays on the net, the driving side.
+.include csa_loops.spice
 
 .control
 op
