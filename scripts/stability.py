@@ -190,8 +190,10 @@ BAD = ("error", "transient op", "cannot open", "no such", "timestep too small", 
        "operating point failed")
 
 
-def ngspice(run_dir, name, text):
-    """Run one deck in batch mode; returns (log, CPU s). Exits non-zero when the simulation fails."""
+def ngspice(run_dir, name, text, seed_only=False):
+    """Run one deck in batch mode; returns (log, CPU s). Exits non-zero when the simulation fails. With
+    seed_only (run 1, whose node voltages only seed run 2's nodesets), a 'singular matrix' warning met on the way
+    to the operating point and ngspice's transient fallback are accepted; run 2 is held to every word of BAD."""
     deck = os.path.join(run_dir, name + ".sp")
     with open(deck, "w") as f:
         f.write(text)
@@ -203,7 +205,8 @@ def ngspice(run_dir, name, text):
     with open(os.path.join(run_dir, name + ".log"), "w") as f:
         f.write(log)
     problems = [f"ngspice exited with {proc.returncode}"] if proc.returncode != 0 else []
-    problems += [ln.strip() for ln in log.splitlines() if any(b in ln.lower() for b in BAD)]
+    bad = tuple(b for b in BAD if not (seed_only and b in ("transient op", "singular")))
+    problems += [ln.strip() for ln in log.splitlines() if any(b in ln.lower() for b in bad)]
     if problems:
         print(f"stability: {name}: the simulation failed:", file=sys.stderr)
         for p in problems[:20]:
@@ -255,7 +258,9 @@ def main():
     # stepping on the two channels, eleven times a run. Run 2 gives it every node's run-1 voltage as a nodeset,
     # so each of those takes under half a second; it still converges with the nodesets released.
     op_deck = top + "".join(lines[1:ctl]) + f".control\nop\nset filetype=ascii\nwrite {OP_RAW} all\n.endc\n.end\n"
-    _, cpu1 = ngspice(run_dir, "stability_op", op_deck)
+    # On the whole extraction the two channels' .op passes only through source stepping (a singular-matrix
+    # warning on the way, typ) or ngspice's transient fallback (slow_cold): accepted for the seed (ngspice()).
+    _, cpu1 = ngspice(run_dir, "stability_op", op_deck, seed_only=True)
     if not os.path.exists(os.path.join(run_dir, OP_RAW)):
         raise SystemExit(f"stability: {OP_RAW} was not written")
     volts = node_voltages(os.path.join(run_dir, OP_RAW))
