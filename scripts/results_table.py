@@ -76,7 +76,8 @@ def summary(rows, values, pending, run):
         key = f"javlo:spec:{name}"
         w = worst(r, v) if ("min" in r or "max" in r) and r.get("min") != r.get("max") else None
         if key in pending:
-            shown, m, where = "pending", pending[key].split(None, 1)[1].strip(), ""
+            got = ", ".join(f"{fmt(x)} ({c})" for c, x in v.items())
+            shown, m, where = (f"{got}; open" if got else "open"), "on signoff/pending", ""
         elif w is not None:
             shown, m, where = f"{fmt(w[2])} {r.get('unit', '')}".strip(), f"{w[0] * 100:.0f} %", w[1]
         elif v:

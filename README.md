@@ -7,8 +7,8 @@ tracker of a space gamma-ray telescope, in IHP SG13G2 (sg13_lv devices) on a 1.2
 GLAST silicon-strip tracker") to 1.2 V: a charge-sensitive preamplifier, an AC-coupled CR-RC shaper whose
 Kipnis-Zimmermann baseline loop makes ToT linear in charge past the shaper's saturation, a per-channel 5-bit
 offset-binary threshold trim, a comparator with hysteresis, and a ToT counter that turns the discriminator bit
-into an 8-bit code at 5 MHz. The core (shaper, blr, trimdac, comparator) is drawn in Magic Tcl; the csa and the
-bias are schematics.
+into an 8-bit code at 5 MHz. The whole channel is drawn: each of its six leaves (csa, shaper, blr, trimdac,
+comparator, bias) is a short Magic Tcl script, and every transistor row is judged on the six leaves' extraction.
 
 ```
  strip model (38 pF) ─┐   cal ─┤├ Cinj
@@ -18,18 +18,80 @@ bias are schematics.
  bias: beta multiplier (rppd) + start-up ─> vbp vbn vcasp vcasn vref vrefc vcl
 ```
 
-## Datasheet and results
+## Results
+
+| row | worst figure | limit | worst margin | corner | source | run |
+|---|---|---|---|---|---|---|
+| enc | 1275 e | ≤ 1800 e | 29 % | fast_hot | ext | F |
+| enc_stretch | 1275 e | ≤ 1400 e | 9 % | fast_hot | ext | F |
+| gain | 99.69 mV/fC | 90 to 160 mV/fC | 11 % | slow_hot | ext | F |
+| peaking | 0.8114 us | 0.8 to 2 us | 1 % | fast_cold | ext | F |
+| tot_slope | 1.878 us/fC | 0.5 to 2 us/fC | 6 % | slow_cold | ext | F |
+| tot_monotonic | 0 steps | ≤ 0 steps |  | typ | ext | F |
+| tot_20fc_in_code | 195 counts | ≤ 254 counts | 23 % | slow_cold | ext | F |
+| saturation_counted | 2 hits | exactly 2 hits |  | typ | ext | F |
+| baseline | 1.359 mV | ≤ 10 mV | 86 % | fast_cold | ext | F |
+| power | 92.58 uW | ≤ 200 uW | 54 % | typ | ext | F |
+| dispersion | 82.88 e | ≤ 400 e | 79 % | typ, sigma of 64 samples | ext | F |
+| dispersion_stretch | 82.88 e | ≤ 250 e | 67 % | typ, sigma of 64 samples | ext | F |
+| dispersion_untrimmed | 1081 e | stated e |  | typ, sigma of 64 samples | ext | F |
+| channel_code | 0 codes | ≤ 0 codes |  | typ | ext | F |
+| channel_sequence | 0 codes | ≤ 0 codes |  | typ | ext | F |
+| csa_stability | open | ≥ 45 deg | on signoff/pending |  | ext | F |
+| blr_stability | open | ≥ 45 deg | on signoff/pending |  | ext | F |
+| bias_startup | 1 | 0.9 to 1.1 | 9 % | fast_cold | ext | F |
+| model_inl | 1.354 % | ≤ 3 % | 55 % | fast_cold | model, fitted on ext | F |
+| model_agreement | 1.187 % | ≤ 10 % | 88 % | slow_hot | model, fitted on ext | F |
+| counter_bench | 0 failures | ≤ 0 failures |  | typ | model + logic | F |
+| logic_reset | 0 outputs | ≤ 0 outputs |  | typ | logic (Icarus) | F |
+| flow_setup | 4.38 ns | ≥ 0 ns |  | typ | logic (ORFS) | F |
+| flow_hold | 0.2105 ns | ≥ 0 ns |  | typ | logic (ORFS) | F |
+| flow_drc | 0 violations | ≤ 0 violations |  | typ | logic (ORFS) | F |
+
+csa_stability and blr_stability are measured at typ, fast_cold and fast_hot only on the whole extraction (csa 79.3,
+78.8, 78.1 deg; blr 50.7, 50.1, 57.0 deg; `signoff sim` at 3ecb16b): at slow_cold and slow_hot the stability
+bench's two-channel circuit finds no operating point (signoff/pending; design notes, "Benches, scripts and CI").
+
+Each locked row of the specification: its worst figure over the corners it names, the limit, the worst margin
+(the distance to the nearer limit over the limit) and where it falls. Source: ext = the whole channel's
+extraction (all six leaves drawn, capacitance only); model = the channel's Verilog-A model fitted at each corner
+from the extracted blocks; logic = javlo_digital (Verilator, Icarus, ORFS). Run: F (below). The full table,
+every corner and the project's own rows, is in the datasheet (section 10).
+
+Design aims of the third review beside the rows (R12; not rows): gain 99-144 mV/fC at every corner, tot_slope
+≤ 1.8 us/fC, blr phase margin ≥ 49.5 deg. The gain and the blr margin are met; the slope is not (three recorded
+attempts, design notes "shaper and blr": with the blr knee fixed, gain and slope together need a crossover that
+the blr margin and the fast corners' peaking do not leave); the fast corners' peaking is now the thin figure.
+
+## Datasheet
 
 The channel's reference manual is doc/datasheet.md: what Javlo is, its block diagram and pins, the electrical
-characteristics over the corners (each figure marked model, schematic or extracted, with the run that made it),
-the main curves, the logic, the model, each change from the GLAST amplifier-discriminator, and every row of the
-sign-off with its margin.
+characteristics over the corners (each figure with the run that made it), the main curves, the logic, the model,
+each change from the GLAST amplifier-discriminator, and every row of the sign-off with its margin.
 
-Last run: `.ci/run` on a clean clone of commit 248a182 (empty HOME, shared/ beside it), 2026-12-22, 8 cores:
-`signoff run signoff/javlo.toml` ended SIGNOFF PASS (every row of the specification and the project's own rows at
-every corner they name, the four planted faults caught, the four drawn cells each SIGNOFF PASS); CI wall time
-1017 s, CPU time 98.0 min (user 96.9, sys 1.1; the budget is 200 CPU-minutes). signoff/pending is empty. The
-commit after it changes only the README, the datasheet and its plots.
+## Last run
+
+Run F: `.ci/run` on a clean clone of commit 12ab69a (empty HOME, shared/ beside it), 2026-12-22, 8 cores (one
+helper's runs of 2 cores beside it): `signoff run signoff/javlo.toml` ended **SIGNOFF OPEN**, exit 0: every row
+met at every corner it names except csa_stability and blr_stability at slow_cold and slow_hot (on
+signoff/pending), the four planted faults of javlo.toml caught, the six drawn cells each SIGNOFF PASS with their
+own faults (comparator, csa: lvs). CI wall time 1546 s, CPU time **137.1 min** (user 135.7, sys 1.4): **over
+the 100 CPU-minute budget** (R11), and three benches over a third of their `minutes` in this loaded run. The five
+costliest benches (wall time of their runs in run F, from their run folders, `scripts/bench_cost.py`; no
+`minutes` was raised):
+
+| bench | runs | longest run | a third of its minutes | sum of its runs |
+|---|---|---|---|---|
+| threshold | 64 | 133 s | 400 s | 65.7 min |
+| tot | 5 | 398 s (over) | 300 s | 27.7 min |
+| saturation | 5 | 142 s | 160 s | 10.7 min |
+| model | 5 | 130 s | 160 s | 10.3 min |
+| stability | 5 | 236 s (over) | 80 s | 10.1 min |
+
+channel's longest run was 135 s against its 100 s (over). Cause: the whole extraction costs about 1.4-2x the
+schematics a simulated point (one device a finger in every drawn cell; design notes), and tot's 2.5x cut (the
+early stop, 16.4 CPU-min for five corners with the csa and bias schematics) did not cover it. Open: the budget
+(signoff/pending, item ci_budget).
 
 `signoff` is a tool this project needs: it is the project's sign-off, and only a last line of `SIGNOFF PASS`
 from `signoff run signoff/javlo.toml` is signed off. CI passes on `SIGNOFF PASS`, or on `SIGNOFF OPEN` where
@@ -69,15 +131,15 @@ While designing: `make netlists layout model` and `signoff sim signoff/javlo.tom
 | build/netlists/BLOCK.spice | the leaves' SPICE netlists, written by xschem (`make netlists`, the kit's xschemrc); built by make and CI, not committed |
 | spice/javlo_channel.spice | the channel, hand-written SPICE above the leaves |
 | benches/ | plain ngspice decks, one a bench; fixture.inc (strip model, charge source, threshold pin, trim word, channel) and nodeset.inc (the level budget's .nodeset) are included by every channel deck; channel_code.sp and channel_sequence.sp with channel_logic.inc put tot_counter in the same run through d_cosim (bench channel, scripts/channel_bench.py) |
-| layout/CELL.tcl | the drawn core (comparator, trimdac, shaper, blr): one short Magic Tcl script a cell, the kit's devices placed and wired by hand-written coordinates, common-centroid matching with dummies; layout/extblock.py adds the rppd's EXTBlock that Magic leaves out |
-| scripts/ | measurements after a deck (tot_post.py, saturation_post.py), the trim procedure (threshold.py, one mismatch sample a run, through libngspice), the channel bench with its counter (channel_bench.py), the model bench and its fits (model_bench.py, model_params.py), the model's records (model_records.py and the model_* benches' scripts), the counter bench and its sequence (counter_bench.py, counter_sequence.py), the reset test (reset_bench.py), the flow bench (flow_bench.py), the datasheet's sweeps, plots and tables (enc_sweep.py, datasheet_plots.py, results_table.py), make's report (channel_report.py), the layout pictures (layout_png.py) |
+| layout/CELL.tcl | the six drawn leaves (csa, shaper, blr, trimdac, comparator, bias): one short Magic Tcl script a cell, the kit's devices placed and wired by hand-written coordinates, common-centroid matching with dummies; long resistors as one rppd snake each (drawn by the script: the generator's snake is open on this kit); layout/extblock.py adds the rppd's EXTBlock that Magic leaves out |
+| scripts/ | measurements after a deck (tot_post.py, saturation_post.py), the trim procedure (threshold.py, one mismatch sample a run, through libngspice), the channel bench with its counter (channel_bench.py), the model bench and its fits (model_bench.py, model_params.py), the model's records (model_records.py and the model_* benches' scripts), the counter bench and its sequence (counter_bench.py, counter_sequence.py), the reset test (reset_bench.py), the flow bench (flow_bench.py), the stability bench's loop-broken csa copy from the simulated csa (stability.py), each bench's cost in a run (bench_cost.py), the datasheet's sweeps, plots and tables (enc_sweep.py, datasheet_plots.py, results_table.py), make's report (channel_report.py), the layout pictures (layout_png.py) |
 | model/ | javlo_channel.va, the channel's Verilog-A model (OpenVAF, continuous time only), and javlo_typ.inc, its typical card (generated by `make model-params`, which says so in its header) |
 | flow/ | javlo_digital through the kit's stock OpenROAD flow: config.mk, the SDC, the post-tree and track scripts |
 | rtl/ | javlo_digital.sv (the channel's logic: tot_counter.sv and javlo_ctrl.sv, the reset release, mask register, hit flag, the reader's word, busy and fast-OR), the self-checking Verilator benches of tot_counter and javlo_digital and javlo_digital's Icarus reset test (rtl/tb/), and the d_cosim wrappers with the benches' readers, one input and one output vector: tot_counter_cosim.sv (channel bench), javlo_digital_cosim.sv (counter bench) |
 | signoff/ | javlo.limits.toml (the specification's locked limits, unchanged), javlo.toml (benches, cells and the drawn cells' layouts, own rows, faults), CELL.toml (each drawn cell's own sign-off), crossings.toml (the crossings, outside CI), pending (every open item) |
 | tests/faults/ | planted faults, each a patch whose first lines say it is a deliberate test bug, applied by signoff to a copy |
 | tests/cases/ | counter_sequence.inc, the counter bench's fixed-seed sequence (written by scripts/counter_sequence.py --seed 2027) |
-| doc/ | datasheet.md (the reference manual), design-notes.md (each design failure: cause and fix), design_review.rst (one table of every review: DR-1 to DR-11, the second reading's cases, R1 to R10, and the run or row that covers each), crossings.md (the crossings' table), the plots |
+| doc/ | datasheet.md (the reference manual), design-notes.md (each design failure: cause and fix), design_review.rst (one table of every review: DR-1 to DR-11, the second reading's cases, R1 to R15, and the run or row that covers each), crossings.md (the crossings' table), the plots |
 
 ## Requirements
 

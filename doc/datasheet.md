@@ -87,9 +87,11 @@ fast_cold (ff, 1.32 V, -20 C, bcs), fast_hot (ff, 1.32 V, 60 C, bcs).
 ## 5. Electrical characteristics
 
 Min and max are over the five corners unless the row says otherwise; typ is the typ corner. Source: *ext* = the
-drawn core (shaper, blr, trimdac, comparator) from its extraction (capacitance only) with the csa and the bias
-from their schematics; *sch* = schematics; *model* = the Verilog-A model parameterised at that corner. Run letters
-are those of section 9.
+whole channel, all six leaves drawn, from their extraction (capacitance only; runs F and later); *core* = the
+drawn core (shaper, blr, trimdac, comparator) extracted with the csa and the bias from their schematics, before
+the third review's changes (runs A-E: the shaper's margins, the trimdac's range, the csa and bias drawn came
+after them; such a row is kept until it is measured again); *sch* = schematics; *model* = the Verilog-A model
+parameterised at that corner. Run letters are those of section 9.
 
 | parameter | conditions | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|

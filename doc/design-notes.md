@@ -743,6 +743,17 @@ csa_block slow_cold). ENC falls 1-2 %; likely the post-layout M1 (a shorter over
   re-running a transient that stopped short (the run is void anyway): the first run at c9d9279 ran the 18 fC
   transient five times.
 
+- **The stability bench gave no csa figure on the drawn csa** (its hand-written loop-broken copy of the csa could
+  not match the extraction within the 1 % copy check: 17 % at MHz). Fix: scripts/stability.py makes the copy
+  csa_loops from the csa that is simulated (1571e04; its own note below if any). Then, on the whole extraction
+  (3ecb16b, `signoff sim signoff/javlo.toml stability`, run stab4): the two channels' .op passes only through
+  source stepping with a singular-matrix warning on the way (typ), which the script refused in its seed run:
+  the seed run now accepts that warning and ngspice's transient fallback, the measuring run stays strict
+  (12ab69a). Measured: csa 79.3 / 78.8 / 78.1 deg, blr 50.7 / 50.1 / 57.0 deg at typ / fast_cold / fast_hot,
+  copy check 0.008-0.026 mV and under 0.04 %. Open: slow_cold (the measuring run's .op falls back to the
+  transient op: gmin and source stepping fail) and slow_hot (the .op search ran past the bench's 4 minutes);
+  both rows stand on signoff/pending with these figures.
+
 **tot's cost (R11).** Old: the 75 us deck of 64bd083; new: benches/tot.sp as committed. Both with `signoff sim
 signoff/javlo.toml tot` on this machine (8 cores, three helpers and a model-records run beside it, load 3-6).
 ToT in us; slope (4-12 fC) in us/fC; counts of 20 fC at 5 MHz. The new deck at 20 ns gives every ToT of the old
