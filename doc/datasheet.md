@@ -13,16 +13,19 @@ threshold (ToT), is counted at 5 MHz into an 8-bit code. Because the blr restore
 bias-limited current, ToT is linear in charge past the shaper's saturation, so the code carries the charge at
 1.2 V, where the shaper's swing is small.
 
-- ENC 974-1257 e rms on 38 pF over the five corners (limit 1800 e), 234 e + 23.9 e/pF at typ.
-- 92 uW a channel at typ (limit 200 uW), bias included.
-- Gain 92-114 mV/fC at the comparator input, peaking 0.91-1.39 us.
-- ToT slope 0.98-1.92 us/fC (4-12 fC); 20 fC in 106-199 counts of 5 MHz; no overflow below 20 fC.
-- Threshold dispersion 77 e rms after trim, 1153 e before (64 mismatch samples, typ, run D).
+- ENC 991-1275 e rms on 38 pF over the five corners (limit 1800 e; run F, the whole channel drawn).
+- 92.6 uW a channel at typ (limit 200 uW), bias included.
+- Gain 99.7-123.5 mV/fC at the comparator input, peaking 0.81-1.25 us.
+- ToT slope 0.96-1.88 us/fC (4-12 fC); 20 fC in 103-195 counts of 5 MHz; no overflow below 20 fC.
+- Threshold dispersion 83 e rms after trim, 1081 e before (64 mismatch samples, typ, run F).
+- Drawn in IHP SG13G2, all six leaves: 109,665 um² of analog cells a channel (csa 76,219, bias 23,179, trimdac
+  6,260, shaper 2,604, blr 900, comparator 503) and the 121.4 x 121.4 um logic block; section 11.
 - It ports the GLAST tracker's amplifier-discriminator ("An amplifier-discriminator chip for the GLAST
   silicon-strip tracker"); section 8 explains each change.
 
-Source of every figure: section 9 lists the runs (run A's analog figures are from the design before the csa's 8:4 integrator; run D, the final one, re-measured every row with the same or nearer figures, section 10); each table row names its run and whether the figure is from
-the model, the schematics, or the drawn core's extraction.
+Source of every figure: section 9 lists the runs; run F, the clean-clone CI of the whole channel drawn, measured
+every row of section 10. Each table row of section 5 names its run and whether the figure is from the model, the
+schematics, the drawn core (runs A-E) or the whole channel's extraction (run F).
 
 ## 2. Block diagram
 
@@ -95,41 +98,41 @@ parameterised at that corner. Run letters are those of section 9.
 
 | parameter | conditions | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| ENC | 38 pF, .noise of the chain referred through the measured gain | 974 | 1144 | 1257 | e rms | ≤ 1800 | ext | A |
-| ENC against detector capacitance | typ, 0-50 pF, least-squares line | | 234 + 23.9 C | | e (C in pF) | – | ext | B |
-| output noise at sh_out | 100 Hz-100 MHz | 15.3 | 18.7 | 21.0 | mV rms | – | ext | A |
-| gain at the comparator input | 1 fC | 92.2 | 102.0 | 113.5 | mV/fC | 90-160 | ext | A |
-| peaking time | 1 fC, from injection | 0.91 | 1.09 | 1.39 | us | 0.8-2.0 | ext | A |
-| saturated swing of sh_out | 20 fC, above the baseline | 504 | 644 | 793 | mV | – | ext | A |
-| ToT slope | 4-12 fC, least squares | 0.98 | 1.29 | 1.92 | us/fC | 0.5-2.0 | ext | A |
-| ToT of 20 fC | in 5 MHz periods | 106 | 136 | 199 | counts | ≤ 254 | ext | A |
-| ToT steps that fail to rise | threshold to 20 fC | 0 | 0 | 0 | steps | 0 | ext | A |
-| ToT code INL, transistors | 3-20 fC, code = width / 200 ns, least-squares line | | | ±1.5 | % of span | – | ext | A |
+| ENC | 38 pF, .noise of the chain referred through the measured gain | 991 | 1165 | 1275 | e rms | ≤ 1800 | ext | F |
+| ENC against detector capacitance | typ, 0-50 pF, least-squares line | | 234 + 23.9 C | | e (C in pF) | – | core | B |
+| output noise at sh_out | 100 Hz-100 MHz | 15.3 | 18.7 | 21.0 | mV rms | – | core | A |
+| gain at the comparator input | 1 fC | 99.7 | 110.5 | 123.5 | mV/fC | 90-160 | ext | F |
+| peaking time | 1 fC, from injection | 0.81 | 0.99 | 1.25 | us | 0.8-2.0 | ext | F |
+| saturated swing of sh_out | 20 fC, above the baseline | 504 | 644 | 793 | mV | – | core | A |
+| ToT slope | 4-12 fC, least squares | 0.96 | 1.26 | 1.88 | us/fC | 0.5-2.0 | ext | F |
+| ToT of 20 fC | in 5 MHz periods | 103 | 133 | 195 | counts | ≤ 254 | ext | F |
+| ToT steps that fail to rise | threshold to 20 fC | 0 | 0 | 0 | steps | 0 | ext | F |
+| ToT code INL, transistors | 3-20 fC, code = width / 200 ns, least-squares line | | | ±1.5 | % of span | – | core | A |
 | ToT code INL, model | 3-20 fC through tot_counter's quantisation, fixed clock phase | 0.64 | 1.09 | 1.39 | % of span | ≤ 3 | model | D |
 | model's ToT against transistors | 8 fC | 0.58 | 1.01 | 1.17 | % | ≤ 10 | model, ext | D |
 | model's ToT against transistors | 3 fC / 20 fC (DR-9, stated; model bench alone at 32a8bc9) | 8.6 / 0.25 | 10.1 / 0.42 | 14.2 / 1.9 | % | – | model, ext | D |
-| hits for 20 fC, then 4 fC 100 us later | | 2 | 2 | 2 | hits | exactly 2 | ext | A |
-| 100 fC: back under threshold | from injection | 47 | 123 | 450 | us | – | ext | A |
-| 100 fC: csa_out within 20 mV of vrefc | from injection | 936 | 1151 | 1875 | us | – | ext | A |
-| baseline error of sh_out | no input | 0.23 | 0.49 | 1.40 | mV | ≤ 10 | ext | A |
-| csa_out - vrefc | no input, .op | 0.33 | 0.96 | 7.27 | mV | ±20 | ext | A |
-| input gate current | no input, .op | 0.45 | 1.44 | 4.53 | nA | – | ext | A |
-| power | no input, bias included | 66.0 | 92.3 | 124.8 | uW | ≤ 200 at typ | ext | A |
-| threshold dispersion after trim | 64 fixed-seed mismatch samples, typ | | 77 | | e rms | ≤ 400 (stretch 250) | ext | A |
-| threshold dispersion before trim | same samples, code 16 | | 1153 | | e rms | stated | ext | A |
-| threshold dispersion, slow_cold | 16 samples, after / before trim, common threshold as at typ (4 pinned) | | 351 / 1380 | | e rms | – | ext | C |
-| threshold dispersion, fast_hot | 16 samples, after / before trim (1 pinned) | | 142 / 2078 | | e rms | – | ext | C |
-| samples pinned at a code end | typ, 64 samples | | 1 | | samples | stated | ext | A |
-| trim LSB | at vth_ch | 3.33 | 3.33 | 3.41 | mV | – | ext | A |
-| trim range | code 0 / code 31 against code 16 | -55.1 / 49.0 | -53.6 / 49.5 | -52.8 / 51.2 | mV | ≤ -40 / ≥ 40 | ext | A |
-| comparator hysteresis | inn at 0.3 V, typ, slow_cold, fast_hot | 64.4 | 71.3 | 75.2 | mV | ≥ 40 (≥ 2 sigma of sh_out) | ext | A |
-| blr transconductance g_b | near balance | 31.5 | 36.3 | 41.4 | nS | – | ext | A |
-| blr recovery current I_rec | bias-limited | 3.76 | 4.03 | 4.08 | nA | – | ext | A |
-| blr knee V_on | 90 % of I_rec | 120 | 138 | 153 | mV | ≤ 160 | ext | A |
-| csa loop phase margin | signal and DC loops, 38 pF | 79.8 | 80.1 | 81.7 | deg | ≥ 45 | ext | A |
-| blr loop phase margin | | 47.9 | 48.8 | 54.7 | deg | ≥ 45 | ext | A |
-| bias current | after a 10 us and a 10 ms supply ramp from zero | 4.07 | 5.89 | 7.89 | uA | ratio to .op 0.9-1.1 | sch | A |
-| power-up | 10 ms ramp, csa_out within 20 mV, slow_cold | | 20.7 | | ms | – | ext | E |
+| hits for 20 fC, then 4 fC 100 us later | | 2 | 2 | 2 | hits | exactly 2 | core | A |
+| 100 fC: back under threshold | from injection | 47 | 123 | 450 | us | – | core | A |
+| 100 fC: csa_out within 20 mV of vrefc | from injection | 936 | 1151 | 1875 | us | – | core | A |
+| baseline error of sh_out | no input | 0.24 | 0.46 | 1.36 | mV | ≤ 10 | ext | F |
+| csa_out - vrefc | no input, .op | 0.19 | 0.82 | 8.50 | mV | ±20 | ext | F |
+| input gate current | no input, .op | 0.45 | 1.44 | 4.53 | nA | – | core | A |
+| power | no input, bias included | | 92.6 | | uW | ≤ 200 at typ | ext | F |
+| threshold dispersion after trim | 64 fixed-seed mismatch samples, typ | | 83 | | e rms | ≤ 400 (stretch 250) | ext | F |
+| threshold dispersion before trim | same samples, code 16 | | 1081 | | e rms | stated | ext | F |
+| threshold dispersion, slow_cold | 16 samples, after / before trim, common threshold as at typ (4 pinned) | | 351 / 1380 | | e rms | – | core | C |
+| threshold dispersion, fast_hot | 16 samples, after / before trim (1 pinned) | | 142 / 2078 | | e rms | – | core | C |
+| samples pinned at a code end | typ, 64 samples | | 1 | | samples | stated | ext | F |
+| trim LSB | at vth_ch, the channel's own bias (trimdac repair, design notes) | 2.95 | 4.19 | 5.51 | mV | – | ext | trimdac helper run at e924bd9 |
+| trim range | code 0 / code 31 against code 16, the channel's own bias (R13) | -89.3 / 45.3 | -67.6 / 63.7 | -47.2 / 83.7 | mV | ≤ -40 / ≥ 40 | ext | F |
+| comparator hysteresis | inn at 0.3 V, typ, slow_cold, fast_hot | 64.4 | 71.3 | 75.2 | mV | ≥ 40 (≥ 2 sigma of sh_out) | core | A |
+| blr transconductance g_b | near balance | 31.5 | 36.3 | 41.4 | nS | – | core | A |
+| blr recovery current I_rec | bias-limited | 3.76 | 4.03 | 4.08 | nA | – | core | A |
+| blr knee V_on | 90 % of I_rec | 120 | 138 | 153 | mV | ≤ 160 | ext | F |
+| csa loop phase margin | signal and DC loops, 38 pF; typ, fast_cold, fast_hot (slow corners open, section 10) | 78.1 | 79.3 | 78.8 | deg | ≥ 45 | ext | stab4 at 3ecb16b |
+| blr loop phase margin | typ, fast_cold, fast_hot (slow corners open; 49.98 at slow_cold on the csa and bias schematics, R12) | 50.1 | 50.7 | 57.0 | deg | ≥ 45 | ext | stab4 at 3ecb16b |
+| bias current | after a 10 us and a 10 ms supply ramp from zero | 4.07 | 5.89 | 7.89 | uA | ratio to .op 0.9-1.1 | ext | F |
+| power-up | 10 ms ramp, csa_out within 20 mV, slow_cold | | 20.7 | | ms | – | core | E |
 | logic setup slack | routed, slow and fast Liberty, 5 % derate, worst | 4.38 | | | ns | ≥ 0 | flow | D |
 | logic hold slack | | 0.21 | | | ns | ≥ 0 | flow | D |
 | logic DRC violations | routed layout, the kit's KLayout deck | 0 | | | | 0 | flow | D |
@@ -278,37 +281,39 @@ current with an external resistor); the 8-bit ToT counter, its control and the m
 | B | `make noise-sweeps` (`signoff sim signoff/javlo.toml enc_sweep --corner typ,slow_cold,fast_hot`, scripts/enc_sweep.py); the 0.35 um point at typ gave a gain of 114.8 mV/fC against 100-102 for its neighbours, an operating-point artefact not understood; the table gives 1146 e from the earlier typ run of the same script (before the csa's 8:4 integrator, which does not move the noise: 1144 e at 0.5 um in both) | 09d8991 | 2026-12-22 |
 | C | `make dispersion-corners` (`signoff sim signoff/javlo.toml threshold --corner slow_cold,fast_hot --samples 16`) | 09d8991 | 2026-12-22 |
 | D | `.ci/run` on a clean clone (empty HOME, shared/ beside it), 8 cores: SIGNOFF PASS, 1017 s wall, 98.0 CPU-min; model, logic, flow, dispersion at typ, and every row of section 10 | 248a182 | 2026-12-22 |
+| F | `.ci/run` on a clean clone (empty HOME, shared/ beside it), 8 cores, the whole channel drawn: SIGNOFF OPEN (csa_stability and blr_stability open at slow_cold and slow_hot, signoff/pending), 1546 s wall, 137.1 CPU-min | 12ab69a | 2026-12-22 |
 | E | `make powerup` (slow_cold): 20.7 ms with the 8:4 integrator (36.9 ms before it, at 2d2839a) | f7ed82a | 2026-12-22 |
 
 The plots are drawn by scripts/datasheet_plots.py from those runs' folders (its header gives the command).
 
-## 10. Sign-off results (run D)
+## 10. Sign-off results (run F)
 
-Every row at every corner it names, from run D's values (generated by scripts/results_table.py from that run's
-folders). Source ext+sch: the drawn core extracted, csa and bias schematics.
+Every row at every corner it names, from run F's values (generated by scripts/results_table.py from that run's
+folders). Source ext: the whole channel's extraction, all six leaves drawn. A row with no value at a corner was
+not measured there (its reason on signoff/pending).
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | worst margin | source | status |
 |---|---|---|---|---|---|---|---|---|---|
-| enc | ≤ 1800 e | 1144 | 974.2 | 1206 | 1040 | 1257 | 30 % (fast_hot) | ext+sch | met |
-| enc_stretch (stretch) | ≤ 1400 e | 1144 | 974.2 | 1206 | 1040 | 1257 | 10 % (fast_hot) | ext+sch | met |
-| gain | 90 to 160 mV/fC | 102 | 98.18 | 92.22 | 113.3 | 104.3 | 2 % (slow_hot) | ext+sch | met |
-| peaking | 0.8 to 2 us | 1.091 | 1.391 | 1.351 | 0.9114 | 0.9114 | 14 % (fast_cold) | ext+sch | met |
-| tot_slope | 0.5 to 2 us/fC | 1.292 | 1.917 | 1.376 | 1.274 | 0.9811 | 4 % (slow_cold) | ext+sch | met |
-| tot_monotonic | ≤ 0 steps | 0 | 0 | 0 | 0 | 0 |  | ext+sch | met |
-| tot_20fc_in_code | ≤ 254 counts | 136 | 199 | 145 | 134 | 106 | 22 % (slow_cold) | ext+sch | met |
-| saturation_counted | exactly 2 hits | 2 | 2 | 2 | 2 | 2 |  | ext+sch | met |
-| baseline | ≤ 10 mV | 0.4883 | 0.2342 | 0.4697 | 1.393 | 1.326 | 86 % (fast_cold) | ext+sch | met |
-| power | ≤ 200 uW | 92.3 | – | – | – | – | 54 % (typ) | ext+sch | met |
-| dispersion | ≤ 400 e | 77.28 (typ, sigma of 64 samples) |  |  |  |  | 81 % (typ, sigma of 64 samples) | ext+sch | met |
-| dispersion_stretch (stretch) | ≤ 250 e | 77.28 (typ, sigma of 64 samples) |  |  |  |  | 69 % (typ, sigma of 64 samples) | ext+sch | met |
-| dispersion_untrimmed (stretch) | stated e | 1153 (typ, sigma of 64 samples) |  |  |  |  |  | ext+sch | stated |
-| channel_code | ≤ 0 codes | 0 | 0 | 0 | 0 | 0 |  | ext+sch | met |
-| channel_sequence | ≤ 0 codes | 0 | – | – | – | – |  | ext+sch | met |
-| csa_stability | ≥ 45 deg | 79.11 | 80.75 | 81.09 | 79.42 | 78.45 | 74 % (fast_hot) | ext+sch | met |
-| blr_stability | ≥ 45 deg | 48.77 | 47.91 | 49.26 | 48.17 | 54.74 | 6 % (slow_cold) | ext+sch | met |
-| bias_startup | 0.9 to 1.1 | 1 | 1 | 1 | 1 | 1 | 9 % (slow_cold) | sch (bias) | met |
-| model_inl | ≤ 3 % | 1.094 | 0.6413 | 0.6645 | 1.394 | 1.316 | 54 % (fast_cold) | model, fitted on ext+sch | met |
-| model_agreement | ≤ 10 % | 1.012 | 0.6729 | 1.168 | 0.5788 | 0.7635 | 88 % (slow_hot) | model, fitted on ext+sch | met |
+| enc | ≤ 1800 e | 1165 | 991.3 | 1234 | 1049 | 1275 | 29 % (fast_hot) | ext | met |
+| enc_stretch (stretch) | ≤ 1400 e | 1165 | 991.3 | 1234 | 1049 | 1275 | 9 % (fast_hot) | ext | met |
+| gain | 90 to 160 mV/fC | 110.5 | 107.4 | 99.69 | 123.5 | 111.3 | 11 % (slow_hot) | ext | met |
+| peaking | 0.8 to 2 us | 0.9914 | 1.251 | 1.211 | 0.8114 | 0.8314 | 1 % (fast_cold) | ext | met |
+| tot_slope | 0.5 to 2 us/fC | 1.262 | 1.878 | 1.339 | 1.25 | 0.9586 | 6 % (slow_cold) | ext | met |
+| tot_monotonic | ≤ 0 steps | 0 | 0 | 0 | 0 | 0 |  | ext | met |
+| tot_20fc_in_code | ≤ 254 counts | 133 | 195 | 141 | 132 | 103 | 23 % (slow_cold) | ext | met |
+| saturation_counted | exactly 2 hits | 2 | 2 | 2 | 2 | 2 |  | ext | met |
+| baseline | ≤ 10 mV | 0.4597 | 0.2448 | 0.4962 | 1.359 | 1.222 | 86 % (fast_cold) | ext | met |
+| power | ≤ 200 uW | 92.58 | – | – | – | – | 54 % (typ) | ext | met |
+| dispersion | ≤ 400 e | 82.88 (typ, sigma of 64 samples) |  |  |  |  | 79 % (typ, sigma of 64 samples) | ext | met |
+| dispersion_stretch (stretch) | ≤ 250 e | 82.88 (typ, sigma of 64 samples) |  |  |  |  | 67 % (typ, sigma of 64 samples) | ext | met |
+| dispersion_untrimmed (stretch) | stated e | 1081 (typ, sigma of 64 samples) |  |  |  |  |  | ext | stated |
+| channel_code | ≤ 0 codes | 0 | 0 | 0 | 0 | 0 |  | ext | met |
+| channel_sequence | ≤ 0 codes | 0 | – | – | – | – |  | ext | met |
+| csa_stability | ≥ 45 deg | – | – | – | – | – |  | ext | pending: slow_cold and slow_hot not measured on the whole extraction: the stability bench's circuit (the channel and its loop-broken copy, two channels) has no .op there (slow_cold: gmin and source stepping fail and ngspice falls back to its transient op, which the bench refuses; slow_hot: the .op search ran past the bench's 4 minutes); measured at typ 79.3, fast_cold 78.8, fast_hot 78.1 deg (signoff sim at 3ecb16b, run stab4); 78.4-81.1 deg at five corners with the csa and bias schematics (R12 runs, 489a943) |
+| blr_stability | ≥ 45 deg | – | – | – | – | – |  | ext | pending: slow_cold and slow_hot not measured on the whole extraction, as csa_stability (the same bench); measured at typ 50.7, fast_cold 50.1, fast_hot 57.0 deg (run stab4, 3ecb16b); 49.98 deg at slow_cold and 51.41 at slow_hot with the csa and bias schematics (R12 runs, 489a943) |
+| bias_startup | 0.9 to 1.1 | 1 | 1 | 1 | 1 | 1 | 9 % (fast_cold) | ext | met |
+| model_inl | ≤ 3 % | 1.325 | 1.09 | 0.6858 | 1.354 | 1.012 | 55 % (fast_cold) | model, fitted on ext | met |
+| model_agreement | ≤ 10 % | 0.9866 | 0.6132 | 1.187 | 0.4228 | 0.7598 | 88 % (slow_hot) | model, fitted on ext | met |
 | counter_bench | ≤ 0 failures | 0 | – | – | – | – |  | model + logic | met |
 | logic_reset | ≤ 0 outputs | 0 | – | – | – | – |  | logic (Icarus) | met |
 | flow_setup | ≥ 0 ns | 4.38 | – | – | – | – |  | logic (ORFS) | met |
@@ -316,20 +321,30 @@ folders). Source ext+sch: the drawn core extracted, csa and bias schematics.
 | flow_drc | ≤ 0 violations | 0 | – | – | – | – |  | logic (ORFS) | met |
 | blr_von (own) | ≤ 160 mV | 137.5 | 122.5 | 152.5 | 120 | 150 | 5 % (slow_hot) | ext | met |
 | blr_flat (own) | ≤ 1.1 | 1.003 | 1.001 | 1.007 | 1.001 | 1.006 | 8 % (slow_hot) | ext | met |
-| csa_level (own) | -20 to 20 mV | 0.776 | 0.1718 | 0.8404 | 0.606 | 7.856 | 61 % (fast_hot) | ext+sch | met |
-| trimdac_code16 (own) | -1.7 to 1.7 mV | -0.365 | 0.8364 | 0.08238 | -0.7166 | -1.32 | 22 % (fast_hot) | ext | met |
-| trimdac_code0 (own) | ≤ -40 mV | -53.56 | -52.75 | -54.49 | -55.11 | -55 | 32 % (slow_cold) | ext | met |
-| trimdac_code31 (own) | ≥ 40 mV | 49.51 | 51.06 | 51.24 | 50.29 | 49.04 | 23 % (fast_hot) | ext | met |
-| trim_pinned (own) (stretch) | stated | 0.01562 (typ, mean of 64 samples) |  |  |  |  |  | ext+sch | stated |
-| startup_fast_ramp (own) | ≥ 2.5 uA | 5.894 | 4.074 | 5.397 | 6.105 | 7.892 | 63 % (slow_cold) | sch (bias) | met |
+| csa_level (own) | -20 to 20 mV | 0.8225 | 0.1943 | 1.099 | 0.7047 | 8.501 | 57 % (fast_hot) | ext | met |
+| trimdac_code16 (own) | -1.7 to 1.7 mV | 0.1825 | 0.5474 | 0.4459 | -0.0516 | -0.1932 | 68 % (slow_cold) | ext | met |
+| trimdac_code0 (own) | ≤ -40 mV | -67.59 | -47.17 | -65.24 | -69.23 | -89.29 | 18 % (slow_cold) | ext | met |
+| trimdac_code31 (own) | ≥ 40 mV | 63.71 | 45.26 | 62.02 | 64.81 | 83.67 | 13 % (slow_cold) | ext | met |
+| trim_pinned (own) (stretch) | stated | 0.01562 (typ, mean of 64 samples) |  |  |  |  |  | ext | stated |
+| startup_fast_ramp (own) | ≥ 2.5 uA | 5.895 | 4.074 | 5.398 | 6.106 | 7.893 | 63 % (slow_cold) | ext | met |
 
 | cell | area | own row | typ | slow_cold | fast_hot | DRC | LVS | planted fault |
 |---|---|---|---|---|---|---|---|---|
 | comparator | 503 um² | hysteresis (≥ 40 mV) | 71.27 | 64.42 | 75.16 | pass | pass | lvs (a dummy's gate on inp) |
-| trimdac | 4755 um² | code16 (-1.7 to 1.7 mV) | -0.365 | 0.8364 | -1.32 | pass | pass | – |
-| shaper | 2620 um² | shaper_gain (90 to 160 mV/fC) | 106.1 | 108.8 | 103.4 | pass | pass | – |
-| blr | 900 um² | blr_irec (2.65 to 10.6 nA) | 4.031 | 3.835 | 3.761 | pass | pass | blr_von and model_inl, in javlo.toml |
+| trimdac | 6260 um² | code16 (-1.7 to 1.7 mV) | 0.2973 | 1.145 | -0.3285 | pass | pass | – |
+| shaper | 2604 um² | shaper_gain (90 to 160 mV/fC) | 113.9 | 116.1 | 110.8 | pass | pass | – |
+| blr | 900 um² | blr_irec (2.65 to 10.6 nA) | 4.078 | 3.875 | 3.807 | pass | pass | blr_von and model_inl, in javlo.toml |
+| bias | 23179 um² | bias_ibp (0.58 to 1.32 uA) | 0.9 | 0.6294 | 1.196 | pass | pass | startup_fast_ramp, in javlo.toml (the start-up's gate on vss) |
+| csa | 76219 um² | csa_gain (6.6 to 10.9 mV/fC) | 7.979 | 7.646 | 7.956 | pass | pass | lvs (Cinj from another unit than Cf1) |
 
-Trim range note: the trimdac bench feeds the DAC from an ideal 1 uA reference; with the bias cell (the model
-bench's trimdac block at typ) codes 0 and 31 give -48.0 and +44.1 mV, about 10 % less (model records' finding).
-The recovery after 100 fC, run D's saturation bench, and every other stated figure are in that run's folders.
+The recovery after 100 fC, run F's saturation bench, and every other stated figure are in that run's folders.
+
+## 11. Area and a row's pitch
+
+The six drawn leaves of one channel cover 109,665 um² (signoff's area figures of run F: csa 76,219 um², 438.0 x
+174.0 um; bias 23,179 um², 202.0 x 114.7 um; trimdac 6,260; shaper 2,604; blr 900; comparator 503), and the
+logic block javlo_digital 121.4 x 121.4 um (14,738 um², run D's flow). The csa's three 20 pF filter capacitors
+(each 4 x 4 cmim units of 28.87 um, P5) are most of it. One bias serves a row: a channel without it is 86,486 um²
+of analog cells plus its logic, 101,224 um². Laid with the csa's 174 um side across the row, the channel is a
+column 174 um wide and about 580 um deep (its area over that width), so a 64-channel row is about 11.1 mm wide
+(64 x 174 um) plus the bias's 202 um: an estimate from the areas, not a drawn row.

@@ -754,6 +754,15 @@ csa_block slow_cold). ENC falls 1-2 %; likely the post-layout M1 (a shorter over
   transient op: gmin and source stepping fail) and slow_hot (the .op search ran past the bench's 4 minutes);
   both rows stand on signoff/pending with these figures.
 
+- **CI over its budget on the whole extraction** (run F, `.ci/run` on a clean clone of 12ab69a, 8 cores: 1546 s,
+  137.1 CPU-min against 100; tot's longest run 398 s against 300, stability 236 s against 80, channel 135 s
+  against 100, in that loaded run). Cause: every channel bench now simulates all six leaves' extraction, which
+  costs 1.4-2x the schematics a point even after the bias and csa resistors were drawn as snakes (the drawn
+  cells extract one device a finger: 189 MOS in the csa against 46, the cmim arrays as units; the csa helper's
+  runs), and the threshold bench's 64 samples carry it 64 times (65.7 min of run wall time). tot's early stop
+  (about 2.5x) was measured on the csa and bias schematics. Open (signoff/pending, ci_budget, bench_third):
+  fewer, wider fingers where matching allows, and a cheaper threshold search per sample.
+
 **tot's cost (R11).** Old: the 75 us deck of 64bd083; new: benches/tot.sp as committed. Both with `signoff sim
 signoff/javlo.toml tot` on this machine (8 cores, three helpers and a model-records run beside it, load 3-6).
 ToT in us; slope (4-12 fC) in us/fC; counts of 20 fC at 5 MHz. The new deck at 20 ns gives every ToT of the old
