@@ -203,7 +203,9 @@ in use or at a corner not run), *process* (how the design is built or checked).
      - tot ends each transient once disc has fallen and sh_out is back within 20 mV (a sub-threshold charge runs
        4 us past its pulse, a firing one to its extrapolated ToT x 1.2 + 4 us), at the old steps: every ToT as
        before at five corners (design notes, "tot's cost (R11)"); the other heavy benches measured against a
-       third of their ``minutes``; no ``minutes`` raised
+       third of their ``minutes``; no ``minutes`` raised. Not met on the whole extraction: run F (clean-clone CI
+       of 12ab69a) took 137.1 CPU-min, and tot, stability and channel ran over a third of their ``minutes``
+       (the extraction costs 1.4-2x a point; signoff/pending, ci_budget and bench_third)
      - rows tot_slope, tot_monotonic, tot_20fc_in_code; the README's run table (wall, CPU, costliest benches)
    * - R12
      - thin margins where drawing the csa moves the figure: gain 92.2 mV/fC at slow_hot, tot_slope 1.92 us/fC
