@@ -20,6 +20,31 @@ the rows of signoff/javlo.toml; no row is judged here.
 | ff_wcs_hot | ff | 1.32 V | 60 C | wcs |
 | ss_highv_cold | ss | 1.32 V | -20 C | wcs |
 
+**On the whole extraction** (all six leaves drawn, the R12 shaper, the repaired trimdac; `make crossings` at
+efd43a7 with the csa and bias layout keys added to signoff/crossings.toml, 2026-12-22, 8 cores). Every figure
+holds its row:
+
+| block, bench | figure (row) | ff_lowv_hot | ss_bcs_cold | ff_wcs_hot | ss_highv_cold |
+|---|---|---|---|---|---|
+| csa, idle | csa_out - vrefc, mV (csa_level, +-20) | 8.08 | 0.19 | 10.45 | 0.36 |
+| csa, idle | input gate current, nA (DR-3) | 3.12 | 0.36 | 2.93 | 0.33 |
+| channel, idle | baseline error, mV (baseline, <= 10) | 1.17 | 0.19 | 1.02 | 0.22 |
+| channel, idle | power, uW (power, <= 200 at typ) | 91.9 | 81.6 | 100.7 | 91.6 |
+| shaper, pulse | gain, mV/fC (gain, 90-160) | 104.7 | 117.7 | 100.9 | 114.8 |
+| shaper, pulse | peaking, us (peaking, 0.8-2.0) | 0.871 | 0.911 | 1.111 | 1.171 |
+| shaper, pulse | 20 fC swing above vref, mV (DR-6) | 554 | 516 | 775 | 732 |
+| blr, blr | V_on, mV (blr_von, <= 160) | 150 | 122.5 | 150 | 122.5 |
+| blr, blr | flat ratio (blr_flat, <= 1.1) | 1.006 | 1.001 | 1.007 | 1.001 |
+| trimdac, trimdac | code 16, mV (trimdac_code16, +-1.7) | -0.27 | 0.66 | -0.46 | 0.61 |
+| trimdac, trimdac | code 0 / code 31, mV (<= -40 / >= 40; the channel's own bias) | -84.9 / 79.2 | -49.0 / 47.2 | -87.3 / 81.1 | -50.8 / 48.8 |
+| bias, startup | ibias_ratio (bias_startup, 0.9-1.1) | 1.000 | 1.000 | 1.000 | 1.000 |
+| comparator, channel | code errors (channel_code, 0) | 0 | 0 | 0 | 0 |
+
+The tightest: the gain at ff_wcs_hot (100.9 mV/fC) and the trim range at ss_bcs_cold (+47.2 mV). The power-up
+row was not rerun. The tables below are the earlier runs, kept for the record.
+
+**Before the third review** (the drawn core only, csa and bias schematics):
+
 | block, bench | figure (row) | ff_lowv_hot | ss_bcs_cold | ff_wcs_hot | ss_highv_cold |
 |---|---|---|---|---|---|
 | csa, idle | csa_out - vrefc, mV (csa_level, +-20) | 5.78 | 0.17 | 8.79 | 0.66 |
