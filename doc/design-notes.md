@@ -763,6 +763,12 @@ csa_block slow_cold). ENC falls 1-2 %; likely the post-layout M1 (a shorter over
   (about 2.5x) was measured on the csa and bias schematics. Open (signoff/pending, ci_budget, bench_third):
   fewer, wider fingers where matching allows, and a cheaper threshold search per sample.
 
+Waveforms looked at after run F (its run folders, plotted for the review): tot at slow_cold, the slope's worst
+corner, 1.25-20 fC: each transient ends 4-11 us after disc's fall with sh_out past its undershoot (at most ~40 mV
+under its .op level, 1-2 us after the fall) and back within 20 mV; disc one clean pulse a charge, none at
+1.25 fC. The stability bench's loop gains at fast_cold (the least blr margin measured, 50.1 deg): one crossover
+each, sig near 1 MHz, dc near 2 kHz, bst near 10 MHz, blr near 300 kHz.
+
 **tot's cost (R11).** Old: the 75 us deck of 64bd083; new: benches/tot.sp as committed. Both with `signoff sim
 signoff/javlo.toml tot` on this machine (8 cores, three helpers and a model-records run beside it, load 3-6).
 ToT in us; slope (4-12 fC) in us/fC; counts of 20 fC at 5 MHz. The new deck at 20 ns gives every ToT of the old
