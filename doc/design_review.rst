@@ -239,6 +239,11 @@ in use or at a corner not run), *process* (how the design is built or checked).
        records' targets did not depend on ``make setup``); fixed, then exit 0 in 24.0 CPU-min with the records'
        figures (design notes, "Model records", R15)
      - ``make model-records`` (outside CI)
+   * - 20 fC, mismatch
+     - 4 of 28 mismatched channels overflowed at slow_cold: I_rec through single weak-inversion units
+     - risk
+     - recovery path in two multi-unit steps (40:16, 16:1): 32 samples 160-232 counts
+     - own row tot_20fc_mismatch
 
 Notes on the cases
 ------------------

@@ -8,22 +8,24 @@
 #   vss tap bar
 #   1 (y 2.0)  NMOS mirror d1: [dummy, 20 x M3, dummy] [M5] [dummy, 20 x M3, dummy], 0.5u/1u units
 #   vss tap bar
-#   2 (y 5.0)  NMOS mirror d2: [dummy, 20 x M4, dummy] [M6] [dummy, 20 x M4, dummy], 0.5u/1u units
+#   2 (y 5.0)  NMOS mirror d2: [dummy, 20 x M4, dummy] [dummy, 16 x M6, dummy] [dummy, 20 x M4, dummy], 0.5u/1u units
 #   metal2 tracks vbp, ref, sense
 #   3          PMOS in three n-wells: tail (the pair M1/M2), vdd (the tail stack Mt[6:0] and Mib), vs (M7, M8,
 #              Mps); each well's tap bar on top (tail, vdd, vs)
-# The 40:1 mirrors: M5 (M6) is one unit in its own active island at the middle of its row, between two equal
-# islands of twenty M3 (M4) fingers on shared diffusion, so M3's centroid is M5's and M4's is M6's. Each
-# twenty-finger island ends in a dummy finger (gate, source, drain on vss) that keeps the outer units' poly
-# neighbours like the inner ones'. The two rows are alike, so the two paths' ratio errors from any gradient are
-# alike too, and the offset at balance is set by mismatch alone.
+# The mirrors: M5 (one unit, 40:1 with M3) and M6 (sixteen units, 40:16 with M4) each in their own active island
+# at the middle of their row, between two equal islands of twenty M3 (M4) fingers on shared diffusion, so M3's
+# centroid is M5's and M4's is M6's. Each island ends in a dummy finger (gate, source, drain on vss) that keeps
+# the outer units' poly neighbours like the inner ones'. Row 1 keeps its one-unit middle, so it is shorter; each
+# row's ratio is common-centroid on its own.
 # The pair: M1 and M2 each as two 0.25u/2.6u fingers in parallel (W 0.5u, netgen adds the widths), in the order
 # M1 M2 M2 M1 on shared diffusion (strips d1 tail d2 tail d1): common-centroid, both on the same tail source
 # strips; a dummy island at each end (gate, source, drain and well on tail). Splitting the 0.5u finger in two
 # costs little: on the schematic with the pair so split, the blr bench gave g_b +2.3 to +3.3 % and V_on
 # -2.5 mV at typ, slow_cold and fast_hot.
 # Mt[6:0]: one seven-finger 4u/2u device on shared diffusion, strips vdd ts0 ... ts5 tail: the series stack.
-# Mps: 16u/1u as four 4u/1u fingers; M7/M8 share their source strip (d7 vs fb), with a dummy island each side.
+# Mps: 24u/0.5u as six 4u/0.5u fingers. M7 (eight 1u/2u fingers) and M8 (two 1u/2u in series, vs m8s fb on shared
+# diffusion) in the order [dummy, 4 x M7] [M8 M8] [4 x M7, dummy]: common-centroid, M7's eight gates centred on
+# M8's two; the dummies' pins on vs.
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -91,20 +93,18 @@ proc SX {xc nf p j} { return [expr {$xc + ($j - $nf/2.0)*$p}] }
 
 # ---------------- vss tap bars (under rows 1 and 2), joined at the left edge ----------------
 foreach {y0} {0.3 3.3} {
-    R psd  0.2 $y0 66.8 [expr {$y0+0.6}]
-    R psc  0.35 [expr {$y0+0.15}] 66.65 [expr {$y0+0.45}]
-    R m1   0.0 [expr {$y0+0.1}] 67.0 [expr {$y0+0.5}]
+    R psd  0.2 $y0 90.26 [expr {$y0+0.6}]
+    R psc  0.35 [expr {$y0+0.15}] 90.11 [expr {$y0+0.45}]
+    R m1   0.0 [expr {$y0+0.1}] 90.46 [expr {$y0+0.5}]
 }
 R m1 0.0 0.4 0.4 3.8
 
-# ---------------- rows 1 and 2: the 40:1 mirrors ----------------
+# ---------------- rows 1 and 2: the mirrors ----------------
 # islands a and b: 22 fingers 0.5u/1u (pitch 1.38), strips 0..22: vss on 0, 1, 3, ... 21, 22, the diode's
-# drain on 2, 4, ... 20; fingers 0 and 21 are dummies. The unit (M5, M6) between them: strips vss, out.
-set xa 16.33
-set xm 33.5
-set xb 50.67
-proc MIRROR {row yc diode out xcol} {
-    global xa xm xb
+# drain on 2, 4, ... 20; fingers 0 and 21 are dummies. Between them the output: one unit (strips vss, out), or an
+# island of nout fingers with a dummy at each end (strips vss on 0, 1, 3, ... nout+1, nout+2, out on 2, 4, ...
+# nout), its drains joined by a metal2 bar below the gates' poly (over the vss strips only).
+proc MIRROR {row yc diode out xcol xa xm xb nout} {
     set ybar [expr {$yc+0.275}]
     foreach {isl xc} [list a $xa b $xb] {
         DEV M$row$isl sg13_lv_nmos $xc $yc w 0.5 l 1 nf 22 topc 1 botc 0
@@ -125,31 +125,48 @@ proc MIRROR {row yc diode out xcol} {
         R m1 [expr {$x0+1.59}] $ybar [expr {$x22-1.59}] [expr {$yc+0.675}]
         if {$isl == "a"} { V1 [expr {$x22-2.0}] [expr {$yc+0.525}] } else { V1 [expr {$x0+2.0}] [expr {$yc+0.525}] }
     }
-    DEV M$row$out sg13_lv_nmos $xm $yc w 0.5 l 1 nf 1 topc 1 botc 0
-    VS m1 [expr {$xm-0.69}] [expr {$yc-1.6}] [expr {$yc-0.2}]
-    R m1 [expr {$xm-0.48}] $ybar [expr {$xm+0.48}] [expr {$yc+0.675}]
+    if {$nout == 1} {
+        DEV M$row$out sg13_lv_nmos $xm $yc w 0.5 l 1 nf 1 topc 1 botc 0
+        VS m1 [expr {$xm-0.69}] [expr {$yc-1.6}] [expr {$yc-0.2}]
+        R m1 [expr {$xm-0.48}] $ybar [expr {$xm+0.48}] [expr {$yc+0.675}]
+    } else {
+        set nf [expr {$nout+2}]
+        DEV M$row$out sg13_lv_nmos $xm $yc w 0.5 l 1 nf $nf topc 1 botc 0
+        for {set j 0} {$j <= $nf} {incr j} {
+            set x [SX $xm $nf 1.38 $j]
+            if {$j == 0 || $j == $nf || $j % 2 == 1} {
+                VS m1 $x [expr {$yc-1.6}] [expr {$yc-0.2}]
+            } else {
+                VS m1 $x [expr {$yc-0.75}] [expr {$yc}]
+                V1 $x [expr {$yc-0.7}]
+            }
+        }
+        set x0 [SX $xm $nf 1.38 0]
+        set xn [SX $xm $nf 1.38 $nf]
+        R m1 [expr {$x0-0.13}] [expr {$yc-0.1}] [expr {$x0+0.56}] [expr {$yc+0.455}]
+        R m1 [expr {$xn-0.56}] [expr {$yc-0.1}] [expr {$xn+0.13}] [expr {$yc+0.455}]
+        R m1 [expr {$x0+1.59}] $ybar [expr {$xn-1.59}] [expr {$yc+0.675}]
+        R m2 [expr {$x0+2.61}] [expr {$yc-0.8}] [expr {$xn-2.61}] [expr {$yc-0.6}]
+    }
     V1 $xm [expr {$yc+0.525}]
     # the row's diode net on metal2, from the pair's column (xcol) to island b's end: no longer than it must be
     set xe [expr {[SX $xb 22 1.38 0] + 2.15}]
     R m2 [expr {$xcol-0.2}] [expr {$yc+0.425}] $xe [expr {$yc+0.625}]
     NAME $diode m2 20.0 [expr {$yc+0.425}] 21.0 [expr {$yc+0.625}]
 }
-MIRROR 1 2.0 d1 5 5.42
-MIRROR 2 5.0 d2 6 11.5
+MIRROR 1 2.0 d1 5 5.42 16.33 33.5 50.67 1
+MIRROR 2 5.0 d2 6 11.5 16.33 45.23 74.13 16
 # fb: M5's drain strip down past M3's drains, on metal2 over vss strips only to the fb column and the port
 # at the right edge (first drawing: along the strips' middle, over M3's drains, 1.3 fF of d1-fb)
-set xd [expr {$xm+0.69}]
+set xd [expr {33.5+0.69}]
 VS m1 $xd 1.05 1.9
 V1 $xd 1.2
-R m2 [expr {$xd-0.15}] 1.1 67.0 1.3
-# d7: M6's drain up a metal3 column left of M6, along y 7.7 (metal3, over no device) to M7 (first drawing:
-# metal2 along row 2 over M4's drains, 1.0 fF of d2-d7 and 3 fF on d7 in all; the d7 node's capacitance
-# costs the blr loop about 1 deg of phase margin a fF)
-V1 $xd 4.905
-R m2 32.3 4.805 [expr {$xd+0.15}] 5.005
-V2 32.5 4.905
-R m3 32.4 4.905 32.6 7.8
-R m3 32.4 7.6 53.1 7.8
+R m2 [expr {$xd-0.15}] 1.1 90.46 1.3
+# d7: M6's drain bar (metal2 below its island's gates) up a metal3 column at the island's middle, along y 7.7
+# (metal3, over no drain of d2) to M7's gates (a bar over the gates' poly gave 3.6 fF of d2-d7)
+V2 45.23 4.3
+R m3 45.13 4.3 45.33 7.8
+R m3 45.13 7.6 65.72 7.8
 
 # ---------------- the PMOS band ----------------
 set yp 8.3    ;# the pair's row
@@ -202,7 +219,7 @@ R m2 0.0 7.2 16.21 7.4
 
 # -- vdd well: Mt[6:0] (strips 25.17 vdd, 27.55 ts0 ... 39.45 ts5, 41.83 tail; gates on one bar below) and Mib
 DEV MT sg13_lv_pmos 33.5 $yt w 4 l 2 nf 7 topc 0 botc 1 conn_gates 1
-DEV MIB sg13_lv_pmos 45.0 $ymib w 0.15 l 2 nf 1 topc 0 botc 1
+DEV MIB sg13_lv_pmos 45.0 $ymib w 1.5 l 2 nf 1 topc 0 botc 1
 R nwell 24.4 7.5 46.9 13.7
 R nsd  24.7 12.8 46.6 13.4
 R nsc  24.85 12.95 46.45 13.25
@@ -216,66 +233,71 @@ V1 20.1 10.1
 # vbp: Mt's gate bar and Mib's gate down to the vbp track (y 6.1) to the left edge
 VS m1 33.5 5.95 8.2 0.3
 V1 33.5 6.1
-VS m1 45.0 5.95 8.8 0.3
+VS m1 45.0 5.95 8.15 0.3
 V1 45.0 6.1
 R m2 0.0 6.0 45.15 6.2
-# Mib: source (43.78) up to the vdd bar, drain (46.22, vs) on metal2 to the vs well
-VS m1 43.78 [expr {$ymib+0.02}] 12.9
-VS m1 46.22 [expr {$ymib+0.02}] 10.25
-V1 46.22 10.1
-R m2 46.07 10.0 50.36 10.2
+# Mib: source (43.81) up to the vdd bar, drain (46.19, vs) on metal2 to the vs well
+VS m1 43.81 [expr {$ymib+0.02}] 12.9
+VS m1 46.19 [expr {$ymib+0.02}] 10.25
+V1 46.19 10.1
+R m2 46.04 10.0 50.36 10.2
 
-# -- vs well: M7/M8 (strips 52.62 d7, 54.0 vs, 55.38 fb), dummy islands at 50.9 and 57.1, Mps (strips
-#    59.74 vs, 61.12 vss, 62.5 vs, 63.88 vss, 65.26 vs; gates on one bar below: fb)
-DEV M78 sg13_lv_pmos 54.0 $y78 w 1 l 1 nf 2 topc 0 botc 1
-DEV M78dl sg13_lv_pmos 50.9 $y78 w 1 l 1 nf 1 topc 0 botc 1
-DEV M78dr sg13_lv_pmos 57.1 $y78 w 1 l 1 nf 1 topc 0 botc 1
-DEV MPS sg13_lv_pmos 62.5 $yt w 4 l 1 nf 4 topc 0 botc 1 conn_gates 1
-R nwell 49.6 7.5 66.8 13.7
-R nsd  49.9 12.8 66.5 13.4
-R nsc  50.05 12.95 66.35 13.25
-R m1   49.9 12.9 66.5 13.3
+# -- vs well: M7 in two islands of four fingers with a dummy at the outer end (a: strips 50.21 vs, 52.59 vs,
+#    54.97 d7, 57.35 vs, 59.73 d7, 62.11 vs; b: 68.93 vs, 71.31 d7, 73.69 vs, 76.07 d7, 78.45 vs, 80.83 vs), M8
+#    between them (strips 63.14 vs, 65.52 m8s, 67.9 fb), all gates on one d7 bar below; Mps (strips 81.86 vs,
+#    82.74 vss, 83.62 vs, 84.5 vss, 85.38 vs, 86.26 vss, 87.14 vs; gates on one bar below: fb)
+DEV M7A sg13_lv_pmos 56.16 $y78 w 1 l 2 nf 5 topc 0 botc 1
+DEV M8 sg13_lv_pmos 65.52 $y78 w 1 l 2 nf 2 topc 0 botc 1
+DEV M7B sg13_lv_pmos 74.88 $y78 w 1 l 2 nf 5 topc 0 botc 1
+DEV MPS sg13_lv_pmos 84.5 $yt w 4 l 0.5 nf 6 topc 0 botc 1 conn_gates 1
+R nwell 49.6 7.5 88.9 13.7
+R nsd  49.9 12.8 88.6 13.4
+R nsc  50.05 12.95 88.45 13.25
+R m1   49.9 12.9 88.6 13.3
 NAME vs m1 60.0 12.9 61.0 13.3
-# vs: the sources and the dummies' strips up to the vs bar
-foreach x {54.0 50.21 51.59 56.41 57.79} {
+# vs: M7's and M8's sources and the dummies' strips up to the vs bar
+foreach x {50.21 52.59 57.35 62.11 63.14 68.93 73.69 78.45 80.83} {
     VS m1 $x [expr {$y78}] 12.9
 }
-foreach x {59.74 62.5 65.26} {
+foreach x {81.86 83.62 85.38 87.14} {
     VS m1 $x 12.0 12.9
 }
 V1 50.21 10.1
 # dummies: gate to their outer strip
 R m1 50.08 9.295 50.6 9.7
-R m1 57.4 9.295 57.92 9.7
-# d7: M7's drain strip down onto the two gates' bar (the diode and M8's gate), down to the d7 column
-R m1 52.49 9.295 52.9 9.8
-R m1 52.49 9.295 55.17 9.455
-NAME d7 m1 53.5 9.295 54.5 9.455
-VS m1 53.0 7.85 9.4 0.3
-STACK 53.0 8.0
+R m1 80.44 9.295 80.96 9.7
+# d7: M7's drain strips down onto the gates' bar (M7, a diode, and M8), down to the d7 run at the middle
+foreach x {54.97 59.73 71.31 76.07} {
+    R m1 [expr {$x-0.13}] 9.295 [expr {$x+0.13}] 9.8
+}
+R m1 52.8 9.295 78.24 9.455
+NAME d7 m1 55.5 9.295 56.5 9.455
+NAME m8s m1 65.39 9.9 65.65 10.3
+VS m1 65.52 7.85 9.4 0.3
+STACK 65.52 8.0
 # fb: M8's drain on metal2 to the fb column (metal3), Mps's gate bar onto it, the column down to fb's line
-V1 55.38 10.3
-R m2 55.23 10.2 58.7 10.4
-V2 58.5 10.3
-VS m1 59.9 7.35 8.2 0.3
-V1 59.9 7.5
-R m2 58.3 7.4 60.05 7.6
-V2 58.5 7.5
-R m3 58.4 1.2 58.6 10.3
-V2 58.5 1.2
+V1 67.9 10.3
+R m2 67.75 10.1 68.6 10.5
+V2 68.4 10.3
+VS m1 82.55 7.35 8.2 0.3
+V1 82.55 7.5
+R m2 68.2 7.4 82.7 7.6
+V2 68.4 7.5
+R m3 68.3 1.2 68.5 10.3
+V2 68.4 1.2
 # vss: Mps's drains on metal2, down a metal3 column to the second vss bar
-foreach x {61.12 63.88} {
+foreach x {82.74 84.5 86.26} {
     V1 $x 11.0
 }
-R m2 60.97 10.9 64.03 11.1
-V2 63.88 11.0
-R m3 63.78 3.6 63.98 11.0
-STACK 63.88 3.6
+R m2 82.59 10.9 86.41 11.1
+V2 86.26 11.0
+R m3 86.16 3.6 86.36 11.0
+STACK 86.26 3.6
 
 # ---------------- ports ----------------
 PORT sense m2  0.0  7.2  0.4  7.4  1 input  signal
 PORT ref   m2  0.0  6.6  0.4  6.8  2 input  signal
-PORT fb    m2 66.6  1.1  67.0  1.3  3 inout signal
+PORT fb    m2 90.06 1.1 90.46  1.3  3 inout signal
 R m2 0.0 11.2 0.4 11.6
 PORT vcl   m2  0.0 11.2  0.4 11.6  4 input  signal
 R m2 0.0 11.9 0.4 12.3

@@ -234,6 +234,46 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
     recovery current at slow_cold than at slow_hot, i.e. a blr tail that leans less on the bias's T/R, or a
     smaller Cc with Cf2 smaller still; left open.
 
+- **20 fC overflowed the code on mismatched channels at slow_cold** (bench tot_mismatch, the whole extraction
+  with the kit's mismatch, `signoff sim signoff/javlo.toml tot_mismatch --corner slow_cold --samples 32` at
+  a60b72b: 4 of 28 working samples over 254 periods, 255-277, mean 206, sigma 18 %; the nominal channel 195).
+  Cause: past the knee ToT ~ (Q Cc/Cf1)/I_rec, and I_rec = I_tail/40 came through single small weak-inversion
+  devices, M6 (one 0.5u/1u NMOS unit against M4's 40) and M7/M8 (1u/1u PMOS): on the blr bench's stimulus with
+  mismatch (32 samples, slow_cold) I_rec's sigma was 19 %. Scaling a pair's area 25x in side runs of a first
+  repair showed the NMOS and the PMOS step as its two shares. Fix: the I2 path divides in two steps whose single
+  side is several units, M4:M6 = 40:16 (M6 sixteen of M4's units) and M7:M8 = 16:1 (M7 eight 1u/2u units, M8
+  two of them in series), common-centroid in the drawing: I_rec sigma 7.1 % (64 samples, slow_cold), nominal
+  I_rec, g_b and V_on within 2 % of before at five corners. On the whole extraction (`signoff sim signoff/javlo.toml
+  tot_mismatch --corner slow_cold --samples 32` on this change, vntol still 10 uV): 160-232 counts, sigma 9 %;
+  no sample over 254. What is left is the tail against
+  its reference, the bias cell's own mismatch (each sample draws its own bias; the worst sample's vref sits
+  10.5 mV low) and the two steps' remaining 5-6 % each; more needs more current in the mirrors (the d2 and d7
+  poles are gm/C, so halving the sigma at the same poles takes four times the current), which was not done.
+- **A first split (M6 ten units, M7:M8 10:1) put 41 deg of lag in the blr at 300 kHz** (blr bench's stimulus,
+  ac of the current into fb, slow_cold; 13 deg before). Cause: Mib (0.15u/2u, 40 nA) starved the level follower
+  once M7 carried I2 x 10/40 and not I2/40: the vs node slowed. Fix: Mib 1.5u/2u (0.41 uA at typ).
+- **Twenty units of M6 put 8 deg more lag at 300 kHz into the blr than ten** (side runs at slow_cold, M7:M8
+  20:1 against 10:1, the same follower). Cause: d2 is the pair's output and its pole is in the blr loop: M6's
+  gates load it as M4's do. Fix: sixteen units; with the follower below, the lag at 300 kHz is 1.3-5.7 deg
+  less than the one-unit design's at every corner.
+- **With Mps 16u/1u at Mib's new current d7 sat 46 mV above fb** (I_off 0.10-0.14 nA, I_rec +2-5 %; on the whole
+  extraction, `signoff sim signoff/javlo.toml pulse idle blr` at five corners: baseline 3.9 mV at fast_hot
+  against 1.4 before, gain 96.9 mV/fC at slow_hot). Cause: Mps ran at about 2.5x M7's current density, so its
+  V_SG was larger and M6's and M8's drains no longer matched M5's; weak-inversion devices here have a strong
+  output conductance. Fix: Mps 24u/0.5u as six 4u fingers: d7 within 16 mV of fb, I_off 0.02-0.05 nA, baseline
+  0.76-1.18 mV (same benches), and L 0.5u keeps its gate-source capacitance, the vs node's load, small.
+- **One wide finger simulates another V_SG than the drawn fingers** (side netlist: Mps as one 32u finger raised
+  vs by 80 mV and I_off to 0.27 nA, eight 4u fingers lowered both). Fix: the schematic's Mps is ng=6, as drawn.
+- **The gain at slow_hot fell from 99.7 to 96.2 mV/fC with the matched recovery path** (whole extraction, `signoff
+  sim signoff/javlo.toml pulse idle blr stability` at five corners on this change, vntol still 10 uV, against
+  run F: slow_cold 107.4 to 103.6, typ 110.5 to 108.3, fast corners within 0.4 %; blr margin 50.6-57.3 deg, csa
+  78.1-81.7 deg, now measured at all five corners). Cause: the identity
+  G = K(zeta) S V_on / t_p at a fixed knee V_on: the recovery current in the channel is 2-3 % higher at the slow
+  corners (the blr bench with fb 0.2 V below its level: 3.19 against 3.13 nA at slow_cold), which lowers the
+  ToT slope S with the gain, and the blr loop's margin at typ and the slow corners rose 1.6-3 deg (less lag in
+  the I2 path), which raises the damping. Not repaired: the row holds (7 % from 90), the slope at slow_cold is
+  lower, and the third review's gain aim (99 mV/fC) is now missed at slow_hot; see the README.
+
 ## trimdac and comparator
 
 - **The LSB ranged 2.8-5.3 mV over corners.** Cause: single narrow PMOS units (0.16u/2u) mirrored from a 4u
@@ -338,6 +378,10 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
 - **blr: Magic DRC notches** (M1.b 0.15 um between a dummy's gate tie and a via pad on the same strip; M3.b
   0.2 um between a metal3 run and the via pad it joins). Fix: the tie stops below the via, the run joins the
   pad.
+- **blr, the matched recovery path: M6's drain bar over its island's gates coupled 3.6 fF of d2-d7** (first
+  drawing of the sixteen-unit M6: metal2 across the island's middle, over the gates' poly; signoff extract).
+  Fix: the bar below the gates, over the vss strips only: 2.25 fF, most of it M6's own gate-drain overlap. The
+  M8 pair's fb end also made a metal2 notch with its via2 pad (M2.b, Magic DRC); the strap is the pads' height.
 - **blr_block printed no g_b** (first run). Cause: `print` of a vector with a scalar prints a table, which signoff
   does not read as a figure. Fix: the scalar printed alone.
 - **doc/layout_shaper.png shows no capacitor.** Cause: scripts/layout_png.py draws layers up to Metal3 only,
@@ -743,6 +787,13 @@ csa_block slow_cold). ENC falls 1-2 %; likely the post-layout M1 (a shorter over
   re-running a transient that stopped short (the run is void anyway): the first run at c9d9279 ran the 18 fC
   transient five times.
 
+- **tot stopped with 'timestep too small' at node in again, with vntol 10 uV** (after the blr's matched recovery
+  path: 18 fC at slow_cold, 34.905 us, as sh_out reached the comparator's lower trip point). Side runs of the
+  18 fC transient alone (the run folder's netlist): itl4 = 30 or 100, abstol 1 pA, `option` lines in the
+  deck's control block (they did not take) stopped at the same point; vntol 20 or 30 uV, chgtol 1e-16, trtol 1
+  in the netlist's .option line, a 15 or 10 ns maximum step, and 20 fF on disc each ran through, at about the
+  same cost except the shorter steps. Fix: vntol = 20 uV in [spice] options (about 1 % of the tightest limit
+  a row reads in mV), in signoff/javlo.toml and signoff/crossings.toml.
 - **The stability bench gave no csa figure on the drawn csa** (its hand-written loop-broken copy of the csa could
   not match the extraction within the 1 % copy check: 17 % at MHz). Fix: scripts/stability.py makes the copy
   csa_loops from the csa that is simulated (1571e04; its own note below if any). Then, on the whole extraction
@@ -801,6 +852,19 @@ The five corners with the new deck (`--corner slow_cold,slow_hot,fast_cold,typ,f
 slopes 1.9167, 1.3756, 1.2743, 1.2923, 0.9811 us/fC and counts 199, 145, 134, 136, 106, as in run D; 1-3 runs a
 corner made longer; 173-260 s a corner (wall, from the run folder's files), 16.4 CPU-minutes for the five,
 against 7.5 CPU-minutes a corner for the old deck in the same conditions (15.0 for typ and fast_hot).
+
+- **tot_mismatch: a mismatch sample's transient started from a false state** (first version, the 20 fC
+  transient straight from the nominal nodesets, 32 samples at slow_cold at a60b72b: 3 samples with vref 13 mV
+  and csa_out 0.81-0.85 V under vrefc, one with csa_out 96 mV over vrefc and moving 97 mV in 100 us). Cause: the
+  transient's own .op, from the nominal node voltages, settled in a state that is no working point (a
+  transient leaves it, the csa's slow loop only after tens of ms). Fix: an .op first (at those samples gmin
+  and source stepping fail and ngspice falls back to its transient op), then a quiet 100 us transient, whose
+  .op starts from that point: every sample's first point is then the working one and drifts under 0.14 mV in
+  100 us; the bench prints the levels and the drift and voids a run whose point is off or moves, and checks
+  that the 20 fC run starts from the quiet run's last point within 1 mV.
+- **tot_mismatch stopped with 'timestep too small' at node in** (one sample of 32 with the blr's schematic,
+  37 us, the comparator's fall). Fix: the same transient again with a 10 ns, then a 5 ns maximum step, as the
+  threshold bench does (a command bench can; a deck cannot, as signoff voids a run whose log holds the error).
 
 ## Logic: tot_counter
 
