@@ -47,5 +47,11 @@ vt0 t0 0 {vdd*(code - 2*floor(code/2))}
 
 xch in cal vth t4 t3 t2 t1 t0 disc vdd 0 javlo_channel
 
+* disc's load: the logic's inputs (javlo_digital's synchroniser flop and the fast-OR gate, a few fF) and the wire to
+* the logic block beside the channel (~150 um), 25 fF in all. Unloaded, the comparator's regenerative edge made
+* ngspice cut its step until node in (38 pF, pA currents) failed the voltage test ('timestep too small': tot at
+* slow_cold and fast_hot, channel at slow_cold; design notes).
+cdisc disc 0 25f
+
 * Nodesets from the level budget (DR-5), so that the .op lands on the working point, never on a fallback.
 .include $ROOT/benches/nodeset.inc

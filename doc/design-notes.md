@@ -236,17 +236,17 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
 
 - **20 fC overflowed the code on mismatched channels at slow_cold** (bench tot_mismatch, the whole extraction
   with the kit's mismatch, `signoff sim signoff/javlo.toml tot_mismatch --corner slow_cold --samples 32` at
-  a60b72b: 4 of 28 working samples over 254 periods, 255-277, mean 206, sigma 18 %; the nominal channel 195).
+  a60b72b: 4 of 28 working samples over 254 periods, 255-277, mean 206, sigma 18 %; the nominal channel 195;
+  the finished bench and row on a worktree of a60b72b, 16 samples: missed, 264 counts, 3 of 16 over 254).
   Cause: past the knee ToT ~ (Q Cc/Cf1)/I_rec, and I_rec = I_tail/40 came through single small weak-inversion
   devices, M6 (one 0.5u/1u NMOS unit against M4's 40) and M7/M8 (1u/1u PMOS): on the blr bench's stimulus with
   mismatch (32 samples, slow_cold) I_rec's sigma was 19 %. Scaling a pair's area 25x in side runs of a first
   repair showed the NMOS and the PMOS step as its two shares. Fix: the I2 path divides in two steps whose single
   side is several units, M4:M6 = 40:16 (M6 sixteen of M4's units) and M7:M8 = 16:1 (M7 eight 1u/2u units, M8
   two of them in series), common-centroid in the drawing: I_rec sigma 7.1 % (64 samples, slow_cold), nominal
-  I_rec, g_b and V_on within 2 % of before at five corners. On the whole extraction (`signoff sim signoff/javlo.toml
-  tot_mismatch --corner slow_cold --samples 32` on this change, vntol still 10 uV): 160-232 counts, sigma 9 %;
-  no sample over 254. What is left is the tail against
-  its reference, the bias cell's own mismatch (each sample draws its own bias; the worst sample's vref sits
+  I_rec, g_b and V_on within 2 % of before at five corners. On the whole extraction (`signoff sim
+  signoff/javlo.toml tot_mismatch --corner slow_cold --samples 32` on this change, before the fixture's disc
+  load): 160-232 counts, sigma 9 %; no sample over 254. What is left is the tail against its reference, the bias cell's own mismatch (each sample draws its own bias; the worst sample's vref sits
   10.5 mV low) and the two steps' remaining 5-6 % each; more needs more current in the mirrors (the d2 and d7
   poles are gm/C, so halving the sigma at the same poles takes four times the current), which was not done.
 - **A first split (M6 ten units, M7:M8 10:1) put 41 deg of lag in the blr at 300 kHz** (blr bench's stimulus,
@@ -265,10 +265,9 @@ runs of the first cut (ngspice on the leaf with ideal stand-ins for its neighbou
 - **One wide finger simulates another V_SG than the drawn fingers** (side netlist: Mps as one 32u finger raised
   vs by 80 mV and I_off to 0.27 nA, eight 4u fingers lowered both). Fix: the schematic's Mps is ng=6, as drawn.
 - **The gain at slow_hot fell from 99.7 to 96.2 mV/fC with the matched recovery path** (whole extraction, `signoff
-  sim signoff/javlo.toml pulse idle blr stability` at five corners on this change, vntol still 10 uV, against
-  run F: slow_cold 107.4 to 103.6, typ 110.5 to 108.3, fast corners within 0.4 %; blr margin 50.6-57.3 deg, csa
-  78.1-81.7 deg, now measured at all five corners). Cause: the identity
-  G = K(zeta) S V_on / t_p at a fixed knee V_on: the recovery current in the channel is 2-3 % higher at the slow
+  sim signoff/javlo.toml pulse idle blr stability` at five corners on this change, before the fixture's disc
+  load, against run F: slow_cold 107.4 to 103.6, typ 110.5 to 108.3, fast corners within 0.4 %; blr margin
+  50.6-57.3 deg, csa 78.1-81.7 deg, now measured at all five corners). Cause: the identity G = K(zeta) S V_on / t_p at a fixed knee V_on: the recovery current in the channel is 2-3 % higher at the slow
   corners (the blr bench with fb 0.2 V below its level: 3.19 against 3.13 nA at slow_cold), which lowers the
   ToT slope S with the gain, and the blr loop's margin at typ and the slow corners rose 1.6-3 deg (less lag in
   the I2 path), which raises the damping. Not repaired: the row holds (7 % from 90), the slope at slow_cold is
@@ -787,13 +786,17 @@ csa_block slow_cold). ENC falls 1-2 %; likely the post-layout M1 (a shorter over
   re-running a transient that stopped short (the run is void anyway): the first run at c9d9279 ran the 18 fC
   transient five times.
 
-- **tot stopped with 'timestep too small' at node in again, with vntol 10 uV** (after the blr's matched recovery
-  path: 18 fC at slow_cold, 34.905 us, as sh_out reached the comparator's lower trip point). Side runs of the
-  18 fC transient alone (the run folder's netlist): itl4 = 30 or 100, abstol 1 pA, `option` lines in the
-  deck's control block (they did not take) stopped at the same point; vntol 20 or 30 uV, chgtol 1e-16, trtol 1
-  in the netlist's .option line, a 15 or 10 ns maximum step, and 20 fF on disc each ran through, at about the
-  same cost except the shorter steps. Fix: vntol = 20 uV in [spice] options (about 1 % of the tightest limit
-  a row reads in mV), in signoff/javlo.toml and signoff/crossings.toml.
+- **tot and the channel bench stopped with 'timestep too small' at node in again** (after the blr's matched
+  recovery path; tot at slow_cold, 18 fC, 34.905 us, as sh_out reached the comparator's lower trip point).
+  Side runs of the 18 fC transient alone (the run folder's netlist): itl4 = 30 or 100, abstol 1 pA, and
+  `option` lines in the deck's control block (they did not take) stopped at the same point; vntol 20 or 30 uV,
+  chgtol 1e-16, trtol 1 in the netlist's .option line, a 15 or 10 ns maximum step, and 25 fF on disc each ran
+  through. vntol 20 uV in [spice] options then moved the failure (clean-clone CI of 5bda809: tot at fast_hot,
+  6 fC, 1.19 us, the comparator's rising edge; the channel bench at slow_cold, 169.6 us). Cause: disc was
+  unloaded, so the comparator's regenerative edge was as fast as its own nodes allow and ngspice cut its step
+  until node in failed the voltage test. Fix: the fixture loads disc with 25 fF, the logic's inputs and the
+  wire to the logic block, as the chip does; each of the three cases, rerun from its run folder's netlist,
+  ran through with vntol 10 or 20 uV; vntol stays at 10 uV.
 - **The stability bench gave no csa figure on the drawn csa** (its hand-written loop-broken copy of the csa could
   not match the extraction within the 1 % copy check: 17 % at MHz). Fix: scripts/stability.py makes the copy
   csa_loops from the csa that is simulated (1571e04; its own note below if any). Then, on the whole extraction
