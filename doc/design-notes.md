@@ -794,9 +794,13 @@ csa_block slow_cold). ENC falls 1-2 %; likely the post-layout M1 (a shorter over
   through. vntol 20 uV in [spice] options then moved the failure (clean-clone CI of 5bda809: tot at fast_hot,
   6 fC, 1.19 us, the comparator's rising edge; the channel bench at slow_cold, 169.6 us). Cause: disc was
   unloaded, so the comparator's regenerative edge was as fast as its own nodes allow and ngspice cut its step
-  until node in failed the voltage test. Fix: the fixture loads disc with 25 fF, the logic's inputs and the
-  wire to the logic block, as the chip does; each of the three cases, rerun from its run folder's netlist,
-  ran through with vntol 10 or 20 uV; vntol stays at 10 uV.
+  until node in failed the voltage test. The fixture now loads disc with 25 fF, the logic's inputs and the
+  wire to the logic block, as the chip does: the three cases, rerun from their run folders' netlists, ran
+  through with vntol 10 or 20 uV. But the next clean-clone CI (83ddfd8, vntol 10 uV) stopped in saturation at
+  slow_cold (the 100 fC run, 353 us) and at slow_hot (20 fC's fall, 28.4 us): single edges, each moved by any
+  change. Side runs of both: trtol 1, trtol 3 and chgtol 1e-16 each ran through. Fix: trtol = 1 in [spice]
+  options (ngspice's default 7): the truncation-error test follows the comparator's edges in smaller steps,
+  so the step does not collapse; about 3 % more time points in the tot run at 18 fC; vntol stays 10 uV.
 - **The stability bench gave no csa figure on the drawn csa** (its hand-written loop-broken copy of the csa could
   not match the extraction within the 1 % copy check: 17 % at MHz). Fix: scripts/stability.py makes the copy
   csa_loops from the csa that is simulated (1571e04; its own note below if any). Then, on the whole extraction
