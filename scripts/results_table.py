@@ -116,6 +116,12 @@ def main():
         label = name + (" (own)" if r["own"] else "") + (" (stretch)" if r.get("stretch") else "")
         if any(k in CORNERS for k in v):
             cells = [fmt(v.get(c)) for c in CORNERS]
+        elif v and all(" sample " in k for k in v):
+            # a row judged on every sample of a mismatch run at one corner: its range there
+            corner = next(iter(v)).split(" sample ")[0]
+            xs = list(v.values())
+            shown = f"{fmt(min(xs))} to {fmt(max(xs))} ({len(xs)} samples)"
+            cells = [shown if c == corner else "" for c in CORNERS]
         elif v:
             where = next(iter(v))
             cells = [f"{fmt(v[where])} ({where})"] + [""] * 4

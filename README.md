@@ -22,46 +22,48 @@ comparator, bias) is a short Magic Tcl script, and every transistor row is judge
 
 | row | worst figure | limit | worst margin | corner | source | run |
 |---|---|---|---|---|---|---|
-| enc | 1275 e | ≤ 1800 e | 29 % | fast_hot | ext | F |
-| enc_stretch | 1275 e | ≤ 1400 e | 9 % | fast_hot | ext | F |
-| gain | 99.69 mV/fC | 90 to 160 mV/fC | 11 % | slow_hot | ext | F |
-| peaking | 0.8114 us | 0.8 to 2 us | 1 % | fast_cold | ext | F |
-| tot_slope | 1.878 us/fC | 0.5 to 2 us/fC | 6 % | slow_cold | ext | F |
-| tot_monotonic | 0 steps | ≤ 0 steps |  | typ | ext | F |
-| tot_20fc_in_code | 195 counts | ≤ 254 counts | 23 % | slow_cold | ext | F |
-| saturation_counted | 2 hits | exactly 2 hits |  | typ | ext | F |
-| baseline | 1.359 mV | ≤ 10 mV | 86 % | fast_cold | ext | F |
-| power | 92.58 uW | ≤ 200 uW | 54 % | typ | ext | F |
-| dispersion | 82.88 e | ≤ 400 e | 79 % | typ, sigma of 64 samples | ext | F |
-| dispersion_stretch | 82.88 e | ≤ 250 e | 67 % | typ, sigma of 64 samples | ext | F |
-| dispersion_untrimmed | 1081 e | stated e |  | typ, sigma of 64 samples | ext | F |
-| channel_code | 0 codes | ≤ 0 codes |  | typ | ext | F |
-| channel_sequence | 0 codes | ≤ 0 codes |  | typ | ext | F |
-| csa_stability | open | ≥ 45 deg | on signoff/pending |  | ext | F |
-| blr_stability | open | ≥ 45 deg | on signoff/pending |  | ext | F |
-| bias_startup | 1 | 0.9 to 1.1 | 9 % | fast_cold | ext | F |
-| model_inl | 1.354 % | ≤ 3 % | 55 % | fast_cold | model, fitted on ext | F |
-| model_agreement | 1.187 % | ≤ 10 % | 88 % | slow_hot | model, fitted on ext | F |
-| counter_bench | 0 failures | ≤ 0 failures |  | typ | model + logic | F |
-| logic_reset | 0 outputs | ≤ 0 outputs |  | typ | logic (Icarus) | F |
-| flow_setup | 4.38 ns | ≥ 0 ns |  | typ | logic (ORFS) | F |
-| flow_hold | 0.2105 ns | ≥ 0 ns |  | typ | logic (ORFS) | F |
-| flow_drc | 0 violations | ≤ 0 violations |  | typ | logic (ORFS) | F |
+| enc | 1270 e | ≤ 1800 e | 29 % | fast_hot | ext | G |
+| enc_stretch | 1270 e | ≤ 1400 e | 9 % | fast_hot | ext | G |
+| gain | 96.21 mV/fC | 90 to 160 mV/fC | 7 % | slow_hot | ext | G |
+| peaking | 0.8258 us | 0.8 to 2 us | 3 % | fast_cold | ext | G |
+| tot_slope | 1.834 us/fC | 0.5 to 2 us/fC | 8 % | slow_cold | ext | G |
+| tot_monotonic | 0 steps | ≤ 0 steps |  | typ | ext | G |
+| tot_20fc_in_code | 190 counts | ≤ 254 counts | 25 % | slow_cold | ext | G |
+| saturation_counted | 2 hits | exactly 2 hits |  | typ | ext | G |
+| baseline | 1.191 mV | ≤ 10 mV | 88 % | fast_cold | ext | G |
+| power | 92.97 uW | ≤ 200 uW | 54 % | typ | ext | G |
+| dispersion | 70.77 e | ≤ 400 e | 82 % | typ, sigma of 64 samples | ext | G |
+| dispersion_stretch | 70.77 e | ≤ 250 e | 72 % | typ, sigma of 64 samples | ext | G |
+| dispersion_untrimmed | 598 e | stated e |  | typ, sigma of 64 samples | ext | G |
+| channel_code | 0 codes | ≤ 0 codes |  | typ | ext | G |
+| channel_sequence | 0 codes | ≤ 0 codes |  | typ | ext | G |
+| csa_stability | 78.08 deg | ≥ 45 deg | 74 % | fast_hot | ext | G |
+| blr_stability | 50.64 deg | ≥ 45 deg | 13 % | fast_cold | ext | G |
+| bias_startup | 1 | 0.9 to 1.1 | 9 % | fast_cold | ext | G |
+| model_inl | 1.597 % | ≤ 3 % | 47 % | typ | model, fitted on ext | G |
+| model_agreement | 1.518 % | ≤ 10 % | 85 % | slow_hot | model, fitted on ext | G |
+| counter_bench | 0 failures | ≤ 0 failures |  | typ | model + logic | G |
+| logic_reset | 0 outputs | ≤ 0 outputs |  | typ | logic (Icarus) | G |
+| flow_setup | 4.38 ns | ≥ 0 ns |  | typ | logic (ORFS) | G |
+| flow_hold | 0.2105 ns | ≥ 0 ns |  | typ | logic (ORFS) | G |
+| flow_drc | 0 violations | ≤ 0 violations |  | typ | logic (ORFS) | G |
 
-csa_stability and blr_stability are measured at typ, fast_cold and fast_hot only on the whole extraction (csa 79.3,
-78.8, 78.1 deg; blr 50.7, 50.1, 57.0 deg; `signoff sim` at 3ecb16b): at slow_cold and slow_hot the stability
-bench's two-channel circuit finds no operating point (signoff/pending; design notes, "Benches, scripts and CI").
+The ToT of 20 fC is also judged on mismatched channels (own row tot_20fc_mismatch): 16 fixed-seed samples of the
+whole channel at slow_cold, each with its own bias, 160-232 counts against 254 (run G; before the blr's recovery
+path was matched, 3 of the 16 overflowed, up to 264).
 
 Each locked row of the specification: its worst figure over the corners it names, the limit, the worst margin
 (the distance to the nearer limit over the limit) and where it falls. Source: ext = the whole channel's
 extraction (all six leaves drawn, capacitance only); model = the channel's Verilog-A model fitted at each corner
-from the extracted blocks; logic = javlo_digital (Verilator, Icarus, ORFS). Run: F (below). The full table,
+from the extracted blocks; logic = javlo_digital (Verilator, Icarus, ORFS). Run: G (below). The full table,
 every corner and the project's own rows, is in the datasheet (section 10).
 
 Design aims of the third review beside the rows (R12; not rows): gain 99-144 mV/fC at every corner, tot_slope
-≤ 1.8 us/fC, blr phase margin ≥ 49.5 deg. The gain and the blr margin are met; the slope is not (three recorded
-attempts, design notes "shaper and blr": with the blr knee fixed, gain and slope together need a crossover that
-the blr margin and the fast corners' peaking do not leave); the fast corners' peaking is now the thin figure.
+≤ 1.8 us/fC, blr phase margin ≥ 49.5 deg. The blr margin is met (50.6 deg); gain and slope are not both met:
+with the blr knee fixed they go together (G = K(zeta) S V_on / t_p; three recorded attempts, design notes "shaper
+and blr"), and the matched recovery path, which raised the channel's recovery current 2-3 % at the slow corners,
+moved the pair along that line: slope 1.834 us/fC at slow_cold (1.878 before), gain 96.2 mV/fC at slow_hot (99.7
+before). Both rows hold; the thin figures are the gain (7 %), the fast corners' peaking (3 %) and the slope (8 %).
 
 ## Datasheet
 
@@ -71,27 +73,27 @@ each change from the GLAST amplifier-discriminator, and every row of the sign-of
 
 ## Last run
 
-Run F: `.ci/run` on a clean clone of commit 12ab69a (empty HOME, shared/ beside it), 2026-12-22, 8 cores (one
-helper's runs of 2 cores beside it): `signoff run signoff/javlo.toml` ended **SIGNOFF OPEN**, exit 0: every row
-met at every corner it names except csa_stability and blr_stability at slow_cold and slow_hot (on
-signoff/pending), the four planted faults of javlo.toml caught, the six drawn cells each SIGNOFF PASS with their
-own faults (comparator, csa: lvs). CI wall time 1546 s, CPU time **137.1 min** (user 135.7, sys 1.4): **over
-the 100 CPU-minute budget** (R11), and three benches over a third of their `minutes` in this loaded run. The five
-costliest benches (wall time of their runs in run F, from their run folders, `scripts/bench_cost.py`; no
-`minutes` was raised):
+Run G: `.ci/run` on a clean clone of commit f399f9e (empty HOME, shared/ beside it), 2026-12-23, 8 cores:
+`signoff run signoff/javlo.toml` ended **SIGNOFF PASS**, exit 0: every row met at every corner it names (csa and
+blr stability now at all five), the four planted faults of javlo.toml caught, the six drawn cells each SIGNOFF
+PASS with their own faults (comparator, csa: lvs). CI wall time 1204 s, CPU time **118.5 min** (user 117.4, sys
+1.1): **over the 100 CPU-minute budget** (R11), and tot's longest run over a third of its `minutes` in this
+loaded run. The five costliest benches (wall time of their runs in run G, from their run folders,
+`scripts/bench_cost.py`; no `minutes` was raised):
 
 | bench | runs | longest run | a third of its minutes | sum of its runs |
 |---|---|---|---|---|
-| threshold | 64 | 133 s | 400 s | 65.7 min |
-| tot | 5 | 398 s (over) | 300 s | 27.7 min |
-| saturation | 5 | 142 s | 160 s | 10.7 min |
-| model | 5 | 130 s | 160 s | 10.3 min |
-| stability | 5 | 236 s (over) | 80 s | 10.1 min |
+| threshold | 64 | 54 s | 400 s | 45.3 min |
+| tot | 5 | 312 s (over) | 300 s | 22.4 min |
+| tot_mismatch | 16 | 45 s | 120 s | 8.8 min |
+| saturation | 5 | 111 s | 160 s | 8.7 min |
+| model | 5 | 92 s | 160 s | 7.2 min |
 
-channel's longest run was 135 s against its 100 s (over). Cause: the whole extraction costs about 1.4-2x the
-schematics a simulated point (one device a finger in every drawn cell; design notes), and tot's 2.5x cut (the
-early stop, 16.4 CPU-min for five corners with the csa and bias schematics) did not cover it. Open: the budget
-(signoff/pending, item ci_budget).
+Every other bench finished within a third of its `minutes`. Open: the budget and tot's third (signoff/pending,
+items ci_budget and bench_third). Two clean-clone runs before G ended SIGNOFF ERROR (5bda809) and SIGNOFF FAIL
+(83ddfd8): single transients stopped with 'timestep too small' at node in at the comparator's edges (tot, the
+channel bench, saturation); the fixture's disc load and trtol 1 repaired them (design notes, "Benches, scripts
+and CI").
 
 `signoff` is a tool this project needs: it is the project's sign-off, and only a last line of `SIGNOFF PASS`
 from `signoff run signoff/javlo.toml` is signed off. CI passes on `SIGNOFF PASS`, or on `SIGNOFF OPEN` where
@@ -130,7 +132,7 @@ While designing: `make netlists layout model` and `signoff sim signoff/javlo.tom
 | xschem/BLOCK.sch, .sym | the six leaves (csa, shaper, blr, trimdac, comparator, bias); drawn by hand in xschem (signal left to right, vdd on top, vss at the bottom, wires for local connections, labels for bias nets, supplies and ports); each device's size has its reason beside it; repeated units (the trimdac's unit sources, sink and diode) are vector instances on bus nets, each element its own device |
 | build/netlists/BLOCK.spice | the leaves' SPICE netlists, written by xschem (`make netlists`, the kit's xschemrc); built by make and CI, not committed |
 | spice/javlo_channel.spice | the channel, hand-written SPICE above the leaves |
-| benches/ | plain ngspice decks, one a bench; fixture.inc (strip model, charge source, threshold pin, trim word, channel) and nodeset.inc (the level budget's .nodeset) are included by every channel deck; channel_code.sp and channel_sequence.sp with channel_logic.inc put tot_counter in the same run through d_cosim (bench channel, scripts/channel_bench.py) |
+| benches/ | plain ngspice decks, one a bench; fixture.inc (strip model, charge source, threshold pin, trim word, the channel and disc's load) and nodeset.inc (the level budget's .nodeset) are included by every channel deck; channel_code.sp and channel_sequence.sp with channel_logic.inc put tot_counter in the same run through d_cosim (bench channel, scripts/channel_bench.py) |
 | layout/CELL.tcl | the six drawn leaves (csa, shaper, blr, trimdac, comparator, bias): one short Magic Tcl script a cell, the kit's devices placed and wired by hand-written coordinates, common-centroid matching with dummies; long resistors as one rppd snake each (drawn by the script: the generator's snake is open on this kit); layout/extblock.py adds the rppd's EXTBlock that Magic leaves out |
 | scripts/ | measurements after a deck (tot_post.py, saturation_post.py), the trim procedure (threshold.py, one mismatch sample a run, through libngspice), the ToT of 20 fC on one mismatch sample (tot_mismatch.py, through libngspice), the channel bench with its counter (channel_bench.py), the model bench and its fits (model_bench.py, model_params.py), the model's records (model_records.py and the model_* benches' scripts), the counter bench and its sequence (counter_bench.py, counter_sequence.py), the reset test (reset_bench.py), the flow bench (flow_bench.py), the stability bench's loop-broken csa copy from the simulated csa (stability.py), each bench's cost in a run (bench_cost.py), the datasheet's sweeps, plots and tables (enc_sweep.py, datasheet_plots.py, results_table.py), make's report (channel_report.py), the layout pictures (layout_png.py) |
 | model/ | javlo_channel.va, the channel's Verilog-A model (OpenVAF, continuous time only), and javlo_typ.inc, its typical card (generated by `make model-params`, which says so in its header) |

@@ -13,19 +13,21 @@ threshold (ToT), is counted at 5 MHz into an 8-bit code. Because the blr restore
 bias-limited current, ToT is linear in charge past the shaper's saturation, so the code carries the charge at
 1.2 V, where the shaper's swing is small.
 
-- ENC 991-1275 e rms on 38 pF over the five corners (limit 1800 e; run F, the whole channel drawn).
-- 92.6 uW a channel at typ (limit 200 uW), bias included.
-- Gain 99.7-123.5 mV/fC at the comparator input, peaking 0.81-1.25 us.
-- ToT slope 0.96-1.88 us/fC (4-12 fC); 20 fC in 103-195 counts of 5 MHz; no overflow below 20 fC.
-- Threshold dispersion 83 e rms after trim, 1081 e before (64 mismatch samples, typ, run F).
-- Drawn in IHP SG13G2, all six leaves: 109,665 um² of analog cells a channel (csa 76,219, bias 23,179, trimdac
-  6,260, shaper 2,604, blr 900, comparator 503) and the 121.4 x 121.4 um logic block; section 11.
+- ENC 988-1270 e rms on 38 pF over the five corners (limit 1800 e; run G, the whole channel drawn).
+- 93.0 uW a channel at typ (limit 200 uW), bias included.
+- Gain 96.2-123.1 mV/fC at the comparator input, peaking 0.83-1.21 us.
+- ToT slope 0.96-1.83 us/fC (4-12 fC); 20 fC in 104-190 counts of 5 MHz; no overflow below 20 fC, on the
+  nominal channel at every corner and on each of 16 fixed-seed mismatch samples at slow_cold, each channel with
+  its own bias (160-232 counts).
+- Threshold dispersion 71 e rms after trim, 598 e before (64 mismatch samples, typ, run G).
+- Drawn in IHP SG13G2, all six leaves: 109,979 um² of analog cells a channel (csa 76,219, bias 23,179, trimdac
+  6,260, shaper 2,604, blr 1,215, comparator 503) and the 121.4 x 121.4 um logic block; section 11.
 - It ports the GLAST tracker's amplifier-discriminator ("An amplifier-discriminator chip for the GLAST
   silicon-strip tracker"); section 8 explains each change.
 
-Source of every figure: section 9 lists the runs; run F, the clean-clone CI of the whole channel drawn, measured
+Source of every figure: section 9 lists the runs; run G, the clean-clone CI of the whole channel drawn, measured
 every row of section 10. Each table row of section 5 names its run and whether the figure is from the model, the
-schematics, the drawn core (runs A-E) or the whole channel's extraction (run F).
+schematics, the drawn core (runs A-E) or the whole channel's extraction (run G).
 
 ## 2. Block diagram
 
@@ -90,7 +92,7 @@ fast_cold (ff, 1.32 V, -20 C, bcs), fast_hot (ff, 1.32 V, 60 C, bcs).
 ## 5. Electrical characteristics
 
 Min and max are over the five corners unless the row says otherwise; typ is the typ corner. Source: *ext* = the
-whole channel, all six leaves drawn, from their extraction (capacitance only; runs F and later); *core* = the
+whole channel, all six leaves drawn, from their extraction (capacitance only; runs F and G); *core* = the
 drawn core (shaper, blr, trimdac, comparator) extracted with the csa and the bias from their schematics, before
 the third review's changes (runs A-E: the shaper's margins, the trimdac's range, the csa and bias drawn came
 after them; such a row is kept until it is measured again); *sch* = schematics; *model* = the Verilog-A model
@@ -98,15 +100,16 @@ parameterised at that corner. Run letters are those of section 9.
 
 | parameter | conditions | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| ENC | 38 pF, .noise of the chain referred through the measured gain | 991 | 1165 | 1275 | e rms | ≤ 1800 | ext | F |
+| ENC | 38 pF, .noise of the chain referred through the measured gain | 988 | 1161 | 1270 | e rms | ≤ 1800 | ext | G |
 | ENC against detector capacitance | typ, 0-50 pF, least-squares line | | 234 + 23.9 C | | e (C in pF) | – | core | B |
 | output noise at sh_out | 100 Hz-100 MHz | 15.3 | 18.7 | 21.0 | mV rms | – | core | A |
-| gain at the comparator input | 1 fC | 99.7 | 110.5 | 123.5 | mV/fC | 90-160 | ext | F |
-| peaking time | 1 fC, from injection | 0.81 | 0.99 | 1.25 | us | 0.8-2.0 | ext | F |
+| gain at the comparator input | 1 fC | 96.2 | 108.3 | 123.1 | mV/fC | 90-160 | ext | G |
+| peaking time | 1 fC, from injection | 0.83 | 0.99 | 1.21 | us | 0.8-2.0 | ext | G |
 | saturated swing of sh_out | 20 fC, above the baseline | 504 | 644 | 793 | mV | – | core | A |
-| ToT slope | 4-12 fC, least squares | 0.96 | 1.26 | 1.88 | us/fC | 0.5-2.0 | ext | F |
-| ToT of 20 fC | in 5 MHz periods | 103 | 133 | 195 | counts | ≤ 254 | ext | F |
-| ToT steps that fail to rise | threshold to 20 fC | 0 | 0 | 0 | steps | 0 | ext | F |
+| ToT slope | 4-12 fC, least squares | 0.96 | 1.25 | 1.83 | us/fC | 0.5-2.0 | ext | G |
+| ToT of 20 fC | in 5 MHz periods | 104 | 131 | 190 | counts | ≤ 254 | ext | G |
+| ToT of 20 fC, mismatched channels | slow_cold, 16 fixed-seed mismatch samples of the whole channel, each with its own bias, code 16, the common threshold of the nominal channel; typ is the mean | 160 | 193 | 232 | counts | ≤ 254 (own row tot_20fc_mismatch) | ext | G |
+| ToT steps that fail to rise | threshold to 20 fC | 0 | 0 | 0 | steps | 0 | ext | G |
 | ToT code INL, transistors | 3-20 fC, code = width / 200 ns, least-squares line | | | ±1.5 | % of span | – | core | A |
 | ToT code INL, model | 3-20 fC through tot_counter's quantisation, fixed clock phase | 0.64 | 1.09 | 1.39 | % of span | ≤ 3 | model | D |
 | model's ToT against transistors | 8 fC | 0.58 | 1.01 | 1.17 | % | ≤ 10 | model, ext | D |
@@ -114,24 +117,24 @@ parameterised at that corner. Run letters are those of section 9.
 | hits for 20 fC, then 4 fC 100 us later | | 2 | 2 | 2 | hits | exactly 2 | core | A |
 | 100 fC: back under threshold | from injection | 47 | 123 | 450 | us | – | core | A |
 | 100 fC: csa_out within 20 mV of vrefc | from injection | 936 | 1151 | 1875 | us | – | core | A |
-| baseline error of sh_out | no input | 0.24 | 0.46 | 1.36 | mV | ≤ 10 | ext | F |
-| csa_out - vrefc | no input, .op | 0.19 | 0.82 | 8.50 | mV | ±20 | ext | F |
+| baseline error of sh_out | no input | 0.76 | 1.09 | 1.19 | mV | ≤ 10 | ext | G |
+| csa_out - vrefc | no input, .op | 0.19 | 0.82 | 8.50 | mV | ±20 | ext | G |
 | input gate current | no input, .op | 0.45 | 1.44 | 4.53 | nA | – | core | A |
-| power | no input, bias included | | 92.6 | | uW | ≤ 200 at typ | ext | F |
-| threshold dispersion after trim | 64 fixed-seed mismatch samples, typ | | 83 | | e rms | ≤ 400 (stretch 250) | ext | F |
-| threshold dispersion before trim | same samples, code 16 | | 1081 | | e rms | stated | ext | F |
+| power | no input, bias included | | 93.0 | | uW | ≤ 200 at typ | ext | G |
+| threshold dispersion after trim | 64 fixed-seed mismatch samples, typ | | 71 | | e rms | ≤ 400 (stretch 250) | ext | G |
+| threshold dispersion before trim | same samples, code 16 | | 598 | | e rms | stated | ext | G |
 | threshold dispersion, slow_cold | 16 samples, after / before trim, common threshold as at typ (4 pinned) | | 351 / 1380 | | e rms | – | core | C |
 | threshold dispersion, fast_hot | 16 samples, after / before trim (1 pinned) | | 142 / 2078 | | e rms | – | core | C |
-| samples pinned at a code end | typ, 64 samples | | 1 | | samples | stated | ext | F |
+| samples pinned at a code end | typ, 64 samples | | 0 | | samples | stated | ext | G |
 | trim LSB | at vth_ch, the channel's own bias (trimdac repair, design notes) | 2.95 | 4.19 | 5.51 | mV | – | ext | trimdac helper run at e924bd9 |
-| trim range | code 0 / code 31 against code 16, the channel's own bias (R13) | -89.3 / 45.3 | -67.6 / 63.7 | -47.2 / 83.7 | mV | ≤ -40 / ≥ 40 | ext | F |
+| trim range | code 0 / code 31 against code 16, the channel's own bias (R13) | -89.3 / 45.3 | -67.6 / 63.7 | -47.2 / 83.7 | mV | ≤ -40 / ≥ 40 | ext | G |
 | comparator hysteresis | inn at 0.3 V, typ, slow_cold, fast_hot | 64.4 | 71.3 | 75.2 | mV | ≥ 40 (≥ 2 sigma of sh_out) | core | A |
-| blr transconductance g_b | near balance | 31.5 | 36.3 | 41.4 | nS | – | core | A |
-| blr recovery current I_rec | bias-limited | 3.76 | 4.03 | 4.08 | nA | – | core | A |
-| blr knee V_on | 90 % of I_rec | 120 | 138 | 153 | mV | ≤ 160 | ext | F |
-| csa loop phase margin | signal and DC loops, 38 pF; typ, fast_cold, fast_hot (slow corners open, section 10) | 78.1 | 79.3 | 78.8 | deg | ≥ 45 | ext | stab4 at 3ecb16b |
-| blr loop phase margin | typ, fast_cold, fast_hot (slow corners open; 49.98 at slow_cold on the csa and bias schematics, R12) | 50.1 | 50.7 | 57.0 | deg | ≥ 45 | ext | stab4 at 3ecb16b |
-| bias current | after a 10 us and a 10 ms supply ramp from zero | 4.07 | 5.89 | 7.89 | uA | ratio to .op 0.9-1.1 | ext | F |
+| blr transconductance g_b | near balance, blr bench (ideal 1 uA bias references) | 31.8 | 37.0 | 41.7 | nS | – | ext | G |
+| blr recovery current I_rec | bias-limited, blr bench (ideal 1 uA bias references) | 3.78 | 4.12 | 4.14 | nA | – | ext | G |
+| blr knee V_on | 90 % of I_rec | 120 | 138 | 153 | mV | ≤ 160 | ext | G |
+| csa loop phase margin | signal and DC loops, 38 pF | 78.1 | 79.3 | 81.7 | deg | ≥ 45 | ext | G |
+| blr loop phase margin | loop broken at the blr's sense input | 50.6 | 52.3 | 57.3 | deg | ≥ 45 | ext | G |
+| bias current | after a 10 us and a 10 ms supply ramp from zero | 4.07 | 5.89 | 7.89 | uA | ratio to .op 0.9-1.1 | ext | G |
 | power-up | 10 ms ramp, csa_out within 20 mV, slow_cold | | 20.7 | | ms | – | core | E |
 | logic setup slack | routed, slow and fast Liberty, 5 % derate, worst | 4.38 | | | ns | ≥ 0 | flow | D |
 | logic hold slack | | 0.21 | | | ns | ≥ 0 | flow | D |
@@ -186,10 +189,14 @@ signals. Cc couples the step into the shaper, whose cascode gain stage integrate
 drives sh_out, the comparator's input, from its baseline vref (~0.1-0.16 V).
 
 **The baseline loop (Kipnis-Zimmermann).** The blr compares sh_out with vref and returns a current into the
-shaper's input node: for small signals a transconductance g_b (31-41 nS) across Cf2, which is the CR of the
+shaper's input node: for small signals a transconductance g_b (32-42 nS) across Cf2, which is the CR of the
 CR-RC shaper (tau_d = Cf2/(A_sf g_b)); for large ones a current limited by bias, I_rec (3.8-4.1 nA), reached
 120-153 mV above vref. A pulse that drives sh_out past that knee falls as a ramp at I_rec, and one that saturates
 the shaper stays flat until the blr has removed its charge: ToT ~ (Q Cc/Cf1)/I_rec - t0, linear in charge.
+I_rec is the pair's tail current divided 40:1 in two mirror steps (40:16 in NMOS, 16:1 in PMOS) whose single
+side is several units, so that mismatch moves it little: 20 fC stays in the code on every channel of a
+fixed-seed mismatch run at slow_cold, the corner of the least recovery current (16 samples of the whole channel,
+each with its own bias: 160-232 counts, mean 193, against 254; run G, own row tot_20fc_mismatch).
 
 **Threshold and trim.** vth is one voltage for a row, set about 163 mV above vref for 1.5 fC at code 16. Each
 channel's trimdac moves its own threshold vth_ch by (code - 16) I_lsb R_t, 3.33 mV a code (offset binary,
@@ -239,7 +246,7 @@ GLAST shaper held the pulse height of a MIP with room to spare; at 1.08 V (slow_
 sits ~0.1 V above ground under an NMOS follower, and the saturated level is only 0.50-0.79 V above it (20 fC,
 run A), reached from about 5 fC. Javlo therefore reads the charge from the pulse's width: the blr's recovery
 current is fixed by bias (I_rec 3.8-4.1 nA, flat to 1 % from 0.25 V to 0.40 V of sense - ref), so a saturated
-pulse falls at a constant rate and ToT rises 0.98-1.92 us/fC, linear from 3 to 20 fC within ±1.5 % of the code
+pulse falls at a constant rate and ToT rises 0.96-1.83 us/fC (run G), linear from 3 to 20 fC within ±1.5 % of the code
 span on transistors. GLAST noted the same current-limited recovery above ~1 fC as a distortion; here it is the
 conversion. The csa's folded cascode became a simple cascode (one supply, no 2 V input rail) and its feedback
 capacitor 100 fF (cmim, a linear capacitor the 0.8 um process lacked).
@@ -261,11 +268,11 @@ noise").
 **Per-channel trim is added, because mismatch in the baseline loop's low-current mirrors dominates threshold
 dispersion.** GLAST found the shaper's feedback amplifier, "most sensitive to the current-mirror load
 transistors", the main source of dispersion, with the comparator's pairs negligible, and sized it for under 15 mV
-rms. Javlo's blr runs at nA (I_rec ~4 nA) through 40:1 mirrors, and its mirrors' mismatch moves the baseline
-through I_branch/g_b: untrimmed, the threshold's sigma is 1153 e (about 19 mV at 102 mV/fC; 64 samples, typ,
-run D). A 5-bit offset-binary current DAC into an rppd resistor between the common vth pin and the comparator
+rms. Javlo's blr runs at nA (I_rec ~4 nA) through a 40:1 division, and its mirrors' mismatch moves the baseline
+through I_branch/g_b: untrimmed, the threshold's sigma is 598 e (about 10 mV at 108 mV/fC; 64 samples, typ,
+run G; 1081 e in run F, before the recovery path was matched). A 5-bit offset-binary current DAC into an rppd resistor between the common vth pin and the comparator
 moves each channel's threshold by (code - 16) x 3.33 mV (-53.6 to +49.5 mV); the trim procedure
-(scripts/threshold.py) searches each channel's code at 1.5 fC, and the dispersion falls to 77 e (same samples).
+(scripts/threshold.py) searches each channel's code at 1.5 fC, and the dispersion falls to 71 e (same samples).
 Before and after trim at the other corners (run C, 16 samples each, the common threshold left at its typ setting): slow_cold 1380 e before, 351 e after (4 pinned, as the mean threshold there is higher); fast_hot 2078 e before, 142 e after (1 pinned).
 
 **Other changes.** The csa's DC feedback adds a leakage-compensation integrator for the thin oxide's gate current
@@ -283,37 +290,38 @@ current with an external resistor); the 8-bit ToT counter, its control and the m
 | D | `.ci/run` on a clean clone (empty HOME, shared/ beside it), 8 cores: SIGNOFF PASS, 1017 s wall, 98.0 CPU-min; model, logic, flow, dispersion at typ, and every row of section 10 | 248a182 | 2026-12-22 |
 | F | `.ci/run` on a clean clone (empty HOME, shared/ beside it), 8 cores, the whole channel drawn: SIGNOFF OPEN (csa_stability and blr_stability open at slow_cold and slow_hot, signoff/pending), 1546 s wall, 137.1 CPU-min | 12ab69a | 2026-12-22 |
 | E | `make powerup` (slow_cold): 20.7 ms with the 8:4 integrator (36.9 ms before it, at 2d2839a) | f7ed82a | 2026-12-22 |
+| G | `.ci/run` on a clean clone (empty HOME, shared/ beside it), 8 cores, the blr's recovery path matched: SIGNOFF PASS, 1204 s wall, 118.5 CPU-min | f399f9e | 2026-12-23 |
 
 The plots are drawn by scripts/datasheet_plots.py from those runs' folders (its header gives the command).
 
-## 10. Sign-off results (run F)
+## 10. Sign-off results (run G)
 
-Every row at every corner it names, from run F's values (generated by scripts/results_table.py from that run's
+Every row at every corner it names, from run G's values (generated by scripts/results_table.py from that run's
 folders). Source ext: the whole channel's extraction, all six leaves drawn. A row with no value at a corner was
 not measured there (its reason on signoff/pending).
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | worst margin | source | status |
 |---|---|---|---|---|---|---|---|---|---|
-| enc | ≤ 1800 e | 1165 | 991.3 | 1234 | 1049 | 1275 | 29 % (fast_hot) | ext | met |
-| enc_stretch (stretch) | ≤ 1400 e | 1165 | 991.3 | 1234 | 1049 | 1275 | 9 % (fast_hot) | ext | met |
-| gain | 90 to 160 mV/fC | 110.5 | 107.4 | 99.69 | 123.5 | 111.3 | 11 % (slow_hot) | ext | met |
-| peaking | 0.8 to 2 us | 0.9914 | 1.251 | 1.211 | 0.8114 | 0.8314 | 1 % (fast_cold) | ext | met |
-| tot_slope | 0.5 to 2 us/fC | 1.262 | 1.878 | 1.339 | 1.25 | 0.9586 | 6 % (slow_cold) | ext | met |
+| enc | ≤ 1800 e | 1161 | 988.1 | 1231 | 1044 | 1270 | 29 % (fast_hot) | ext | met |
+| enc_stretch (stretch) | ≤ 1400 e | 1161 | 988.1 | 1231 | 1044 | 1270 | 9 % (fast_hot) | ext | met |
+| gain | 90 to 160 mV/fC | 108.3 | 103.6 | 96.21 | 123.1 | 111 | 7 % (slow_hot) | ext | met |
+| peaking | 0.8 to 2 us | 0.9863 | 1.211 | 1.187 | 0.8258 | 0.8273 | 3 % (fast_cold) | ext | met |
+| tot_slope | 0.5 to 2 us/fC | 1.249 | 1.834 | 1.305 | 1.26 | 0.9647 | 8 % (slow_cold) | ext | met |
 | tot_monotonic | ≤ 0 steps | 0 | 0 | 0 | 0 | 0 |  | ext | met |
-| tot_20fc_in_code | ≤ 254 counts | 133 | 195 | 141 | 132 | 103 | 23 % (slow_cold) | ext | met |
+| tot_20fc_in_code | ≤ 254 counts | 131 | 190 | 137 | 132 | 104 | 25 % (slow_cold) | ext | met |
 | saturation_counted | exactly 2 hits | 2 | 2 | 2 | 2 | 2 |  | ext | met |
-| baseline | ≤ 10 mV | 0.4597 | 0.2448 | 0.4962 | 1.359 | 1.222 | 86 % (fast_cold) | ext | met |
-| power | ≤ 200 uW | 92.58 | – | – | – | – | 54 % (typ) | ext | met |
-| dispersion | ≤ 400 e | 82.88 (typ, sigma of 64 samples) |  |  |  |  | 79 % (typ, sigma of 64 samples) | ext | met |
-| dispersion_stretch (stretch) | ≤ 250 e | 82.88 (typ, sigma of 64 samples) |  |  |  |  | 67 % (typ, sigma of 64 samples) | ext | met |
-| dispersion_untrimmed (stretch) | stated e | 1081 (typ, sigma of 64 samples) |  |  |  |  |  | ext | stated |
+| baseline | ≤ 10 mV | 1.09 | 0.7722 | 1.005 | 1.191 | 0.7553 | 88 % (fast_cold) | ext | met |
+| power | ≤ 200 uW | 92.97 | – | – | – | – | 54 % (typ) | ext | met |
+| dispersion | ≤ 400 e | 70.77 (typ, sigma of 64 samples) |  |  |  |  | 82 % (typ, sigma of 64 samples) | ext | met |
+| dispersion_stretch (stretch) | ≤ 250 e | 70.77 (typ, sigma of 64 samples) |  |  |  |  | 72 % (typ, sigma of 64 samples) | ext | met |
+| dispersion_untrimmed (stretch) | stated e | 598 (typ, sigma of 64 samples) |  |  |  |  |  | ext | stated |
 | channel_code | ≤ 0 codes | 0 | 0 | 0 | 0 | 0 |  | ext | met |
 | channel_sequence | ≤ 0 codes | 0 | – | – | – | – |  | ext | met |
-| csa_stability | ≥ 45 deg | – | – | – | – | – |  | ext | pending: slow_cold and slow_hot not measured on the whole extraction: the stability bench's circuit (the channel and its loop-broken copy, two channels) has no .op there (slow_cold: gmin and source stepping fail and ngspice falls back to its transient op, which the bench refuses; slow_hot: the .op search ran past the bench's 4 minutes); measured at typ 79.3, fast_cold 78.8, fast_hot 78.1 deg (signoff sim at 3ecb16b, run stab4); 78.4-81.1 deg at five corners with the csa and bias schematics (R12 runs, 489a943) |
-| blr_stability | ≥ 45 deg | – | – | – | – | – |  | ext | pending: slow_cold and slow_hot not measured on the whole extraction, as csa_stability (the same bench); measured at typ 50.7, fast_cold 50.1, fast_hot 57.0 deg (run stab4, 3ecb16b); 49.98 deg at slow_cold and 51.41 at slow_hot with the csa and bias schematics (R12 runs, 489a943) |
+| csa_stability | ≥ 45 deg | 79.28 | 81.31 | 81.71 | 78.84 | 78.08 | 74 % (fast_hot) | ext | met |
+| blr_stability | ≥ 45 deg | 52.31 | 52.75 | 53.84 | 50.64 | 57.29 | 13 % (fast_cold) | ext | met |
 | bias_startup | 0.9 to 1.1 | 1 | 1 | 1 | 1 | 1 | 9 % (fast_cold) | ext | met |
-| model_inl | ≤ 3 % | 1.325 | 1.09 | 0.6858 | 1.354 | 1.012 | 55 % (fast_cold) | model, fitted on ext | met |
-| model_agreement | ≤ 10 % | 0.9866 | 0.6132 | 1.187 | 0.4228 | 0.7598 | 88 % (slow_hot) | model, fitted on ext | met |
+| model_inl | ≤ 3 % | 1.597 | 1.183 | 0.7857 | 1.334 | 0.956 | 47 % (typ) | model, fitted on ext | met |
+| model_agreement | ≤ 10 % | 1.151 | 0.9729 | 1.518 | 0.3814 | 0.8359 | 85 % (slow_hot) | model, fitted on ext | met |
 | counter_bench | ≤ 0 failures | 0 | – | – | – | – |  | model + logic | met |
 | logic_reset | ≤ 0 outputs | 0 | – | – | – | – |  | logic (Icarus) | met |
 | flow_setup | ≥ 0 ns | 4.38 | – | – | – | – |  | logic (ORFS) | met |
@@ -321,11 +329,12 @@ not measured there (its reason on signoff/pending).
 | flow_drc | ≤ 0 violations | 0 | – | – | – | – |  | logic (ORFS) | met |
 | blr_von (own) | ≤ 160 mV | 137.5 | 122.5 | 152.5 | 120 | 150 | 5 % (slow_hot) | ext | met |
 | blr_flat (own) | ≤ 1.1 | 1.003 | 1.001 | 1.007 | 1.001 | 1.006 | 8 % (slow_hot) | ext | met |
-| csa_level (own) | -20 to 20 mV | 0.8225 | 0.1943 | 1.099 | 0.7047 | 8.501 | 57 % (fast_hot) | ext | met |
+| tot_20fc_mismatch (own) | ≤ 254 counts |  | 160 to 232 (16 samples) |  |  |  | 9 % (slow_cold sample 5) | ext | met |
+| csa_level (own) | -20 to 20 mV | 0.8203 | 0.1943 | 1.1 | 0.7022 | 8.501 | 57 % (fast_hot) | ext | met |
 | trimdac_code16 (own) | -1.7 to 1.7 mV | 0.1825 | 0.5474 | 0.4459 | -0.0516 | -0.1932 | 68 % (slow_cold) | ext | met |
 | trimdac_code0 (own) | ≤ -40 mV | -67.59 | -47.17 | -65.24 | -69.23 | -89.29 | 18 % (slow_cold) | ext | met |
 | trimdac_code31 (own) | ≥ 40 mV | 63.71 | 45.26 | 62.02 | 64.81 | 83.67 | 13 % (slow_cold) | ext | met |
-| trim_pinned (own) (stretch) | stated | 0.01562 (typ, mean of 64 samples) |  |  |  |  |  | ext | stated |
+| trim_pinned (own) (stretch) | stated | 0 (typ, mean of 64 samples) |  |  |  |  |  | ext | stated |
 | startup_fast_ramp (own) | ≥ 2.5 uA | 5.895 | 4.074 | 5.398 | 6.106 | 7.893 | 63 % (slow_cold) | ext | met |
 
 | cell | area | own row | typ | slow_cold | fast_hot | DRC | LVS | planted fault |
@@ -333,18 +342,19 @@ not measured there (its reason on signoff/pending).
 | comparator | 503 um² | hysteresis (≥ 40 mV) | 71.27 | 64.42 | 75.16 | pass | pass | lvs (a dummy's gate on inp) |
 | trimdac | 6260 um² | code16 (-1.7 to 1.7 mV) | 0.2973 | 1.145 | -0.3285 | pass | pass | – |
 | shaper | 2604 um² | shaper_gain (90 to 160 mV/fC) | 113.9 | 116.1 | 110.8 | pass | pass | – |
-| blr | 900 um² | blr_irec (2.65 to 10.6 nA) | 4.078 | 3.875 | 3.807 | pass | pass | blr_von and model_inl, in javlo.toml |
+| blr | 1215 um² | blr_irec (2.65 to 10.6 nA) | 4.118 | 3.942 | 3.777 | pass | pass | blr_von and model_inl, in javlo.toml |
 | bias | 23179 um² | bias_ibp (0.58 to 1.32 uA) | 0.9 | 0.6294 | 1.196 | pass | pass | startup_fast_ramp, in javlo.toml (the start-up's gate on vss) |
 | csa | 76219 um² | csa_gain (6.6 to 10.9 mV/fC) | 7.979 | 7.646 | 7.956 | pass | pass | lvs (Cinj from another unit than Cf1) |
 
-The recovery after 100 fC, run F's saturation bench, and every other stated figure are in that run's folders.
+The recovery after 100 fC, run G's saturation bench, and every other stated figure are in that run's folders.
 
 ## 11. Area and a row's pitch
 
-The six drawn leaves of one channel cover 109,665 um² (signoff's area figures of run F: csa 76,219 um², 438.0 x
-174.0 um; bias 23,179 um², 202.0 x 114.7 um; trimdac 6,260; shaper 2,604; blr 900; comparator 503), and the
+The six drawn leaves of one channel cover 109,979 um² (signoff's area figures of run G: csa 76,219 um², 438.0 x
+174.0 um; bias 23,179 um², 202.0 x 114.7 um; trimdac 6,260; shaper 2,604; blr 1,215, 90.5 x 13.4 um; comparator
+503), and the
 logic block javlo_digital 121.4 x 121.4 um (14,738 um², run D's flow). The csa's three 20 pF filter capacitors
-(each 4 x 4 cmim units of 28.87 um, P5) are most of it. One bias serves a row: a channel without it is 86,486 um²
-of analog cells plus its logic, 101,224 um². Laid with the csa's 174 um side across the row, the channel is a
+(each 4 x 4 cmim units of 28.87 um, P5) are most of it. One bias serves a row: a channel without it is 86,800 um²
+of analog cells plus its logic, 101,538 um². Laid with the csa's 174 um side across the row, the channel is a
 column 174 um wide and about 580 um deep (its area over that width), so a 64-channel row is about 11.1 mm wide
 (64 x 174 um) plus the bias's 202 um: an estimate from the areas, not a drawn row.
