@@ -872,6 +872,11 @@ against 7.5 CPU-minutes a corner for the old deck in the same conditions (15.0 f
 - **tot_mismatch stopped with 'timestep too small' at node in** (one sample of 32 with the blr's schematic,
   37 us, the comparator's fall). Fix: the same transient again with a 10 ns, then a 5 ns maximum step, as the
   threshold bench does (a command bench can; a deck cannot, as signoff voids a run whose log holds the error).
+- **tot_mismatch's worst sample, looked at** (run G, slow_cold sample 5, 232 counts; the run again from its
+  folder's header and netlist with the vectors kept): one disc pulse; sh_out flat at 0.64 V, then falling as the
+  blr removes the charge and through vth_ch at 46.5 us, one undershoot and back; csa_out 0.15 V down at the
+  charge and recovering slowly. That sample's vref sits 10.5 mV under the nominal one: its own bias cell runs
+  low, and with it its tail and I_rec.
 
 ## Logic: tot_counter
 
