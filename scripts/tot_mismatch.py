@@ -4,10 +4,11 @@ For the sample drawn by $SIGNOFF_HEADER, in one ngspice session of the whole cha
 spice/javlo_channel.spice, the benches' fixture), set up as the threshold bench sets it (scripts/threshold.py):
 the common threshold pin at the nominal channel's vref + vthoff, the same for every sample of the corner; trim
 code 16; the nominal channel's node voltages as the sample's nodesets.
-  1. a quiet transient of 100 us (no charge, 2 us steps): its first point is the operating point that every
-     transient of this sample starts from. With mismatch, a plain .op can land on a false state (vref near
-     20 mV, csa_out railed) that a transient leaves; the transient's own .op, started from the last solution,
-     has been the working one. Its levels (vref against the nominal one, csa_out - vrefc, sh_out - vref) and
+  1. an .op, then a quiet transient of 100 us (no charge, 2 us steps): its first point is the operating point
+     that every transient of this sample starts from. With mismatch, a transient's .op straight from the
+     nominal nodesets can land on a false state (vref near 20 mV, csa_out railed) that a transient leaves; after
+     the .op first (where stepping fails ngspice falls back to its transient op), the quiet run's .op has been
+     the working one. Its levels (vref against the nominal one, csa_out - vrefc, sh_out - vref) and
      their drift over the 100 us are printed and checked: a point that is not the working one, or does not stay
      put, voids the run;
   2. one 20 fC transient (the charge at 0.2 us, 5 ns first step, 20 ns maximum as the tot bench): its first

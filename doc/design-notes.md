@@ -877,6 +877,10 @@ against 7.5 CPU-minutes a corner for the old deck in the same conditions (15.0 f
   blr removes the charge and through vth_ch at 46.5 us, one undershoot and back; csa_out 0.15 V down at the
   charge and recovering slowly. That sample's vref sits 10.5 mV under the nominal one: its own bias cell runs
   low, and with it its tail and I_rec.
+- **tot and saturation with the disc load and trtol 1, looked at** (run G, slow_cold, their run folders'
+  waveforms): tot at 4, 12 and 20 fC one disc pulse each, sh_out saturated at 0.63 V and falling through the
+  threshold at 8, 23 and 39 us; saturation 20 fC then 4 fC, two pulses; 100 fC, one pulse of 0.35 ms and csa_out
+  back at vrefc in about 2 ms without overshoot.
 
 ## Logic: tot_counter
 
