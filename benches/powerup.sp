@@ -33,6 +33,16 @@ vt0 t0 0 0
 xch in cal vth t4 t3 t2 t1 t0 disc vdd 0 javlo_channel
 
 .include $ROOT/benches/nodeset.inc
+* ngspice takes .nodeset values as a uic transient's initial conditions: the run would start at the level budget's
+* levels (in at 0.41 V and csa_out at 0.82 V with the supply at 0). An .ic of every nodeset node at 0 (.ic wins over
+* .nodeset) starts it discharged; the .op below does not read .ic (only a transient's own operating point does).
+.ic v(in)=0 v(xch.csa_out)=0 v(xch.xcsa.n1)=0 v(xch.xcsa.nc)=0 v(xch.xcsa.g4)=0 v(xch.xcsa.nbd)=0
+.ic v(xch.xcsa.nbf)=0 v(xch.xcsa.nt)=0 v(xch.xcsa.ta)=0 v(xch.xcsa.pa)=0 v(xch.xcsa.tb)=0 v(xch.xcsa.pb1)=0
+.ic v(xch.xcsa.pb2)=0 v(xch.xcsa.nb)=0 v(xch.xcsa.nbc)=0 v(xch.xcsa.nbo)=0 v(xch.xcsa.vint)=0 v(xch.xcsa.xv)=0
+.ic v(xch.xcsa.nd)=0 v(xch.xcsa.vcs)=0 v(xch.xcsa.nq)=0 v(xch.xcsa.vcb)=0 v(xch.vbp)=0 v(xch.vbn)=0
+.ic v(xch.vcasn)=0 v(xch.vcasp)=0 v(xch.vref)=0 v(xch.vrefc)=0 v(xch.vcl)=0 v(xch.sh_out)=0 v(xch.sh_in)=0
+.ic v(xch.xsh.shx)=0 v(xch.xsh.nc)=0 v(xch.xblr.tail)=0 v(xch.xblr.d7)=0 v(xch.xblr.vs)=0 v(xch.vth_ch)=0
+.ic v(disc)=0
 
 .control
 op
@@ -43,7 +53,8 @@ destroy all
 save v(in) v(xch.csa_out) v(xch.vrefc) v(xch.sh_out) v(xch.vref) v(xch.xcsa.vint) v(xch.xcsa.n1) v(disc) v(vdd)
 * trapezoidal integration for this run alone, 2 us steps, 60 ms: gear stopped with 'timestep too small' at node in
 * (5-15 ms, where csa_out leaves a rail) at 1-10 us steps on the drawn core, and trap at 10 us did too once MCH was
-* in; trap at 2 us and gear at 0.5 us (four times the CPU) gave the same figures at slow_cold (36.93 ms, 4.94 ms)
+* in; on the whole channel drawn, from zero at slow_cold, trap at 2 us (4 CPU-min), trap at 1 us and gear at 0.5 us
+* (13 CPU-min) gave the same figures (26.89-26.90 ms, 6.31 ms)
 option method=trap
 tran 2u 60m 0 2u uic
 wrdata powerup.data v(in) v(xch.csa_out) v(xch.vrefc) v(xch.sh_out) v(xch.vref) v(xch.xcsa.vint) v(xch.xcsa.n1) v(disc) v(vdd)

@@ -41,7 +41,9 @@ holds its row:
 | comparator, channel | code errors (channel_code, 0) | 0 | 0 | 0 | 0 |
 
 The tightest: the gain at ff_wcs_hot (100.9 mV/fC) and the trim range at ss_bcs_cold (+47.2 mV). The power-up
-row was not rerun. The tables below are the earlier runs, kept for the record.
+row was not rerun. The tables below are the earlier runs, kept for the record; their power-up runs started from
+the level budget's nodesets, not from zero (ngspice took them as the uic transient's initial conditions; the
+bench starts from zero since, design notes, "Benches, scripts and CI").
 
 **Before the third review** (the drawn core only, csa and bias schematics):
 

@@ -881,6 +881,15 @@ against 7.5 CPU-minutes a corner for the old deck in the same conditions (15.0 f
   waveforms): tot at 4, 12 and 20 fC one disc pulse each, sh_out saturated at 0.63 V and falling through the
   threshold at 8, 23 and 39 us; saturation 20 fC then 4 fC, two pulses; 100 fC, one pulse of 0.35 ms and csa_out
   back at vrefc in about 2 ms without overshoot.
+- **The power-up run did not start from zero, and on the whole channel drawn it stopped** (make powerup's deck at
+  f399f9e, slow_cold: 'timestep too small' at node in at 5.29 ms; with trtol 7, at 4.65 ms; gear at 0.5 us steps
+  not done in 6 minutes). Cause: ngspice takes .nodeset values as a uic transient's initial conditions, so the
+  run began at the level budget's levels (in at 0.41 V, csa_out at 0.82 V, the supply at 0), and the datasheet's
+  earlier power-up times were not from zero; trap at 1 us steps ran through from there (26.62 ms, 6.03 ms). Fix:
+  an .ic of every nodeset node at 0 (the .op before the run does not read .ic). From zero, trap at 2 us (3.7
+  CPU-min), trap at 1 us and gear at 0.5 us (13.2 CPU-min) each gave 26.89-26.90 ms for csa_out and 6.31 ms for
+  sh_out; the waveforms (trap at 1 us) start at 0 V, csa_out rails high at the ramp's end, falls to its low rail
+  at 16 ms and climbs to vrefc at 37 ms without overshoot; sh_out is within 10 mV of vref from 16 ms on.
 
 ## Logic: tot_counter
 
