@@ -71,7 +71,8 @@ in use or at a corner not run), *process* (how the design is built or checked).
      - risk
      - hysteresis >= 2 sigma of sh_out's noise at the worst corner
      - the comparator's own sign-off (signoff/comparator.toml, hysteresis >= 40 mV at typ, slow_cold, fast_hot, on
-       its extraction: 64-75 mV); noise prints vnoise_mv at every corner. The seeded-noise transient near
+       its extraction, with ideal 1 uA bias references: 64-75 mV; 59.8-81.6 mV with the bias cell, the model
+       bench's fit); noise prints vnoise_mv at every corner. The seeded-noise transient near
        threshold is not built: it comes with the model (the datasheet's issue)
    * - DR-9
      - the model is compared with transistors only at 8 fC
@@ -188,7 +189,7 @@ in use or at a corner not run), *process* (how the design is built or checked).
      - serious
      - run from zero with a 10 ms ramp at slow_cold; the old csa never settled (a rail-to-rail relaxation
        oscillation): mended in R4's repair (the power-up clamp)
-     - ``make powerup`` (outside CI); the time is stated in the README
+     - ``make powerup`` (outside CI); the time is stated in the datasheet (section 5)
    * - R10
      - CI's time was not what the README said, and the threshold search took most of it
      - process
@@ -244,6 +245,11 @@ in use or at a corner not run), *process* (how the design is built or checked).
      - risk
      - recovery path in two multi-unit steps (40:16, 16:1): 32 samples 160-232 counts
      - own row tot_20fc_mismatch
+   * - datasheet conditions
+     - trim step and hysteresis quoted with ideal bias references; power-up started at nodeset levels
+     - risk
+     - figures with the channel's bias; power-up from zero, drawn channel: 26.9 ms
+     - datasheet sections 5, 7, 8, 10; ``make powerup``
 
 Notes on the cases
 ------------------

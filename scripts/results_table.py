@@ -27,6 +27,8 @@ FAULTS = {"comparator": "lvs (a dummy's gate on inp)",
           "blr": "blr_von and model_inl, in javlo.toml",
           "bias": "startup_fast_ramp, in javlo.toml (the start-up's gate on vss)",
           "csa": "lvs (Cinj from another unit than Cf1)"}
+# what biases a cell's own row on its block bench: ideal 1 uA stand-ins for the bias cell, except the bias cell's
+BLOCK_BIAS = {"bias": "the cell alone"}
 
 
 def fmt(v):
@@ -151,7 +153,8 @@ def main():
         cv = {r["where"]: float(r["value"])
               for r in csv.DictReader(open(os.path.join(root, f"build/signoff/{cell}/spec/values.csv")))}
         checks = {k: c["status"] for k, c in report.get("checks", {}).items()}
-        print(f"| {cell} | {area:.0f} um² | {row['name']} ({limit_text(row)}) | {fmt(cv.get('typ'))} | "
+        print(f"| {cell} | {area:.0f} um² | {row['name']} ({limit_text(row)}), block bench, "
+              f"{BLOCK_BIAS.get(cell, 'ideal 1 uA bias references')} | {fmt(cv.get('typ'))} | "
               f"{fmt(cv.get('slow_cold'))} | {fmt(cv.get('fast_hot'))} | {checks.get('drc', '?')} | "
               f"{checks.get('lvs', '?')} | {FAULTS.get(cell, '–')} |")
     return 0

@@ -27,7 +27,7 @@ bias-limited current, ToT is linear in charge past the shaper's saturation, so t
 
 Source of every figure: section 9 lists the runs; run G, the clean-clone CI of the whole channel drawn, measured
 every row of section 10. Each table row of section 5 names its run and whether the figure is from the model, the
-schematics, the drawn core (runs A-E) or the whole channel's extraction (run G).
+schematics, the drawn core (runs A-D) or the whole channel's extraction (runs G and H).
 
 ## 2. Block diagram
 
@@ -92,9 +92,9 @@ fast_cold (ff, 1.32 V, -20 C, bcs), fast_hot (ff, 1.32 V, 60 C, bcs).
 ## 5. Electrical characteristics
 
 Min and max are over the five corners unless the row says otherwise; typ is the typ corner. Source: *ext* = the
-whole channel, all six leaves drawn, from their extraction (capacitance only; runs F and G); *core* = the
+whole channel, all six leaves drawn, from their extraction (capacitance only; runs F, G and H); *core* = the
 drawn core (shaper, blr, trimdac, comparator) extracted with the csa and the bias from their schematics, before
-the third review's changes (runs A-E: the shaper's margins, the trimdac's range, the csa and bias drawn came
+the third review's changes (runs A-D: the shaper's margins, the trimdac's range, the csa and bias drawn came
 after them; such a row is kept until it is measured again); *sch* = schematics; *model* = the Verilog-A model
 parameterised at that corner. Run letters are those of section 9.
 
@@ -126,16 +126,17 @@ parameterised at that corner. Run letters are those of section 9.
 | threshold dispersion, slow_cold | 16 samples, after / before trim, common threshold as at typ (4 pinned) | | 351 / 1380 | | e rms | – | core | C |
 | threshold dispersion, fast_hot | 16 samples, after / before trim (1 pinned) | | 142 / 2078 | | e rms | – | core | C |
 | samples pinned at a code end | typ, 64 samples | | 0 | | samples | stated | ext | G |
-| trim LSB | at vth_ch, the channel's own bias (trimdac repair, design notes) | 2.95 | 4.19 | 5.51 | mV | – | ext | trimdac helper run at e924bd9 |
+| trim LSB | at vth_ch, the channel's own bias: (code 31 - code 0) / 31 from the trim range's row | 2.98 | 4.24 | 5.58 | mV | – | ext | G |
 | trim range | code 0 / code 31 against code 16, the channel's own bias (R13) | -89.3 / 45.3 | -67.6 / 63.7 | -47.2 / 83.7 | mV | ≤ -40 / ≥ 40 | ext | G |
-| comparator hysteresis | inn at 0.3 V, typ, slow_cold, fast_hot | 64.4 | 71.3 | 75.2 | mV | ≥ 40 (≥ 2 sigma of sh_out) | core | A |
+| comparator hysteresis, block bench | with ideal 1 uA bias references, inn at 0.3 V; typ, slow_cold, fast_hot | 64.4 | 71.3 | 75.2 | mV | ≥ 40 (≥ 2 sigma of sh_out) | core | A |
+| comparator hysteresis in the channel | biased by the bias cell, inn at vth_ch's level, a 20 us ramp on inp (the model bench's comparator fit, V_hys); lower than on the block bench at slow_cold, where the bias cell's current is lower (bias_ibp 0.63 uA against 0.90 at typ) | 59.8 | 72.1 | 81.6 | mV | – | ext | G |
 | blr transconductance g_b | near balance, blr bench (ideal 1 uA bias references) | 31.8 | 37.0 | 41.7 | nS | – | ext | G |
 | blr recovery current I_rec | bias-limited, blr bench (ideal 1 uA bias references) | 3.78 | 4.12 | 4.14 | nA | – | ext | G |
 | blr knee V_on | 90 % of I_rec | 120 | 138 | 153 | mV | ≤ 160 | ext | G |
 | csa loop phase margin | signal and DC loops, 38 pF | 78.1 | 79.3 | 81.7 | deg | ≥ 45 | ext | G |
 | blr loop phase margin | loop broken at the blr's sense input | 50.6 | 52.3 | 57.3 | deg | ≥ 45 | ext | G |
 | bias current | after a 10 us and a 10 ms supply ramp from zero | 4.07 | 5.89 | 7.89 | uA | ratio to .op 0.9-1.1 | ext | G |
-| power-up | 10 ms ramp, csa_out within 20 mV, slow_cold | | 20.7 | | ms | – | core | E |
+| power-up | 10 ms supply ramp from zero, slow_cold; csa_out within 20 mV of vrefc, counted from the ramp's end (sh_out within 10 mV of vref: 6.3 ms) | | 26.9 | | ms | – | ext | H |
 | logic setup slack | routed, slow and fast Liberty, 5 % derate, worst | 4.38 | | | ns | ≥ 0 | flow | D |
 | logic hold slack | | 0.21 | | | ns | ≥ 0 | flow | D |
 | logic DRC violations | routed layout, the kit's KLayout deck | 0 | | | | 0 | flow | D |
@@ -199,16 +200,19 @@ fixed-seed mismatch run at slow_cold, the corner of the least recovery current (
 each with its own bias: 160-232 counts, mean 193, against 254; run G, own row tot_20fc_mismatch).
 
 **Threshold and trim.** vth is one voltage for a row, set about 163 mV above vref for 1.5 fC at code 16. Each
-channel's trimdac moves its own threshold vth_ch by (code - 16) I_lsb R_t, 3.33 mV a code (offset binary,
-code 16 = no shift; -53.6 to +49.5 mV at typ), so that the channel's threshold is within one LSB (~0.03 fC,
-~200 e) below 1.5 fC. The trim procedure (scripts/threshold.py, one channel at a time) finds the largest code
+channel's trimdac moves its own threshold vth_ch by (code - 16) I_lsb R_t, with the channel's own bias 4.24 mV
+a code at typ (2.98-5.58 over the corners; offset binary, code 16 = no shift; -67.6 to +63.7 mV at typ; run G),
+so that the channel's threshold is within one LSB (~0.04 fC, ~240 e at typ's 108 mV/fC) below 1.5 fC. The
+trim procedure (scripts/threshold.py, one channel at a time) finds the largest code
 whose threshold is at most 1.5 fC by charge injections. The common threshold is set for the operating
 condition: with the typ setting kept at slow_cold, the mean threshold there is 1.66 fC and a third of the
 channels need code 0 (run C).
 
 **Comparator.** A continuous-time two-stage comparator (PMOS pair, inverting second stage) with positive-feedback
-hysteresis of 64-75 mV, above twice sh_out's rms noise (15-21 mV), so a noisy falling edge near threshold does
-not count a hit twice (DR-8). Its output disc is full swing.
+hysteresis of 64-75 mV with ideal 1 uA bias references (block bench; typ, slow_cold, fast_hot). In the channel
+the bias cell sets its currents, and the hysteresis is 59.8-81.6 mV over the five corners (run G's model bench):
+lower at slow_cold, where the bias cell's current is lower. Both are above twice sh_out's rms noise (15-21 mV),
+so a noisy falling edge near threshold does not count a hit twice (DR-8). Its output disc is full swing.
 
 **Logic (javlo_digital).** tot_counter passes disc through a two-flop synchroniser and counts the 5 MHz edges at
 which it is high. A conversion starts on a rise seen while idle; the code (the count, 1-254) is latched when disc
@@ -271,13 +275,15 @@ transistors", the main source of dispersion, with the comparator's pairs negligi
 rms. Javlo's blr runs at nA (I_rec ~4 nA) through a 40:1 division, and its mirrors' mismatch moves the baseline
 through I_branch/g_b: untrimmed, the threshold's sigma is 598 e (about 10 mV at 108 mV/fC; 64 samples, typ,
 run G; 1081 e in run F, before the recovery path was matched). A 5-bit offset-binary current DAC into an rppd resistor between the common vth pin and the comparator
-moves each channel's threshold by (code - 16) x 3.33 mV (-53.6 to +49.5 mV); the trim procedure
-(scripts/threshold.py) searches each channel's code at 1.5 fC, and the dispersion falls to 71 e (same samples).
+moves each channel's threshold by (code - 16) x 4.24 mV at typ with the channel's own bias (-67.6 to +63.7 mV,
+run G); the trim procedure (scripts/threshold.py) searches each channel's code at 1.5 fC, and the dispersion
+falls to 71 e (same samples).
 Before and after trim at the other corners (run C, 16 samples each, the common threshold left at its typ setting): slow_cold 1380 e before, 351 e after (4 pinned, as the mean threshold there is higher); fast_hot 2078 e before, 142 e after (1 pinned).
 
 **Other changes.** The csa's DC feedback adds a leakage-compensation integrator for the thin oxide's gate current
 (absent in 0.8 um) beside the ~100 pA reset; the comparator's hysteresis is sized to 2 sigma of sh_out's noise
-(64-75 mV against 15-21 mV rms); the bias is an on-chip beta multiplier with start-up (GLAST set the input's
+(64-75 mV with ideal 1 uA bias references, block bench; 59.8-81.6 mV with the channel's bias, run G; against
+15-21 mV rms); the bias is an on-chip beta multiplier with start-up (GLAST set the input's
 current with an external resistor); the 8-bit ToT counter, its control and the mask are new.
 
 ## 9. Runs
@@ -289,8 +295,8 @@ current with an external resistor); the 8-bit ToT counter, its control and the m
 | C | `make dispersion-corners` (`signoff sim signoff/javlo.toml threshold --corner slow_cold,fast_hot --samples 16`) | 09d8991 | 2026-12-22 |
 | D | `.ci/run` on a clean clone (empty HOME, shared/ beside it), 8 cores: SIGNOFF PASS, 1017 s wall, 98.0 CPU-min; model, logic, flow, dispersion at typ, and every row of section 10 | 248a182 | 2026-12-22 |
 | F | `.ci/run` on a clean clone (empty HOME, shared/ beside it), 8 cores, the whole channel drawn: SIGNOFF OPEN (csa_stability and blr_stability open at slow_cold and slow_hot, signoff/pending), 1546 s wall, 137.1 CPU-min | 12ab69a | 2026-12-22 |
-| E | `make powerup` (slow_cold): 20.7 ms with the 8:4 integrator (36.9 ms before it, at 2d2839a) | f7ed82a | 2026-12-22 |
 | G | `.ci/run` on a clean clone (empty HOME, shared/ beside it), 8 cores, the blr's recovery path matched: SIGNOFF PASS, 1204 s wall, 118.5 CPU-min | f399f9e | 2026-12-23 |
+| H | `make powerup` (slow_cold) on run G's clean clone brought to 4ace6bd, the whole channel drawn, from zero: csa_out within 20 mV of vrefc 26.9 ms after the ramp's end, sh_out within 10 mV of vref 6.3 ms after it, 3.4 CPU-min | 4ace6bd | 2026-12-23 |
 
 The plots are drawn by scripts/datasheet_plots.py from those runs' folders (its header gives the command).
 
@@ -339,12 +345,12 @@ not measured there (its reason on signoff/pending).
 
 | cell | area | own row | typ | slow_cold | fast_hot | DRC | LVS | planted fault |
 |---|---|---|---|---|---|---|---|---|
-| comparator | 503 um² | hysteresis (≥ 40 mV) | 71.27 | 64.42 | 75.16 | pass | pass | lvs (a dummy's gate on inp) |
-| trimdac | 6260 um² | code16 (-1.7 to 1.7 mV) | 0.2973 | 1.145 | -0.3285 | pass | pass | – |
-| shaper | 2604 um² | shaper_gain (90 to 160 mV/fC) | 113.9 | 116.1 | 110.8 | pass | pass | – |
-| blr | 1215 um² | blr_irec (2.65 to 10.6 nA) | 4.118 | 3.942 | 3.777 | pass | pass | blr_von and model_inl, in javlo.toml |
-| bias | 23179 um² | bias_ibp (0.58 to 1.32 uA) | 0.9 | 0.6294 | 1.196 | pass | pass | startup_fast_ramp, in javlo.toml (the start-up's gate on vss) |
-| csa | 76219 um² | csa_gain (6.6 to 10.9 mV/fC) | 7.979 | 7.646 | 7.956 | pass | pass | lvs (Cinj from another unit than Cf1) |
+| comparator | 503 um² | hysteresis (≥ 40 mV), block bench, ideal 1 uA bias references | 71.27 | 64.42 | 75.16 | pass | pass | lvs (a dummy's gate on inp) |
+| trimdac | 6260 um² | code16 (-1.7 to 1.7 mV), block bench, ideal 1 uA bias references | 0.2973 | 1.145 | -0.3285 | pass | pass | – |
+| shaper | 2604 um² | shaper_gain (90 to 160 mV/fC), block bench, ideal 1 uA bias references | 113.9 | 116.1 | 110.8 | pass | pass | – |
+| blr | 1215 um² | blr_irec (2.65 to 10.6 nA), block bench, ideal 1 uA bias references | 4.118 | 3.942 | 3.777 | pass | pass | blr_von and model_inl, in javlo.toml |
+| bias | 23179 um² | bias_ibp (0.58 to 1.32 uA), block bench, the cell alone | 0.9 | 0.6294 | 1.196 | pass | pass | startup_fast_ramp, in javlo.toml (the start-up's gate on vss) |
+| csa | 76219 um² | csa_gain (6.6 to 10.9 mV/fC), block bench, ideal 1 uA bias references | 7.979 | 7.646 | 7.956 | pass | pass | lvs (Cinj from another unit than Cf1) |
 
 The recovery after 100 fC, run G's saturation bench, and every other stated figure are in that run's folders.
 
