@@ -73,21 +73,22 @@ each change from the GLAST amplifier-discriminator, and every row of the sign-of
 
 ## Last run
 
-Run G: `.ci/run` on a clean clone of commit f399f9e (empty HOME, shared/ beside it), 2026-12-23, 8 cores:
-`signoff run signoff/javlo.toml` ended **SIGNOFF PASS**, exit 0: every row met at every corner it names (csa and
-blr stability now at all five), the four planted faults of javlo.toml caught, the six drawn cells each SIGNOFF
-PASS with their own faults (comparator, csa: lvs). CI wall time 1204 s, CPU time **118.5 min** (user 117.4, sys
-1.1): **over the 100 CPU-minute budget** (R11), and tot's longest run over a third of its `minutes` in this
-loaded run. The five costliest benches (wall time of their runs in run G, from their run folders,
-`scripts/bench_cost.py`; no `minutes` was raised):
+Run I: `.ci/run` on a clean clone of commit a522dc9 (empty HOME, shared/ beside it), 2026-12-23, 8 cores:
+`signoff run signoff/javlo.toml` ended **SIGNOFF PASS**, exit 0: every row met at every corner it names, the four
+planted faults of javlo.toml caught, the six drawn cells each SIGNOFF PASS with their own faults (comparator, csa:
+lvs). Its circuits are run G's (f399f9e; the later commits change docs, the power-up bench outside CI and
+signoff/pending's own rows), and every row's value equals run G's, so the results above name G. CI wall time
+1219 s, CPU time **121.3 min** (user 120.1, sys 1.2; run G: 118.5): **over the 100 CPU-minute budget** (R11),
+and tot's longest run over a third of its `minutes` in this loaded run. The five costliest benches (wall time of
+their runs in run I, from their run folders, `scripts/bench_cost.py`; no CI bench's `minutes` was raised):
 
 | bench | runs | longest run | a third of its minutes | sum of its runs |
 |---|---|---|---|---|
-| threshold | 64 | 54 s | 400 s | 45.3 min |
-| tot | 5 | 312 s (over) | 300 s | 22.4 min |
-| tot_mismatch | 16 | 45 s | 120 s | 8.8 min |
-| saturation | 5 | 111 s | 160 s | 8.7 min |
-| model | 5 | 92 s | 160 s | 7.2 min |
+| threshold | 64 | 56 s | 400 s | 45.6 min |
+| tot | 5 | 329 s (over) | 300 s | 24.3 min |
+| saturation | 5 | 108 s | 160 s | 8.9 min |
+| tot_mismatch | 16 | 41 s | 120 s | 8.6 min |
+| model | 5 | 90 s | 160 s | 7.0 min |
 
 Every other bench finished within a third of its `minutes`. Open: the budget and tot's third (signoff/pending,
 items ci_budget and bench_third). Two clean-clone runs before G ended SIGNOFF ERROR (5bda809) and SIGNOFF FAIL

@@ -297,6 +297,7 @@ current with an external resistor); the 8-bit ToT counter, its control and the m
 | F | `.ci/run` on a clean clone (empty HOME, shared/ beside it), 8 cores, the whole channel drawn: SIGNOFF OPEN (csa_stability and blr_stability open at slow_cold and slow_hot, signoff/pending), 1546 s wall, 137.1 CPU-min | 12ab69a | 2026-12-22 |
 | G | `.ci/run` on a clean clone (empty HOME, shared/ beside it), 8 cores, the blr's recovery path matched: SIGNOFF PASS, 1204 s wall, 118.5 CPU-min | f399f9e | 2026-12-23 |
 | H | `make powerup` (slow_cold) on run G's clean clone brought to 4ace6bd, the whole channel drawn, from zero: csa_out within 20 mV of vrefc 26.9 ms after the ramp's end, sh_out within 10 mV of vref 6.3 ms after it, 3.4 CPU-min | 4ace6bd | 2026-12-23 |
+| I | `.ci/run` on a clean clone (empty HOME, shared/ beside it), 8 cores, circuits as in run G: SIGNOFF PASS, every row's value equal to run G's, 1219 s wall, 121.3 CPU-min | a522dc9 | 2026-12-23 |
 
 The plots are drawn by scripts/datasheet_plots.py from those runs' folders (its header gives the command).
 
